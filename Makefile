@@ -1,0 +1,28 @@
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+BUILD := build
+LOGIC := $(BUILD)/sar_cal
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all logic test signoff clean
+
+all: logic
+
+logic: $(LOGIC)/sar_cal.sp
+
+$(LOGIC)/sar_cal.json: rtl/sar_cal.sv scripts/synth_sar_cal.tcl
+	yosys -q -c scripts/synth_sar_cal.tcl
+
+$(LOGIC)/sar_cal.sp: $(LOGIC)/sar_cal.json scripts/spice_netlist.tcl
+	tclsh scripts/spice_netlist.tcl $< $@
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

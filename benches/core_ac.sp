@@ -1,0 +1,131 @@
+katcgboost core: small-signal gain, input impedance and boost path at code 16
+
+* ANALOG TOP LEVEL
+* core, tail mirror and bias DAC as in the top level, the code held at 16 by tie cells
+.subckt katcgboost_core vdd vss inp inn outp outn iref
+xcore vdd vss inp inn outp outn vg1 vbias vbp sense cgab_core
+xtail vdd vss iref inp inn vg1 vbp idac tail_mirror
+xdac vdd vss idac vg1 vbias b4 b3 b2 b1 b0 b4n b3n b2n b1n b0n bias_dac
+
+* CODE
+xt4 code4 vdd vss sg13g2_tiehi
+xt3 code3 vdd vss sg13g2_tielo
+xt2 code2 vdd vss sg13g2_tielo
+xt1 code1 vdd vss sg13g2_tielo
+xt0 code0 vdd vss sg13g2_tielo
+
+* DAC DRIVERS
+xi4 b4n code4 vdd vss sg13g2_inv_1
+xb4 b4 b4n vdd vss sg13g2_inv_1
+xi3 b3n code3 vdd vss sg13g2_inv_1
+xb3 b3 b3n vdd vss sg13g2_inv_1
+xi2 b2n code2 vdd vss sg13g2_inv_1
+xb2 b2 b2n vdd vss sg13g2_inv_1
+xi1 b1n code1 vdd vss sg13g2_inv_1
+xb1 b1 b1n vdd vss sg13g2_inv_1
+xi0 b0n code0 vdd vss sg13g2_inv_1
+xb0 b0 b0n vdd vss sg13g2_inv_1
+
+* WIRE LOADS
+xwsen sense vss cparasitic c=10f
+xwc4 code4 vss cparasitic c=5f
+xwc3 code3 vss cparasitic c=5f
+xwc2 code2 vss cparasitic c=5f
+xwc1 code1 vss cparasitic c=5f
+xwc0 code0 vss cparasitic c=5f
+xwb4 b4 vss cparasitic c=8f
+xwb3 b3 vss cparasitic c=8f
+xwb2 b2 vss cparasitic c=8f
+xwb1 b1 vss cparasitic c=8f
+xwb0 b0 vss cparasitic c=8f
+xwn4 b4n vss cparasitic c=8f
+xwn3 b3n vss cparasitic c=8f
+xwn2 b2n vss cparasitic c=8f
+xwn1 b1n vss cparasitic c=8f
+xwn0 b0n vss cparasitic c=8f
+.ends katcgboost_core
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 {vdd}
+biref vdd iref i={10u*(temper+273.15)/298.15}
+
+* RF SOURCE
+* floating 100 ohm source, AC-coupled, common mode open but for 1 Gohm
+vrf sp sn dc 0 ac 1
+rsp sp ap 50
+rsn sn an 50
+rfp sp 0 1g
+rfn sn 0 1g
+ccp ap inp 10p
+ccn an inn 10p
+
+* LOAD
+clp outp 0 50f
+cln outn 0 50f
+
+xdut vdd 0 inp inn outp outn iref katcgboost_core
+
+.control
+save v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) i(vrf)
++ v(xdut.xcore.v3p) v(xdut.xcore.v3n) v(xdut.xcore.g1p) v(xdut.xcore.g1n)
+
+* SWEEP
+ac dec 40 1meg 100g
+let vin = v(inp) - v(inn)
+let gain = mag((v(outp) - v(outn))/vin)
+let boost = mag((v(xdut.xcore.v3p) - v(xdut.xcore.v3n))/vin)
+let gain_peak_db = 20*log10(maximum(gain))
+let boost_peak = maximum(boost)
+let gain_3db = maximum(gain)/sqrt(2)
+let boost_3db = boost_peak/sqrt(2)
+let boost_peak_db = 20*log10(boost_peak)
+echo "gain_peak_db = $&gain_peak_db"
+echo "boost_peak_db = $&boost_peak_db"
+meas ac f_gain_3db_hz when gain=gain_3db fall=last
+meas ac f_boost_3db_hz when boost=boost_3db fall=last
+
+* AT THE TONE
+ac lin 1 2.45g 2.45g
+let vin = v(inp) - v(inn)
+let zin = vin/(-i(vrf))
+let gain_db = db((v(outp) - v(outn))/vin)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+let s11_db = db((zin - 100)/(zin + 100))
+let boost_gain = mag((v(xdut.xcore.v3p) - v(xdut.xcore.v3n))/vin)
+let boost_gain_db = db(boost_gain)
+let cc_gain = mag((v(xdut.xcore.g1p) - v(xdut.xcore.g1n))/(v(xdut.xcore.v3p) - v(xdut.xcore.v3n)))
+let cc_gain_phase_deg = 180/pi*cph((v(xdut.xcore.g1n) - v(xdut.xcore.g1p))/(v(xdut.xcore.v3p) - v(xdut.xcore.v3n)))
+echo "gain_db = $&gain_db"
+echo "zin_re = $&zin_re"
+echo "zin_im = $&zin_im"
+echo "s11_db = $&s11_db"
+echo "boost_gain = $&boost_gain"
+echo "boost_gain_db = $&boost_gain_db"
+echo "cc_gain = $&cc_gain"
+echo "cc_gain_phase_deg = $&cc_gain_phase_deg"
+
+* OUTPUT LOAD
+foreach load 25 50 75
+  alter clp capacitance = {$load}f
+  alter cln capacitance = {$load}f
+  ac lin 1 2.45g 2.45g
+  let gain_db = db((v(outp) - v(outn))/(v(inp) - v(inn)))
+  echo "gain_db_c{$load} = $&gain_db"
+end
+alter clp capacitance = 50f
+alter cln capacitance = 50f
+
+* SOURCE RESISTANCE
+* gain at the pins, and from the source voltage, which takes in the input match
+foreach source 35 50 65
+  alter rsp resistance = $source
+  alter rsn resistance = $source
+  ac lin 1 2.45g 2.45g
+  let gain_db = db((v(outp) - v(outn))/(v(inp) - v(inn)))
+  let gain_source_db = db((v(outp) - v(outn))/(v(sp) - v(sn)))
+  echo "gain_db_rs{$source} = $&gain_db"
+  echo "gain_source_db_rs{$source} = $&gain_source_db"
+end
+.endc
+.end

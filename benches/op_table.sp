@@ -1,0 +1,184 @@
+katcgboost operating point: devices of the core and the tail mirror at code 16
+
+* ANALOG TOP LEVEL
+* the top level with tie cells in place of the calibration logic, code 16 and the comparator idle
+.subckt katcgboost_analog vdd vss inp inn outp outn iref vcm_ref
+xcore vdd vss inp inn outp outn vg1 vbias vbp sense cgab_core
+xtail vdd vss iref inp inn vg1 vbp idac tail_mirror
+xdac vdd vss idac vg1 vbias b4 b3 b2 b1 b0 b4n b3n b2n b1n b0n bias_dac
+xcmp vdd vss sense vcm_ref cmp_clk above cm_comparator
+
+* CODE
+xt4 code4 vdd vss sg13g2_tiehi
+xt3 code3 vdd vss sg13g2_tielo
+xt2 code2 vdd vss sg13g2_tielo
+xt1 code1 vdd vss sg13g2_tielo
+xt0 code0 vdd vss sg13g2_tielo
+xtck cmp_clk vdd vss sg13g2_tielo
+
+* DAC DRIVERS
+xi4 b4n code4 vdd vss sg13g2_inv_1
+xb4 b4 b4n vdd vss sg13g2_inv_1
+xi3 b3n code3 vdd vss sg13g2_inv_1
+xb3 b3 b3n vdd vss sg13g2_inv_1
+xi2 b2n code2 vdd vss sg13g2_inv_1
+xb2 b2 b2n vdd vss sg13g2_inv_1
+xi1 b1n code1 vdd vss sg13g2_inv_1
+xb1 b1 b1n vdd vss sg13g2_inv_1
+xi0 b0n code0 vdd vss sg13g2_inv_1
+xb0 b0 b0n vdd vss sg13g2_inv_1
+
+* WIRE LOADS
+xwsen sense vss cparasitic c=10f
+xwabv above vss cparasitic c=5f
+xwcck cmp_clk vss cparasitic c=5f
+xwc4 code4 vss cparasitic c=5f
+xwc3 code3 vss cparasitic c=5f
+xwc2 code2 vss cparasitic c=5f
+xwc1 code1 vss cparasitic c=5f
+xwc0 code0 vss cparasitic c=5f
+xwb4 b4 vss cparasitic c=8f
+xwb3 b3 vss cparasitic c=8f
+xwb2 b2 vss cparasitic c=8f
+xwb1 b1 vss cparasitic c=8f
+xwb0 b0 vss cparasitic c=8f
+xwn4 b4n vss cparasitic c=8f
+xwn3 b3n vss cparasitic c=8f
+xwn2 b2n vss cparasitic c=8f
+xwn1 b1n vss cparasitic c=8f
+xwn0 b0n vss cparasitic c=8f
+.ends katcgboost_analog
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 {vdd}
+biref vdd iref i={10u*(temper+273.15)/298.15}
+vvcm vcm_src 0 0.6
+rvcm vcm_src vcm_ref 1k
+cvcm vcm_ref 0 0.2p
+
+* RF SOURCE
+* floating 100 ohm source, AC-coupled, common mode open but for 1 Gohm
+vrf sp sn dc 0
+rsp sp ap 50
+rsn sn an 50
+rfp sp 0 1g
+rfn sn 0 1g
+ccp ap inp 10p
+ccn an inn 10p
+
+* LOAD
+clp outp 0 50f
+cln outn 0 50f
+
+xdut vdd 0 inp inn outp outn iref vcm_ref katcgboost_analog
+
+* Device parameters are read by instance name, so under the sign-off tool this bench needs
+* --schematic, because extracted netlists renumber the devices.
+.control
+save v(inp) v(inn) v(outp) v(outn) v(iref) v(xdut.xcore.v3p) v(xdut.xcore.v3n)
++ v(xdut.vg1) v(xdut.vbias) v(xdut.vbp) v(xdut.xtail.vb) v(xdut.idac) v(xdut.sense)
+op
+
+* DEVICES
+* PSP gives PMOS values with the polarity taken out, so a biased device reads positive throughout
+foreach name m1p m1n m3p m3n
+  let ids = @n.xdut.xcore.x{$name}.nsg13_lv_nmos[ids]
+  let vgs = @n.xdut.xcore.x{$name}.nsg13_lv_nmos[vgs]
+  let vds = @n.xdut.xcore.x{$name}.nsg13_lv_nmos[vds]
+  let vdsat = @n.xdut.xcore.x{$name}.nsg13_lv_nmos[vdss]
+  let margin = vds - vdsat
+  echo "{$name}_ids = $&ids"
+  echo "{$name}_vgs = $&vgs"
+  echo "{$name}_vds = $&vds"
+  echo "{$name}_vdsat = $&vdsat"
+  echo "{$name}_margin = $&margin"
+end
+foreach name m2p m2n m4p m4n
+  let ids = @n.xdut.xcore.x{$name}.nsg13_lv_pmos[ids]
+  let vgs = @n.xdut.xcore.x{$name}.nsg13_lv_pmos[vgs]
+  let vds = @n.xdut.xcore.x{$name}.nsg13_lv_pmos[vds]
+  let vdsat = @n.xdut.xcore.x{$name}.nsg13_lv_pmos[vdss]
+  let margin = vds - vdsat
+  echo "{$name}_ids = $&ids"
+  echo "{$name}_vgs = $&vgs"
+  echo "{$name}_vds = $&vds"
+  echo "{$name}_vdsat = $&vdsat"
+  echo "{$name}_margin = $&margin"
+end
+foreach name mtbp mtcp mtbn mtcn mrc mrb mpb mpc m1r
+  let ids = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[ids]
+  let vgs = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vgs]
+  let vds = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vds]
+  let vdsat = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vdss]
+  let margin = vds - vdsat
+  echo "{$name}_ids = $&ids"
+  echo "{$name}_vgs = $&vgs"
+  echo "{$name}_vds = $&vds"
+  echo "{$name}_vdsat = $&vdsat"
+  echo "{$name}_margin = $&margin"
+end
+foreach name mpd mgd mdf
+  let ids = @n.xdut.xtail.x{$name}.nsg13_lv_pmos[ids]
+  let vgs = @n.xdut.xtail.x{$name}.nsg13_lv_pmos[vgs]
+  let vds = @n.xdut.xtail.x{$name}.nsg13_lv_pmos[vds]
+  let vdsat = @n.xdut.xtail.x{$name}.nsg13_lv_pmos[vdss]
+  let margin = vds - vdsat
+  echo "{$name}_ids = $&ids"
+  echo "{$name}_vgs = $&vgs"
+  echo "{$name}_vds = $&vds"
+  echo "{$name}_vdsat = $&vdsat"
+  echo "{$name}_margin = $&margin"
+end
+
+* MARGINS
+* the tail cascode pair against 50 mV, M1, M3 and M2 against 100 mV
+let tail_margin = 10
+let core_margin = 10
+foreach name mtbp mtcp mtbn mtcn
+  let margin = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vds] - @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vdss]
+  let tail_margin = tail_margin + (margin - tail_margin)*(margin lt tail_margin)
+end
+foreach name m1p m1n m3p m3n
+  let margin = @n.xdut.xcore.x{$name}.nsg13_lv_nmos[vds] - @n.xdut.xcore.x{$name}.nsg13_lv_nmos[vdss]
+  let core_margin = core_margin + (margin - core_margin)*(margin lt core_margin)
+end
+foreach name m2p m2n
+  let margin = @n.xdut.xcore.x{$name}.nsg13_lv_pmos[vds] - @n.xdut.xcore.x{$name}.nsg13_lv_pmos[vdss]
+  let core_margin = core_margin + (margin - core_margin)*(margin lt core_margin)
+end
+let tail_margin_min_mv = 1000*tail_margin
+let core_margin_min_mv = 1000*core_margin
+echo "tail_margin_min_mv = $&tail_margin_min_mv"
+echo "core_margin_min_mv = $&core_margin_min_mv"
+
+* NODES
+let v_inp = v(inp)
+let v_inn = v(inn)
+let v_v3p = v(xdut.xcore.v3p)
+let v_v3n = v(xdut.xcore.v3n)
+let v_outp = v(outp)
+let v_outn = v(outn)
+let v_vcm = (v(outp) + v(outn))/2
+let v_vg1 = v(xdut.vg1)
+let v_vbias = v(xdut.vbias)
+let v_vbp = v(xdut.vbp)
+let v_vb = v(xdut.xtail.vb)
+let v_iref = v(iref)
+let v_idac = v(xdut.idac)
+let v_sense = v(xdut.sense)
+echo "v_inp = $&v_inp"
+echo "v_inn = $&v_inn"
+echo "v_v3p = $&v_v3p"
+echo "v_v3n = $&v_v3n"
+echo "v_outp = $&v_outp"
+echo "v_outn = $&v_outn"
+echo "v_vcm = $&v_vcm"
+echo "v_vg1 = $&v_vg1"
+echo "v_vbias = $&v_vbias"
+echo "v_vbp = $&v_vbp"
+echo "v_vb = $&v_vb"
+echo "v_iref = $&v_iref"
+echo "v_idac = $&v_idac"
+echo "v_sense = $&v_sense"
+.endc
+.end

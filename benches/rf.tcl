@@ -1,0 +1,247 @@
+# rf bench: calibrate by the logic, hold the code with tie cells, then .ac and .noise in one session
+
+set root [pwd]
+source [file join $root scripts rawfile.tcl]
+source [file join $root scripts rfmeas.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CAP} {
+    if {![info exists env($name)]} {
+        puts stderr "rf: $name is not set"
+        exit 1
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set temp $env(SIGNOFF_TEMP)
+
+# C4 AT THE CORNER
+# c is C4 at the corner, so the fixed multiples of nominal are scaled back by the corner's MIM factor
+set capFactors {typ 1.0 wcs 1.1 bcs 0.9}
+if {![dict exists $capFactors $env(SIGNOFF_CAP)]} {
+    puts stderr "rf: unknown cap corner $env(SIGNOFF_CAP)"
+    exit 1
+}
+set capFactor [dict get $capFactors $env(SIGNOFF_CAP)]
+set c4Scales [list [expr {0.72 / $capFactor}] 0.8 1.0 1.2 [expr {1.32 / $capFactor}]]
+
+proc readFile {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc writeFile {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Fails on anything in the log that makes the run worthless, since ngspice's exit code is not reliable.
+proc ngspice {deck} {
+    set log [file rootname $deck].log
+    catch {exec ngspice -b $deck >& $log}
+    set text [readFile $log]
+    foreach pattern {
+        {(?m)^\s*(Error|ERROR|Fatal)\M}
+        {Warning from checkvalid}
+        {Timestep too small}
+        {simulation\(s\) aborted}
+        {(?i)transient op}
+        {no data saved}
+    } {
+        if {[regexp -- $pattern $text line]} {
+            puts stderr "rf: $deck: [string trim $line] (see $log)"
+            exit 1
+        }
+    }
+    return $text
+}
+
+set common [format {.include "%s"
+.include "%s"
+.include "%s"
+.param vdd=%s
+} $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+    $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $vdd]
+
+# CALIBRATION TRANSIENT
+set calibration "* rf calibration transient\n$common"
+append calibration [format {.include "%s/spice/katcgboost.sp"
+.param tclk=250n
+.param trel=8.0625u
+.include "%s/benches/stimulus.inc"
+clp outp 0 50f
+cln outn 0 50f
+ccode4 code4 0 5f
+ccode3 code3 0 5f
+ccode2 code2 0 5f
+ccode1 code1 0 5f
+ccode0 code0 0 5f
+cdone done 0 5f
+xdut vdd 0 inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1 code0 katcgboost
+.control
+save v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 2n 11.6u 0 2n
+let last = length(v(done)) - 1
+echo "calibration_done $&v(done)[$&last]"
+echo "calibration_bits $&v(code4)[$&last] $&v(code3)[$&last] $&v(code2)[$&last] $&v(code1)[$&last] $&v(code0)[$&last]"
+.endc
+.end
+} $root $root]
+writeFile [file join $dir calibration.sp] $calibration
+set log [ngspice [file join $dir calibration.sp]]
+if {![regexp {calibration_done (\S+)} $log -> done] || $done < $vdd / 2} {
+    puts stderr "rf: the calibration never raised done"
+    exit 1
+}
+regexp {calibration_bits (\S+) (\S+) (\S+) (\S+) (\S+)} $log -> b4 b3 b2 b1 b0
+set code 0
+set bits {}
+foreach level [list $b4 $b3 $b2 $b1 $b0] {
+    set bit [expr {$level > $vdd / 2}]
+    set code [expr {2 * $code + $bit}]
+    lappend bits $bit
+}
+
+# HELD NETLIST
+# the logic's instance gives way to tie cells on the code lines, and cmp_clk is held low
+set top [readFile [file join $root spice katcgboost.sp]]
+set ties {}
+foreach bit $bits index {4 3 2 1 0} {
+    if {$bit} {
+        append ties "xtie$index code$index vdd vss sg13g2_tiehi\n"
+    } else {
+        append ties "xtie$index code$index vdd vss sg13g2_tielo\n"
+    }
+}
+append ties "xtiedone done vdd vss sg13g2_tiehi\nxtieclk cmp_clk vdd vss sg13g2_tielo\n"
+if {![regsub {(?m)^xlogic .*$} $top [string trimright $ties] top]} {
+    puts stderr "rf: no xlogic instance in spice/katcgboost.sp"
+    exit 1
+}
+regsub {(?m)^\.include .*sar_cal.*$} $top {} top
+regsub -all {katcgboost\M} $top katcgboost_held top
+writeFile [file join $dir katcgboost_held.sp] $top
+
+# SMALL-SIGNAL SESSION
+set source_dtemp [expr {16.85 - $temp}]
+set small "* rf small-signal session\n$common"
+append small [format {.include "%s"
+vsup vdd 0 {vdd}
+iref vdd iref {10u*(%s+273.15)/298.15}
+vvcm vcm_ref 0 0.6
+vck clk 0 0
+vrs rst_n 0 0
+* port 1: floating 100 ohm source whose resistors are held at 290 K
+vrf sp sn dc 0 ac 1
+rsp sp ap 50 dtemp=%s
+rsn sn an 50 dtemp=%s
+rfp sp 0 1g noisy=0
+rfn sn 0 1g noisy=0
+ccp ap inp 10p
+ccn an inn 10p
+* port 2: opened for gain, S11 and noise, 100 ohm for the two-port runs
+vp2 qp qn dc 0 ac 0
+rqp qp bp 1e12 noisy=0
+rqn qn bn 1e12 noisy=0
+rfq qp 0 1g noisy=0
+rfr qn 0 1g noisy=0
+cqp bp outp 10p
+cqn bn outn 10p
+clp outp 0 50f
+cln outn 0 50f
+xdut vdd 0 inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1 code0 katcgboost_held
+.control
+op
+ac lin 11 2.40e9 2.50e9
+write %s v(inp) v(inn) v(outp) v(outn) i(vrf)
+noise v(outp,outn) vrf lin 3 2.40e9 2.50e9 1
+setplot noise1
+write %s inoise_spectrum onoise_spectrum
+setplot noise2
+print all > %s
+} [file join $dir katcgboost_held.sp] $temp $source_dtemp $source_dtemp \
+    [file join $dir band.raw] [file join $dir noise.raw] [file join $dir noise_table.txt]]
+set index 0
+foreach scale $c4Scales {
+    append small [format {alter @c.xdut.xcore.xc4p.c1[m] = %s
+alter @c.xdut.xcore.xc4n.c1[m] = %s
+alter rqp = 50
+alter rqn = 50
+alter vrf acmag = 1
+alter vp2 acmag = 0
+ac dec 20 1e8 1e10
+write %s v(inp) v(inn) v(outp) v(outn) i(vrf) i(vp2)
+alter vrf acmag = 0
+alter vp2 acmag = 1
+ac dec 20 1e8 1e10
+write %s v(inp) v(inn) v(outp) v(outn) i(vrf) i(vp2)
+} $scale $scale [file join $dir port_a$index.raw] [file join $dir port_b$index.raw]]
+    incr index
+}
+append small ".endc\n.end\n"
+writeFile [file join $dir small.sp] $small
+ngspice [file join $dir small.sp]
+
+# GAIN AND S11
+proc difference {plot plus minus} {
+    set result {}
+    foreach a [rawfile::vector $plot $plus] b [rawfile::vector $plot $minus] {
+        lappend result [rfmeas::sub $a $b]
+    }
+    return $result
+}
+
+proc frequencies {plot} {
+    set result {}
+    foreach value [rawfile::vector $plot frequency] {
+        lappend result [lindex $value 0]
+    }
+    return $result
+}
+
+set band [rawfile::plot [rawfile::read [file join $dir band.raw]] "AC*"]
+set freqs [frequencies $band]
+set vin [difference $band v(inp) v(inn)]
+set vout [difference $band v(outp) v(outn)]
+set s11 {}
+foreach v1 $vin v2 $vout current [rawfile::vector $band i(vrf)] {
+    set zin [rfmeas::div $v1 [rfmeas::mul -1 $current]]
+    lappend s11 [rfmeas::db20 [rfmeas::s11_from_zin $zin 100.0]]
+}
+set gains {}
+foreach v1 $vin v2 $vout {
+    lappend gains [rfmeas::db20 [rfmeas::div $v2 $v1]]
+}
+set gain [rfmeas::at_frequency $freqs $gains 2.45e9]
+set s11Worst [rfmeas::worst $s11 max]
+
+# NOISE FIGURE
+set noise [rawfile::plot [rawfile::read [file join $dir noise.raw]] "*noise*"]
+set inoise [rfmeas::at_frequency [frequencies $noise] [rawfile::vector $noise inoise_spectrum] 2.45e9]
+set nf [rfmeas::nf_db [expr {[lindex $inoise 0] ** 2}] 100.0 290.0]
+
+# ROLLETT K
+set kValues {}
+for {set index 0} {$index < [llength $c4Scales]} {incr index} {
+    set runA [rawfile::plot [rawfile::read [file join $dir port_a$index.raw]] "AC*"]
+    set runB [rawfile::plot [rawfile::read [file join $dir port_b$index.raw]] "AC*"]
+    set kLeast {}
+    foreach v1a [difference $runA v(inp) v(inn)] v2a [difference $runA v(outp) v(outn)] \
+            i1a [rawfile::vector $runA i(vrf)] i2a [rawfile::vector $runA i(vp2)] \
+            v1b [difference $runB v(inp) v(inn)] v2b [difference $runB v(outp) v(outn)] \
+            i1b [rawfile::vector $runB i(vrf)] i2b [rawfile::vector $runB i(vp2)] {
+        set y [rfmeas::y_from_runs $v1a $v2a [rfmeas::mul -1 $i1a] [rfmeas::mul -1 $i2a] \
+            $v1b $v2b [rfmeas::mul -1 $i1b] [rfmeas::mul -1 $i2b]]
+        lappend kLeast [rfmeas::rollett {*}[rfmeas::y_to_s {*}$y 100.0]]
+    }
+    lappend kValues [rfmeas::worst $kLeast min]
+    puts [format "k_c4_%d = %.4f" $index [lindex $kValues end]]
+}
+
+puts "code = $code"
+puts [format "gain_db = %.3f" $gain]
+puts [format "nf_db = %.3f" $nf]
+puts [format "s11_db = %.3f" $s11Worst]
+puts [format "k_min = %.4f" [rfmeas::worst $kValues min]]

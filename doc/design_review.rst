@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who worked
+concrete cases through it by hand. Each fault they could show is kept below with its failing
+case, the fix or the reason for none, and the test or run that covers it. A second reading of the
+plan added two cases (C1, C2). Results of the runs are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The noise budget left out M4, M2 and the tail. With M4 carrying all of I3 at a small
+       overdrive, F - 1 reached 1.8 to 2.9 at typical and NF passed 5.5 dB at the worst corner.
+     - Blocks the noise-figure row
+     - Every contributor carries its own line in the budget. M3 runs near weak inversion, a
+       resistor from vdd carries most of I3 so M4 is small, M2 is degenerated.
+     - ``rf.nf_db`` at every corner, and the per-device table from ``.noise`` written by the rf
+       bench (``noise_table.txt``, read with ``scripts/noise_table.tcl``)
+   * - R2
+     - At slow and cold the systematic terms (M2's VSD, DIBL of M3, the PTAT bias against the
+       fixed Rcm current) needed about 42 uA more I1 than mid-scale gives, so the needed code fell
+       below zero and the common mode ended about 48 mV low.
+     - Blocks cm_error and cal_cycles
+     - The five bits are spent on mismatch. Systematic terms are replicated or degenerated away,
+       and the LSB is sized from the simulated step. A 6-bit DAC was rejected, because the
+       specification sets five bits.
+     - ``benches/dac_transfer.sp`` (common mode against code, step, needed code), and the
+       ``cm_error`` and ``cal_cycles`` rows under mismatch
+   * - R3
+     - At slow and hot the tail plus M1's Vdsat needed 0.64 to 0.72 V under a 0.6 V output. At
+       slow and cold M3 had 0.05 V of VDS against a Vdsat of about 0.1 V.
+     - Blocks gain and S11
+     - The input node follows the tail's need through the VG1 replica, M3 gets the same 100 mV
+       margin as M1, and the boost-node floor is 0.5 V.
+     - ``benches/op_table.sp`` (every device's VDS, Vdsat and margin), and the gain and s11 rows
+   * - R4
+     - A tone held to the end of the top deck spoiled the ripple window, forced 10 ps steps for
+       9 us, and start-up judged on final values moved with the code.
+     - Bench fault
+     - A quiet window from 16.5 to 17.5 us after done, then the tone for 100 ns. Start-up is
+       judged on the bias legs against their values at reset release.
+     - ``top.ripple_mv``, ``top.startup_us``, and the top deck's run time
+   * - R5
+     - With about 100 fF and 0.35 mS on each output node, a centred 100 ohm match leaves the gain
+       near 15.6 dB.
+     - Erodes gain margin
+     - Zin of 65 to 75 ohm is targeted, each output node is held near 100 fF, and sizing uses
+       Gv = Y1/Y_out.
+     - ``benches/core_ac.sp`` (gain against source resistance and load), ``rf.gain_db``,
+       ``rf.s11_db``
+   * - R6
+     - M1's gate with its Miller capacitance (41 to 59 fF) divides a small Cc, costing 1.1 to
+       1.9 dB of gain.
+     - Erodes gain margin
+     - Cc is 0.6 pF a side, with its bottom plate on the M1 gate.
+     - ``benches/core_ac.sp`` (swing across Cc), ``rf.gain_db``
+   * - R7
+     - A long-channel M4 puts about 60 fF on the boost node and halves its pole.
+     - Erodes gain margin
+     - M4 carries little current at minimum length, and C4 is set with the parasitics included.
+     - ``benches/core_ac.sp`` (boost-node bandwidth), ``rf.k_min``
+   * - R8
+     - The fast corner takes MIM bcs, so C4 at +20% there never reached the most positive
+       feedback.
+     - Coverage
+     - k is taken at C4 of 0.72, 0.8c, c, 1.2c and 1.32 times nominal at every corner.
+     - ``rf.k_min``
+   * - C1
+     - ngspice puts the source resistor at the circuit temperature, so at 125 C the noise figure
+       is referred to a 398 K source. A core at F - 1 = 2.3 reads 5.2 dB where the true figure is
+       6.2 dB.
+     - Blocks the noise-figure row
+     - The rf bench holds its source resistors at 290 K with ``dtemp`` (ngspice ignores the
+       resistor's own ``temp`` in ``.noise``), and the known-network test runs at 125 C too.
+     - ``tests/rcnet.test`` (network at 25 C and 125 C, source at 290 K), ``rf.nf_db``
+   * - C2
+     - In common mode a rising boost node lifts M1's gates through Cc, M1 lifts the inputs and M3
+       conducts less, so the boost node rises further. With a floating source only M4 and the
+       vdd resistors load this mode, and the differential k and ripple rows cannot see it.
+     - Possible oscillation
+     - The top deck's source is floating in common mode, and its ripple figure is the larger of
+       the differential and common-mode peak-to-peak output.
+     - ``top.ripple_mv`` (with ``top.ripple_cm_mv`` beside it)

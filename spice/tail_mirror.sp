@@ -1,0 +1,43 @@
+* tail_mirror: cascoded NMOS mirror from iref, both tails, VG1 replica, M2 gate bias, DAC feed
+
+.subckt tail_mirror vdd vss iref tailp tailn vg1 vbp idac
+
+* REFERENCE LEG
+* iref drops 270 mV across rc so that every bottom device sits about 0.18 V above vss
+xrc iref vb vss rppd w=0.5u l=52u b=0
+xmrc vb iref nx vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmrb nx vb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+
+* TAILS
+* 65 fingers of the reference unit give 650 uA a side
+xmtbp ntp vb vss vss sg13_lv_nmos w=130u l=0.5u ng=65
+xmtcp tailp iref ntp vss sg13_lv_nmos w=260u l=0.13u ng=130
+xmtbn ntn vb vss vss sg13_lv_nmos w=130u l=0.5u ng=65
+xmtcn tailn iref ntn vss sg13_lv_nmos w=260u l=0.13u ng=130
+
+* PMOS REFERENCE
+* one NMOS unit sinks 10 uA from the degenerated PMOS unit that sets vbp for M2
+xmpb npb vb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmpc vbp iref npb vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmpd vbp vbp spd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1
+xrpd vdd spd vss rppd w=0.5u l=31.5u b=0
+
+* VG1 REPLICA
+* M1 replica at M1's current density on rrep, whose PTAT drop stands for the tail's need
+* (both Vdsat and 50 mV of margin), so the input node rises with temperature as the tail needs
+xmgd vg1 vbp sgd vdd sg13_lv_pmos w=1.6u l=0.5u ng=2
+xrgd vdd sgd vss rppd w=1u l=31.5u b=0
+xm1r vg1 vg1 ny vss sg13_lv_nmos w=1.84u l=0.13u ng=2
+xrrep ny vss vss rppd w=1u l=100u b=0
+
+* DAC FEED
+* about 1 uA, sixteen DAC units, from a long PMOS on vbp
+xmdf idac vbp sdf vdd sg13_lv_pmos w=0.8u l=10u ng=1
+xrdf vdd sdf vss rppd w=0.5u l=31.5u b=0
+
+* WIRE LOADS
+xwvb vb vss cparasitic c=20f
+xwic iref vss cparasitic c=20f
+xwbp vbp vss cparasitic c=15f
+xwg1 vg1 vss cparasitic c=10f
+.ends tail_mirror
