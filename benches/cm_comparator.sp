@@ -1,11 +1,5 @@
 cm_comparator: decision delay, offset, kickback and supply current
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
-.include ../spice/cm_comparator.sp
-.temp 27
 .param vdd=1.2
 
 * SUPPLIES

@@ -1,33 +1,12 @@
 katcgboost bias DAC: output common mode against code, at DC
 
-* ANALOG TOP LEVEL
-* the top level with its calibration logic and comparator left out, so the code pins can be driven
-.subckt katcgboost_analog vdd vss inp inn outp outn iref code4 code3 code2 code1 code0
-xcore vdd vss inp inn outp outn vg1 vbias vbp sense cgab_core
-xtail vdd vss iref inp inn vg1 vbp idac tail_mirror
-xdac vdd vss idac vg1 vbias b4 b3 b2 b1 b0 b4n b3n b2n b1n b0n bias_dac
-xi4 b4n code4 vdd vss sg13g2_inv_1
-xb4 b4 b4n vdd vss sg13g2_inv_1
-xi3 b3n code3 vdd vss sg13g2_inv_1
-xb3 b3 b3n vdd vss sg13g2_inv_1
-xi2 b2n code2 vdd vss sg13g2_inv_1
-xb2 b2 b2n vdd vss sg13g2_inv_1
-xi1 b1n code1 vdd vss sg13g2_inv_1
-xb1 b1 b1n vdd vss sg13g2_inv_1
-xi0 b0n code0 vdd vss sg13g2_inv_1
-xb0 b0 b0n vdd vss sg13g2_inv_1
-xwsen sense vss cparasitic c=10f
-xwb4 b4 vss cparasitic c=8f
-xwb3 b3 vss cparasitic c=8f
-xwb2 b2 vss cparasitic c=8f
-xwb1 b1 vss cparasitic c=8f
-xwb0 b0 vss cparasitic c=8f
-xwn4 b4n vss cparasitic c=8f
-xwn3 b3n vss cparasitic c=8f
-xwn2 b2n vss cparasitic c=8f
-xwn1 b1n vss cparasitic c=8f
-xwn0 b0n vss cparasitic c=8f
-.ends katcgboost_analog
+.include spice/katcgboost.sp
+
+* TARGET
+vvcm vcm_ref 0 0.6
+
+* COMPARATOR IDLE
+xtck cmp_clk vdd 0 sg13g2_tielo
 
 * SUPPLY AND REFERENCE
 vsup vdd 0 {vdd}
@@ -60,7 +39,7 @@ rcode0 c0 code0 1k
 clp outp 0 50f
 cln outn 0 50f
 
-xdut vdd 0 inp inn outp outn iref code4 code3 code2 code1 code0 katcgboost_analog
+xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk above katcgboost_analog
 
 .control
 save v(outp) v(outn) v(xdut.vbias) v(xdut.vg1)

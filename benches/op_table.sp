@@ -1,53 +1,14 @@
 katcgboost operating point: devices of the core and the tail mirror at code 16
 
-* ANALOG TOP LEVEL
-* the top level with tie cells in place of the calibration logic, code 16 and the comparator idle
-.subckt katcgboost_analog vdd vss inp inn outp outn iref vcm_ref
-xcore vdd vss inp inn outp outn vg1 vbias vbp sense cgab_core
-xtail vdd vss iref inp inn vg1 vbp idac tail_mirror
-xdac vdd vss idac vg1 vbias b4 b3 b2 b1 b0 b4n b3n b2n b1n b0n bias_dac
-xcmp vdd vss sense vcm_ref cmp_clk above cm_comparator
+.include spice/katcgboost.sp
 
-* CODE
-xt4 code4 vdd vss sg13g2_tiehi
-xt3 code3 vdd vss sg13g2_tielo
-xt2 code2 vdd vss sg13g2_tielo
-xt1 code1 vdd vss sg13g2_tielo
-xt0 code0 vdd vss sg13g2_tielo
-xtck cmp_clk vdd vss sg13g2_tielo
-
-* DAC DRIVERS
-xi4 b4n code4 vdd vss sg13g2_inv_1
-xb4 b4 b4n vdd vss sg13g2_inv_1
-xi3 b3n code3 vdd vss sg13g2_inv_1
-xb3 b3 b3n vdd vss sg13g2_inv_1
-xi2 b2n code2 vdd vss sg13g2_inv_1
-xb2 b2 b2n vdd vss sg13g2_inv_1
-xi1 b1n code1 vdd vss sg13g2_inv_1
-xb1 b1 b1n vdd vss sg13g2_inv_1
-xi0 b0n code0 vdd vss sg13g2_inv_1
-xb0 b0 b0n vdd vss sg13g2_inv_1
-
-* WIRE LOADS
-xwsen sense vss cparasitic c=10f
-xwabv above vss cparasitic c=5f
-xwcck cmp_clk vss cparasitic c=5f
-xwc4 code4 vss cparasitic c=5f
-xwc3 code3 vss cparasitic c=5f
-xwc2 code2 vss cparasitic c=5f
-xwc1 code1 vss cparasitic c=5f
-xwc0 code0 vss cparasitic c=5f
-xwb4 b4 vss cparasitic c=8f
-xwb3 b3 vss cparasitic c=8f
-xwb2 b2 vss cparasitic c=8f
-xwb1 b1 vss cparasitic c=8f
-xwb0 b0 vss cparasitic c=8f
-xwn4 b4n vss cparasitic c=8f
-xwn3 b3n vss cparasitic c=8f
-xwn2 b2n vss cparasitic c=8f
-xwn1 b1n vss cparasitic c=8f
-xwn0 b0n vss cparasitic c=8f
-.ends katcgboost_analog
+* CODE 16 HELD BY TIE CELLS, COMPARATOR IDLE
+xt4 code4 vdd 0 sg13g2_tiehi
+xt3 code3 vdd 0 sg13g2_tielo
+xt2 code2 vdd 0 sg13g2_tielo
+xt1 code1 vdd 0 sg13g2_tielo
+xt0 code0 vdd 0 sg13g2_tielo
+xtck cmp_clk vdd 0 sg13g2_tielo
 
 * SUPPLY AND REFERENCES
 vsup vdd 0 {vdd}
@@ -70,7 +31,7 @@ ccn an inn 10p
 clp outp 0 50f
 cln outn 0 50f
 
-xdut vdd 0 inp inn outp outn iref vcm_ref katcgboost_analog
+xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk above katcgboost_analog
 
 * Device parameters are read by instance name, so under the sign-off tool this bench needs
 * --schematic, because extracted netlists renumber the devices.
@@ -105,7 +66,7 @@ foreach name m2p m2n m4p m4n
   echo "{$name}_vdsat = $&vdsat"
   echo "{$name}_margin = $&margin"
 end
-foreach name mtbp mtcp mtbn mtcn mrc mrb mpb mpc m1r
+foreach name mtbp mtcp mtbn mtcn mrc mrb mpb mqb mqc m1r
   let ids = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[ids]
   let vgs = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vgs]
   let vds = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vds]
@@ -117,7 +78,7 @@ foreach name mtbp mtcp mtbn mtcn mrc mrb mpb mpc m1r
   echo "{$name}_vdsat = $&vdsat"
   echo "{$name}_margin = $&margin"
 end
-foreach name mpd mgd mdf
+foreach name mpd mqd mgd mdf
   let ids = @n.xdut.xtail.x{$name}.nsg13_lv_pmos[ids]
   let vgs = @n.xdut.xtail.x{$name}.nsg13_lv_pmos[vgs]
   let vds = @n.xdut.xtail.x{$name}.nsg13_lv_pmos[vds]

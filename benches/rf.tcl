@@ -82,10 +82,15 @@ cdone done 0 5f
 xdut vdd 0 inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1 code0 katcgboost
 .control
 save v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 2n 11.6u 0 2n
-let last = length(v(done)) - 1
-echo "calibration_done $&v(done)[$&last]"
-echo "calibration_bits $&v(code4)[$&last] $&v(code3)[$&last] $&v(code2)[$&last] $&v(code1)[$&last] $&v(code0)[$&last]"
+tran 10n 11.6u 0 10n
+meas tran done_end find v(done) at=11.5u
+meas tran code4_end find v(code4) at=11.5u
+meas tran code3_end find v(code3) at=11.5u
+meas tran code2_end find v(code2) at=11.5u
+meas tran code1_end find v(code1) at=11.5u
+meas tran code0_end find v(code0) at=11.5u
+echo "calibration_done $&done_end"
+echo "calibration_bits $&code4_end $&code3_end $&code2_end $&code1_end $&code0_end"
 .endc
 .end
 } $root $root]
@@ -104,35 +109,22 @@ foreach level [list $b4 $b3 $b2 $b1 $b0] {
     lappend bits $bit
 }
 
-# HELD NETLIST
-# the logic's instance gives way to tie cells on the code lines, and cmp_clk is held low
-set top [readFile [file join $root spice katcgboost.sp]]
+# HELD CODE
+# tie cells hold the code found, and cmp_clk is held low so the comparator idles
 set ties {}
 foreach bit $bits index {4 3 2 1 0} {
-    if {$bit} {
-        append ties "xtie$index code$index vdd vss sg13g2_tiehi\n"
-    } else {
-        append ties "xtie$index code$index vdd vss sg13g2_tielo\n"
-    }
+    append ties "xtie$index code$index vdd 0 sg13g2_tie[expr {$bit ? {hi} : {lo}}]\n"
 }
-append ties "xtiedone done vdd vss sg13g2_tiehi\nxtieclk cmp_clk vdd vss sg13g2_tielo\n"
-if {![regsub {(?m)^xlogic .*$} $top [string trimright $ties] top]} {
-    puts stderr "rf: no xlogic instance in spice/katcgboost.sp"
-    exit 1
-}
-regsub {(?m)^\.include .*sar_cal.*$} $top {} top
-regsub -all {katcgboost\M} $top katcgboost_held top
-writeFile [file join $dir katcgboost_held.sp] $top
+append ties "xtieclk cmp_clk vdd 0 sg13g2_tielo\n"
 
 # SMALL-SIGNAL SESSION
 set source_dtemp [expr {16.85 - $temp}]
 set small "* rf small-signal session\n$common"
-append small [format {.include "%s"
+append small [format {.include "%s/spice/katcgboost.sp"
+%s
 vsup vdd 0 {vdd}
 iref vdd iref {10u*(%s+273.15)/298.15}
 vvcm vcm_ref 0 0.6
-vck clk 0 0
-vrs rst_n 0 0
 * port 1: floating 100 ohm source whose resistors are held at 290 K
 vrf sp sn dc 0 ac 1
 rsp sp ap 50 dtemp=%s
@@ -151,7 +143,7 @@ cqp bp outp 10p
 cqn bn outn 10p
 clp outp 0 50f
 cln outn 0 50f
-xdut vdd 0 inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1 code0 katcgboost_held
+xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk above katcgboost_analog
 .control
 op
 ac lin 11 2.40e9 2.50e9
@@ -161,7 +153,7 @@ setplot noise1
 write %s inoise_spectrum onoise_spectrum
 setplot noise2
 print all > %s
-} [file join $dir katcgboost_held.sp] $temp $source_dtemp $source_dtemp \
+} $root $ties $temp $source_dtemp $source_dtemp \
     [file join $dir band.raw] [file join $dir noise.raw] [file join $dir noise_table.txt]]
 set index 0
 foreach scale $c4Scales {

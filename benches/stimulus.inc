@@ -1,8 +1,8 @@
 * SUPPLY
-* ramps 0 to vdd in 1 us from a 0.2 ohm source with 100 pF of decoupling
+* ramps 0 to vdd in 1 us from a 0.2 ohm source
+* no decoupling capacitor: with 100 pF on vdd ngspice stalled at clock edges
 vsup vsrc 0 pwl(0 0 1u {vdd})
 rsup vsrc vdd 0.2
-cdec vdd 0 100p
 
 * REFERENCES
 * iref tracks absolute temperature and comes up with the supply

@@ -20,8 +20,9 @@ rfp sp 0 1g
 rfn sn 0 1g
 ccp ap inp 10p
 ccn an inn 10p
-* breakpoints every 10 ps during the tone only, so the 2.45 GHz carrier is resolved
-vgrid grid 0 pulse(0 1 {ttone} 10p 10p 10p 40p)
+* breakpoints every 40 ps (ten a carrier period) during the tone only; 25 ps moved the gain by
+* 0.07 dB and cost 35 s more
+vgrid grid 0 pulse(0 1 {ttone} 40p 40p 40p 160p)
 rgrid grid 0 1k
 
 * LOAD
@@ -39,9 +40,9 @@ xdut vdd 0 inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1
 
 .control
 save v(vdd) v(outp) v(outn) v(inp) v(inn) v(vcm_ref) v(done) v(rst_n) v(clk) i(vsup)
-+ v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.sense)
-+ v(xdut.xtail.vb) v(xdut.vbp) v(xdut.vg1) v(xdut.vbias)
-tran 2n 17.6u 0 2n
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xanalog.sense)
++ v(xdut.xanalog.xtail.vb) v(xdut.xanalog.vbp) v(xdut.xanalog.vg1) v(xdut.xanalog.vbias)
+tran 10n 17.6u 0 10n
 let vdd_final = v(vdd)[length(v(vdd))-1]
 meas tran t90 when v(vdd)=0.9*vdd_final rise=1
 meas tran t_rel when v(rst_n)=0.5*vdd_final rise=1
@@ -67,14 +68,16 @@ let power_mw = -1000*isup*vdd_final
 let cal_cycles = ceil((t_done - t_rel)/250n)
 
 * START-UP
-meas tran vb_rel find v(xdut.xtail.vb) at=8u
-meas tran vbp_rel find v(xdut.vbp) at=8u
-meas tran vg1_rel find v(xdut.vg1) at=8u
-let dev_vb = abs(v(xdut.xtail.vb)/vb_rel - 1)
-let dev_vbp = abs((vdd_final - v(xdut.vbp))/(vdd_final - vbp_rel) - 1)
-let dev_vg1 = abs(v(xdut.vg1)/vg1_rel - 1)
+meas tran vb_rel find v(xdut.xanalog.xtail.vb) at=8u
+meas tran vbp_rel find v(xdut.xanalog.vbp) at=8u
+meas tran vg1_rel find v(xdut.xanalog.vg1) at=8u
+let dev_vb = abs(v(xdut.xanalog.xtail.vb)/vb_rel - 1)
+let dev_vbp = abs((vdd_final - v(xdut.xanalog.vbp))/(vdd_final - vbp_rel) - 1)
+let dev_vg1 = abs(v(xdut.xanalog.vg1)/vg1_rel - 1)
 let dev_two = (dev_vb + dev_vbp + abs(dev_vb - dev_vbp))/2
-let dev_bias = (dev_two + dev_vg1 + abs(dev_two - dev_vg1))/2
+let dev_all = (dev_two + dev_vg1 + abs(dev_two - dev_vg1))/2
+* judged ahead of reset release only, since the code moves the bias legs after it
+let dev_bias = dev_all*(time lt 8u)
 meas tran t_bias when dev_bias=0.02 fall=last
 let startup_us = 0.5e6*(t_bias - t90 + abs(t_bias - t90))
 

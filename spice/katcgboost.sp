@@ -1,15 +1,13 @@
-* katcgboost: top level, the blocks, the calibration logic and the DAC drivers
+* katcgboost: top level, the analog blocks with their DAC drivers, and the calibration logic
 
-.subckt katcgboost vdd vss inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1 code0
+.subckt katcgboost_analog vdd vss inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0
++ cmp_clk above
 
 * ANALOG
 xcore vdd vss inp inn outp outn vg1 vbias vbp sense cgab_core
 xtail vdd vss iref inp inn vg1 vbp idac tail_mirror
 xdac vdd vss idac vg1 vbias b4 b3 b2 b1 b0 b4n b3n b2n b1n b0n bias_dac
 xcmp vdd vss sense vcm_ref cmp_clk above cm_comparator
-
-* CALIBRATION LOGIC
-xlogic vdd vss clk rst_n above code4 code3 code2 code1 code0 done cmp_clk sar_cal
 
 * DAC DRIVERS
 xi4 b4n code4 vdd vss sg13g2_inv_1
@@ -42,6 +40,12 @@ xwn3 b3n vss cparasitic c=8f
 xwn2 b2n vss cparasitic c=8f
 xwn1 b1n vss cparasitic c=8f
 xwn0 b0n vss cparasitic c=8f
+.ends katcgboost_analog
+
+.subckt katcgboost vdd vss inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1 code0
+xanalog vdd vss inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk above
++ katcgboost_analog
+xlogic vdd vss clk rst_n above code4 code3 code2 code1 code0 done cmp_clk sar_cal
 .ends katcgboost
 
 .include build/sar_cal/sar_cal.sp

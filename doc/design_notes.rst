@@ -1,0 +1,124 @@
+Design notes
+============
+
+katcgboost is the common-gate active-boost (CGAB) LNA of "A Low Power Inductorless LNA With
+Double Gm Enhancement in 130 nm CMOS" (sections III.A to III.F), built on the SG13G2 low-voltage
+devices. The main stage M1 is a common-gate pair. Its gate swing is boosted by the common-gate
+stage M3, whose gates are cross-coupled to the opposite input through C2, so each M1 sees about
+(1 + G) times its input with G near 2·gm3·R3. The boost output drives the opposite M1 gate through
+Cc, and C4 joins each boost node to the in-phase output. A 5-bit DAC moves tail current between
+M3 and M1 through the M3 gate bias, and a successive-approximation search sets it once at reset
+release so that the output common mode sits on the 0.6 V target.
+
+Every figure below names the run that made it. "Schematic" means the hand-written netlists with
+estimated wire loads; nothing is extracted yet.
+
+Operating point at typical
+--------------------------
+
+The table is from ``benches/op_table.sp`` and the scratch DC runs of the same netlist at code 16
+(tt, 1.2 V, 25 C, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Tail current a side
+     - 648 uA
+   * - M1 / M3 / M2 / M4 current
+     - 237 / 411 / 288 / 9 uA
+   * - Input node
+     - 0.335 V
+   * - Boost nodes
+     - 0.615 V
+   * - Outputs at code 16
+     - 0.606 V
+   * - Tail bottom VDS against Vdsat
+     - 0.169 / 0.148 V
+   * - Tail cascode VDS against Vdsat
+     - 0.167 / 0.139 V
+   * - vg1 / vbias / vbp
+     - 0.955 / 0.932 / about 0.28 V
+
+Main decisions and where they moved from the plan:
+
+- A resistor from vdd to each boost node (rv, 1.5 kohm) carries almost all of I3. M4 is a long,
+  weak PMOS (2/0.5 um, about 9 uA) that only holds the common mode of the boost nodes through R3
+  (7.9 kohm). With M4 carrying 250 uA its noise was the largest term (37% of the output noise).
+- The tail is 650 uA a side rather than 550 uA, which bought about 0.6 dB of noise figure and 1 dB
+  of gain for 0.24 mW. Supply power is 1.72 mW.
+- The VG1 replica is M1 at M1's current density stacked on an rppd whose PTAT drop stands for the
+  tail's need. A replica tail at the edge of saturation was tried first and put the real tail deep
+  in triode (see the failures below).
+- The DAC's dump side returns to vg1, so vg1 supplies the full scale at every code. With the dump
+  to vdd, vg1 and so the input node moved by about 40 mV across the code range.
+
+Calibration
+-----------
+
+``benches/dac_transfer.sp`` at typical (schematic) gives the output common mode against code.
+The step is 5.8 to 8.1 mV a code, largest near the ends, and the common mode crosses 0.6 V at
+code 16.7. At the corners the same bench was run once by hand on an earlier netlist (before the
+tail and DAC changes above) and the needed code was out of range at slow 125 C and fast -40 C.
+This is the main open item of the design (see Open items).
+
+The whole-circuit transient (``benches/top.sp``, schematic, typical, one core) calibrated to code
+16 in 12 cycles and ended 5.1 mV above the target, with 19.7 dB of transient gain at 2.45 GHz,
+1.72 mW and 0.06 mV of output ripple in the quiet window.
+
+Noise
+-----
+
+The rf bench writes the integrated noise of every device from ``.noise`` over 2.40 to 2.50 GHz.
+``scripts/noise_table.tcl`` turns it into shares of the output noise and F - 1 terms. The source
+resistors are held at 290 K, so the figure is the standard one at every corner.
+
+Noise figure at typical is 5.10 dB from the rf bench (schematic), against 5.5 dB at every corner
+and the 4.5 dB stretch goal. The table of the first cut, before the boost-load and tail changes
+(6.09 dB), was led by M1 (0.71), M3 (0.52), M2 (0.50), R3 (0.25), the tail (0.24), M2's
+degeneration (0.24) and rv (0.22).
+
+Run times
+---------
+
+- Top deck, typical, one core, 17.6 us: 2 min 33 s with breakpoints every 40 ps during the tone
+  and a 10 ns step limit elsewhere. The first 17.5 us take 78 s, the 100 ns tone the rest. With
+  25 ps breakpoints the run took 3 min 9 s and the gain moved by 0.07 dB.
+- rf bench, typical: 59 s (calibration transient to 11.6 us, then one small-signal session with
+  eleven AC sweeps and one noise run).
+- Comparator bench: about 20 s a corner. DAC transfer, operating point and core AC benches: under
+  3 s each.
+
+Design failures and fixes
+-------------------------
+
+- Tail in triode from the replica. The first VG1 replica stacked M1's replica on a tail replica
+  fed 10% below its saturated current, meant to sit at the edge of saturation. The soft triode
+  characteristic let it settle at 0.06 V, and the real tail followed at 0.07 V of VDS. The replica
+  tail was replaced by an rppd carrying the replica's PTAT current.
+- M1 replica at the wrong density. The replica ran at 7.5 uA/um against M1's 13 uA/um, so the input
+  node sat 46 mV low and the tail cascode had no margin. The replica was narrowed to M1's density.
+- VG1 feed in triode. The PMOS that feeds vg1 sat on the vbp mirror with 165 mV of degeneration and
+  had only 0.15 V left. It now has its own wide, lightly degenerated reference (vbq).
+- vbp leg cascode in triode. vbp sits near 0.28 V, too low for a cascoded NMOS leg, so that leg
+  has a single NMOS.
+- Common mode off-centre. After each change of the core the common mode at code 16 moved by 50 to
+  80 mV. M2's finger count (28 units of the vbp reference) sets it, and RB (15 kohm) sets a step of
+  about 7.5 mV.
+- DAC step too small. With RB at 5 kohm the step was 2.5 mV a code and the DAC covered 78 mV.
+- ngspice stalled at clock edges ("timestep too small", node vdd). It happened with 0.2 ns source
+  edges on the clock and with 100 pF on vdd behind 0.2 ohm. The benches use 0.5 ns source edges,
+  into kit buffers, and no decoupling capacitor.
+- Resistor temperature in ``.noise``. ngspice ignores a resistor's own ``temp`` in the noise
+  analysis (it used temp plus tnom), but honours ``dtemp``. The rf bench sets ``dtemp`` to
+  16.85 C less the corner temperature on the source resistors.
+- ngspice noise output. With ``.save`` lines the per-device noise disappears. The device totals
+  that ngspice prints for OSDI devices are wrong, so the noise table sums each device's parts.
+- ``>`` inside a ``.control`` expression is an output redirect. The benches use ``gt``.
+- Comparator hysteresis. With the NAND latch driven straight from the StrongARM, the latch's
+  state-dependent load held the old decision down to -5 mV. Two inverters on each side fixed it.
+- Comparator kickback. The input pair's channel charge, returned at reset, left 1 mV on the sense
+  node at the next decision. Same-area dummy devices switched in antiphase cut it to 0.2 mV.
+- Comparator offset. The first sizing gave 3 sigma of 9.1 mV, led by the 1 um2 latch NMOS. A 4 um2
+  latch NMOS, a weak tail and a 16 um2 input pair brought it to 4.7 mV (20 samples).

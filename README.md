@@ -1,0 +1,83 @@
+# katcgboost
+
+katcgboost is an inductorless, fully differential 2.45 GHz low-noise amplifier for the IEEE 802.15.4
+receiver of a wireless microcontroller, on IHP SG13G2. It is the common-gate active-boost (CGAB)
+LNA of "A Low Power Inductorless LNA With Double Gm Enhancement in 130 nm CMOS": a common-gate
+main stage whose gate swing is boosted by a second, capacitively cross-coupled common-gate stage,
+with a neutralizing capacitor between the two stages' outputs. A one-shot successive-approximation
+calibration at reset release centres the output common mode on a 0.6 V target. Every circuit is
+hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. The
+calibration logic is SystemVerilog, synthesised onto the kit's standard cells and simulated at
+transistor level with the analog blocks.
+
+```
+            vdd                                  vdd
+             |                                    |
+   inp ---+--+-- M3 gates (C2, cross) --+    M2 loads, R1, Rcm ---- outp
+          |      boost stage M3, M4 ----+--- Cc ---> M1 gates       outn
+   inn ---+      boost nodes v3p/v3n ---+--- C4 ---> outp/outn        |
+          |                                 main stage M1 -----------+
+      tail_mirror (cascoded, iref)                                    |
+          |  vg1 replica, vbp, DAC feed                    sense resistors
+          |                                                           |
+      bias_dac (5 bit, RB) <--- code[4:0] <--- sar_cal <--- cm_comparator <- vcm_ref
+                                              clk, rst_n       (StrongARM)
+```
+
+## Results
+
+Every figure is from the schematic with estimated wire loads (no layout is extracted yet), from
+`signoff run signoff/katcgboost.toml` at the typical corner (tt, 1.20 V, 25 C) unless the row says
+otherwise. The rows that are not met at every corner are listed in `signoff/pending`.
+
+| Row | Limit | Typical | Run |
+|---|---|---|---|
+| Whole-circuit transient gain at 2.45 GHz | at least 15 dB | 19.6 dB | top deck |
+| Differential gain at 2.45 GHz | at least 15 dB | 19.7 dB | rf bench |
+| Noise figure against 100 ohm at 290 K | at most 5.5 dB | 5.1 dB | rf bench |
+| Worst S11, 2.40 to 2.50 GHz | at most -8 dB | -19.0 dB | rf bench |
+| Least Rollett k, 0.1 to 10 GHz, five C4 values | above 1 | 4.29 | rf bench |
+| Output common mode from target after calibration | at most 25 mV | 4.1 mV | top deck |
+| Cycles from reset release to done | at most 32 | 12 | top deck |
+| Supply power | at most 2.0 mW | 1.74 mW | top deck |
+| Start-up of the bias legs | at most 5 us | 0.07 us | top deck |
+| Output ripple in the quiet window | at most 5 mV | 0.06 mV | top deck |
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, ground |
+| inp, inn | in | RF input, 100 ohm differential, biased inside (the source is AC-coupled) |
+| outp, outn | out | RF output, 50 fF load a side, common mode 0.6 V after calibration |
+| iref | in | 10 uA reference current proportional to absolute temperature, sunk by the tail mirror |
+| vcm_ref | in | 0.6 V common-mode target |
+| clk | in | 4 MHz clock |
+| rst_n | in | active low; its release starts the calibration |
+| done | out | high once the code is held |
+| code[4:0] | out | calibrated DAC code, for test |
+
+## Set-up and use
+
+The project needs, on PATH: `signoff` (the sign-off command of this machine, which judges every
+row of the specification and prints the verdict as its last line), ngspice 45 with the kit's OSDI
+models, Yosys with `read_slang`, and `tclsh` 8.6 with tcllib. The kit is found under `PDK_ROOT`
+(default `/opt/pdk`). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is on the pending list.
+
+    make signoff    # builds the logic netlist, then signoff run on each configuration in signoff/
+    make test       # the tcltest suite of the measurement scripts
+
+`bash .ci/run` installs tcllib, builds, runs both, and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and the top level `katcgboost.sp` |
+| rtl/ | `sar_cal.sv`, the successive-approximation search |
+| scripts/ | synthesis and netlist scripts, the raw-file reader, S-parameter, Rollett k and noise extraction |
+| benches/ | the top deck, the rf command bench and the block benches |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tcltest suite, with its own cases in tests/cases/ |
+| doc/ | design notes and the design review |
