@@ -108,8 +108,15 @@ Design failures and fixes
   about 7.5 mV.
 - DAC step too small. With RB at 5 kohm the step was 2.5 mV a code and the DAC covered 78 mV.
 - ngspice stalled at clock edges ("timestep too small", node vdd). It happened with 0.2 ns source
-  edges on the clock and with 100 pF on vdd behind 0.2 ohm. The benches use 0.5 ns source edges,
-  into kit buffers, and no decoupling capacitor.
+  edges on the clock and with 100 pF on vdd behind 0.2 ohm, and with 0.5 ns edges in 9 of the 20
+  mismatch runs of the first whole sign-off. Removing the comparator did not cure it, and stopping
+  the clock did, so the standard cells at the clock edges are the place. The benches now drive the
+  kit clock buffer with 2 ns source edges and put no decoupling capacitor on vdd; the buffer
+  sharpens the edge that the logic sees.
+- Tie cell in the logic. The reset synchronizer sampled a constant, which synthesis tied with
+  sg13g2_tiehi. Its diode node floats at low supply, and ngspice stopped during the supply ramp
+  in slow -40 C mismatch runs. The first stage now samples rst_n itself, and the netlist has no
+  tie cell.
 - Resistor temperature in ``.noise``. ngspice ignores a resistor's own ``temp`` in the noise
   analysis (it used temp plus tnom), but honours ``dtemp``. The rf bench sets ``dtemp`` to
   16.85 C less the corner temperature on the source resistors.

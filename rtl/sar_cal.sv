@@ -14,9 +14,11 @@ module sar_cal (
   logic [4:0] trial;
 
   // RESET SYNCHRONIZER
+  // The first stage samples rst_n rather than a constant, so the netlist needs no tie cell. The
+  // tie cell's diode node floats at low supply and stalled ngspice during the supply ramp.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
+    else        reset_sync <= {reset_sync[0], rst_n};
 
   assign reset_n = reset_sync[1];
 
