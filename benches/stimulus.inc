@@ -1,8 +1,8 @@
 * SUPPLY
-* ramps 0 to vdd in 1 us from a 0.2 ohm source
-* no decoupling capacitor: with 100 pF on vdd ngspice stalled at clock edges
-vsup vsrc 0 pwl(0 0 1u {vdd})
-rsup vsrc vdd 0.2
+* ramps 0 to vdd in 1 us; the source drives vdd directly, because a resistive supply node was
+* where ngspice stalled most often at clock edges
+vsup vdd 0 pwl(0 0 1u {vdd})
+vramp vsrc 0 pwl(0 0 1u {vdd})
 
 * REFERENCES
 * iref tracks absolute temperature and comes up with the supply
@@ -14,8 +14,8 @@ cvcm vcm_ref 0 0.2p
 
 * CLOCK AND RESET
 * both come through kit buffers for real edges; rst_n is released a quarter period after a rising edge
-* 0.5 ns source edges: with 0.2 ns the logic and comparator stalled ngspice at a clock edge
-vck ck_src 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
+* 2 ns source edges: sharper ones stalled ngspice at clock edges, and the buffers restore the edge
+vck ck_src 0 pulse(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
 xck clk ck_src vdd 0 sg13g2_buf_1
-vrs rs_src 0 pwl(0 0 {trel} 0 {trel+0.5n} {vdd})
+vrs rs_src 0 pwl(0 0 {trel} 0 {trel+2n} {vdd})
 xrs rst_n rs_src vdd 0 sg13g2_buf_1

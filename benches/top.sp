@@ -93,7 +93,8 @@ echo "cal_cycles = $&cal_cycles"
 echo "power_mw = $&power_mw"
 echo "startup_us = $&startup_us"
 echo "ripple_mv = $&ripple_mv"
-echo "ripple_cm_mv = $&ripple_cm"
+let ripple_cm_mv = 1000*ripple_cm
+echo "ripple_cm_mv = $&ripple_cm_mv"
 echo "code = $&code_final"
 echo "vocm_v = $&vocm_avg"
 .endc

@@ -54,6 +54,58 @@ Main decisions and where they moved from the plan:
 - The DAC's dump side returns to vg1, so vg1 supplies the full scale at every code. With the dump
   to vdd, vg1 and so the input node moved by about 40 mV across the code range.
 
+Corners
+-------
+
+The first whole sign-off of this netlist (schematic, nominal runs) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain, rf (dB)
+     - NF (dB)
+     - S11 (dB)
+     - k min
+     - CM error (mV)
+   * - tt, 1.20 V, 25 C
+     - 16
+     - 19.7
+     - 5.10
+     - -19.0
+     - 4.29
+     - 4.4
+   * - ss, 1.08 V, 125 C
+     - 0
+     - 3.7
+     - 9.63
+     - -2.2
+     - 1.65
+     - 357
+   * - ff, 1.32 V, -40 C
+     - 31
+     - 18.3
+     - 5.07
+     - -32.7
+     - 6.83
+     - 221
+   * - ss, 1.08 V, -40 C
+     - 8
+     - 18.6
+     - 4.58
+     - -26.5
+     - 5.78
+     - 3.1
+
+At slow and hot the input node falls to about 0.19 V, the outputs to 0.27 V and vbp to 0.11 V, so
+the vbp leg leaves saturation, M2 no longer follows the PTAT tail, and M1 and M3 go into triode.
+The DAC then has almost no effect. At fast and cold the needed code lies above 31. Both follow
+from the output common mode being a small difference of large PTAT currents across a fixed
+resistor, which the five bits cannot cover over temperature. Closing these corners needs the M2
+current referred to the resistors (a V/R term) rather than to the PTAT reference alone, and more
+headroom in the vbp leg.
+
 Calibration
 -----------
 
@@ -109,10 +161,12 @@ Design failures and fixes
 - DAC step too small. With RB at 5 kohm the step was 2.5 mV a code and the DAC covered 78 mV.
 - ngspice stalled at clock edges ("timestep too small", node vdd). It happened with 0.2 ns source
   edges on the clock and with 100 pF on vdd behind 0.2 ohm, and with 0.5 ns edges in 9 of the 20
-  mismatch runs of the first whole sign-off. Removing the comparator did not cure it, and stopping
-  the clock did, so the standard cells at the clock edges are the place. The benches now drive the
-  kit clock buffer with 2 ns source edges and put no decoupling capacitor on vdd; the buffer
-  sharpens the edge that the logic sees.
+  mismatch runs of the first whole sign-off. Stopping the clock cured it and removing the
+  comparator did not, so the standard cells at the clock edges are the place. Of the remedies
+  tried on six failing samples (rshunt, itl4, gmin, abstol, trap, first-order Gear, KLU, a
+  time-only iref source, slower clock edges, an ideal supply), none cured every sample. The
+  benches now drive vdd directly from the source and the kit clock buffer with 2 ns source edges,
+  which passed four of the six. The rest stay as misses of the mismatch rows.
 - Tie cell in the logic. The reset synchronizer sampled a constant, which synthesis tied with
   sg13g2_tiehi. Its diode node floats at low supply, and ngspice stopped during the supply ramp
   in slow -40 C mismatch runs. The first stage now samples rst_n itself, and the netlist has no

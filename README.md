@@ -27,21 +27,26 @@ transistor level with the analog blocks.
 ## Results
 
 Every figure is from the schematic with estimated wire loads (no layout is extracted yet), from
-`signoff run signoff/katcgboost.toml` at the typical corner (tt, 1.20 V, 25 C) unless the row says
-otherwise. The rows that are not met at every corner are listed in `signoff/pending`.
+one `signoff run signoff/katcgboost.toml` of this revision. The top deck is the whole circuit in
+transient with the logic acting; the rf bench calibrates, holds the code with tie cells and runs
+`.ac` and `.noise`. Rows that are not met at every corner stand in `signoff/pending`.
 
-| Row | Limit | Typical | Run |
-|---|---|---|---|
-| Whole-circuit transient gain at 2.45 GHz | at least 15 dB | 19.6 dB | top deck |
-| Differential gain at 2.45 GHz | at least 15 dB | 19.7 dB | rf bench |
-| Noise figure against 100 ohm at 290 K | at most 5.5 dB | 5.1 dB | rf bench |
-| Worst S11, 2.40 to 2.50 GHz | at most -8 dB | -19.0 dB | rf bench |
-| Least Rollett k, 0.1 to 10 GHz, five C4 values | above 1 | 4.29 | rf bench |
-| Output common mode from target after calibration | at most 25 mV | 4.1 mV | top deck |
-| Cycles from reset release to done | at most 32 | 12 | top deck |
-| Supply power | at most 2.0 mW | 1.74 mW | top deck |
-| Start-up of the bias legs | at most 5 us | 0.07 us | top deck |
-| Output ripple in the quiet window | at most 5 mV | 0.06 mV | top deck |
+| Row | Limit | Typical | Worst corner | Run |
+|---|---|---|---|---|
+| Whole-circuit transient gain at 2.45 GHz | at least 15 dB | 19.6 dB | 3.6 dB, slow 125 C | top deck |
+| Differential gain at 2.45 GHz | at least 15 dB | 19.7 dB | 3.7 dB, slow 125 C | rf bench |
+| Noise figure against 100 ohm at 290 K | at most 5.5 dB | 5.10 dB | 9.6 dB, slow 125 C | rf bench |
+| Worst S11, 2.40 to 2.50 GHz | at most -8 dB | -19.0 dB | -2.2 dB, slow 125 C | rf bench |
+| Least Rollett k, 0.1 to 10 GHz, five C4 values | above 1 | 4.29 | 1.65, slow 125 C | rf bench |
+| Output common mode from target after calibration | at most 25 mV | 4.4 mV | 357 mV, slow 125 C | top deck |
+| Cycles from reset release to done | at most 32 | 12 | 12 | top deck |
+| Supply power | at most 2.0 mW | 1.74 mW | (typical only) | top deck |
+| Start-up of the bias legs | at most 5 us | 0.07 us | 0.10 us, fast -40 C | top deck |
+| Output ripple in the quiet window | at most 5 mV | below 0.001 mV | below 0.001 mV | top deck |
+
+The slow, hot corner (ss, 1.08 V, 125 C) is not yet closed: M1 and M3 leave saturation and the
+calibration cannot reach the target there. At fast and cold the DAC runs out of range (code 31).
+The other corners meet every row run so far.
 
 ## Ports
 
