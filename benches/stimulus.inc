@@ -14,8 +14,8 @@ cvcm vcm_ref 0 0.2p
 
 * CLOCK AND RESET
 * both come through kit buffers for real edges; rst_n is released a quarter period after a rising edge
-* 2 ns source edges: sharper ones stalled ngspice at clock edges, and the buffers restore the edge
-vck ck_src 0 pulse(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
+* 0.5 ns source edges: 0.2 ns stalled ngspice at clock edges, and 2 ns cost a third more run time
+vck ck_src 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
 xck clk ck_src vdd 0 sg13g2_buf_1
-vrs rs_src 0 pwl(0 0 {trel} 0 {trel+2n} {vdd})
+vrs rs_src 0 pwl(0 0 {trel} 0 {trel+0.5n} {vdd})
 xrs rst_n rs_src vdd 0 sg13g2_buf_1

@@ -127,16 +127,70 @@ The rf bench writes the integrated noise of every device from ``.noise`` over 2.
 resistors are held at 290 K, so the figure is the standard one at every corner.
 
 Noise figure at typical is 5.10 dB from the rf bench (schematic), against 5.5 dB at every corner
-and the 4.5 dB stretch goal. The table of the first cut, before the boost-load and tail changes
-(6.09 dB), was led by M1 (0.71), M3 (0.52), M2 (0.50), R3 (0.25), the tail (0.24), M2's
+and the 4.5 dB stretch goal. The per-device table below is from the same sign-off run (schematic,
+nominal, code held at the calibrated value). The first cut, before the boost-load and tail
+changes, gave 6.09 dB, led by M1 (0.71), M3 (0.52), M2 (0.50), R3 (0.25), the tail (0.24), M2's
 degeneration (0.24) and rv (0.22).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - F - 1, typical
+     - F - 1, slow 125 C
+   * - M3
+     - 0.53
+     - 0.06
+   * - M1
+     - 0.42
+     - 5.48
+   * - M2
+     - 0.32
+     - 1.16
+   * - Tail, bottom device
+     - 0.32
+     - 0.46
+   * - rv (boost-node resistors)
+     - 0.23
+     - 0.07
+   * - M2 degeneration
+     - 0.15
+     - 0.51
+   * - R1
+     - 0.09
+     - 0.33
+   * - Tail cascode, R3, M4, the rest
+     - 0.16
+     - 0.12
+   * - Total F - 1 (NF)
+     - 2.24 (5.10 dB)
+     - 8.18 (9.63 dB)
+
+Against the plan's budget, M3 and M1 are near their shares, while M2 with its degeneration (0.47
+against 0.2) and the tail (0.37 against 0.3) are over it. At slow and hot M1 is in triode, its
+gain collapses and its noise is no longer suppressed by the boost. The resistors were checked to
+make noise in ``.noise`` (rv, R1, R3 and the degeneration resistors all appear).
+
+Common-mode loop
+----------------
+
+With the source floating in common mode, a rising boost node lifts the M1 gates through Cc and
+can reinforce itself through the inputs. ``benches/cm_loop.sp`` holds code 16, kicks both inputs
+with 20 uA for 2 ns and watches the common mode of the boost nodes. The kick gives 6.7 to 10.4 mV
+and has decayed to 0.06 to 0.1% of it after 200 ns at all four corners (sign-off tool's sim of
+that bench, schematic). The loop gain itself is not yet computed. The resistors from vdd load the
+boost nodes with about 0.7 mS each, which is more than the review case assumed.
+
+The same bench shows how far the boost nodes move with the corner: 0.25 V at slow and hot,
+0.62 V at typical and 0.91 V at fast and cold, because rv carries the PTAT current of M3. At slow
+and hot this leaves M3 in triode, which is part of that corner's failure.
 
 Run times
 ---------
 
-- Top deck, typical, one core, 17.6 us: 2 min 33 s with breakpoints every 40 ps during the tone
-  and a 10 ns step limit elsewhere. The first 17.5 us take 78 s, the 100 ns tone the rest. With
-  25 ps breakpoints the run took 3 min 9 s and the gain moved by 0.07 dB.
+- Top deck, typical, one core, 17.6 us: 2 min 42 s, with breakpoints every 40 ps during the tone
+  and a 10 ns step limit elsewhere. The first 17.5 us take 78 s and the 100 ns tone the rest. With
+  25 ps breakpoints an earlier netlist took 35 s more and its gain moved by 0.07 dB.
 - rf bench, typical: 59 s (calibration transient to 11.6 us, then one small-signal session with
   eleven AC sweeps and one noise run).
 - Comparator bench: about 20 s a corner. DAC transfer, operating point and core AC benches: under
@@ -164,9 +218,10 @@ Design failures and fixes
   mismatch runs of the first whole sign-off. Stopping the clock cured it and removing the
   comparator did not, so the standard cells at the clock edges are the place. Of the remedies
   tried on six failing samples (rshunt, itl4, gmin, abstol, trap, first-order Gear, KLU, a
-  time-only iref source, slower clock edges, an ideal supply), none cured every sample. The
-  benches now drive vdd directly from the source and the kit clock buffer with 2 ns source edges,
-  which passed four of the six. The rest stay as misses of the mismatch rows.
+  time-only iref source, 2 ns clock edges, an ideal supply), none cured every sample. The
+  benches now drive vdd directly from the source, and the clock buffer keeps 0.5 ns source edges,
+  since 2 ns edges cost 34 s of the top deck's run time for no gain in the count of failing runs.
+  The failing runs stay as misses of the mismatch rows.
 - Tie cell in the logic. The reset synchronizer sampled a constant, which synthesis tied with
   sg13g2_tiehi. Its diode node floats at low supply, and ngspice stopped during the supply ramp
   in slow -40 C mismatch runs. The first stage now samples rst_n itself, and the netlist has no

@@ -87,4 +87,5 @@ plan added two cases (C1, C2). Results of the runs are in the design notes.
      - Possible oscillation
      - The top deck's source is floating in common mode, and its ripple figure is the larger of
        the differential and common-mode peak-to-peak output.
-     - ``top.ripple_mv`` (with ``top.ripple_cm_mv`` beside it)
+     - ``top.ripple_mv`` (with ``top.ripple_cm_mv`` beside it), and ``benches/cm_loop.sp``, a
+       common-mode kick with the source floating
