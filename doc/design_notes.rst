@@ -41,6 +41,12 @@ The table is from ``benches/op_table.sp`` and the scratch DC runs of the same ne
    * - vg1 / vbias / vbp
      - 0.955 / 0.932 / about 0.28 V
 
+``benches/op_table.sp`` (sign-off tool's sim with ``--schematic``, typical) gives the margins
+above Vdsat: M1 94 mV, M3 113 mV, M2 93 mV, the tail bottom 21 mV and cascode 28 mV (49 mV for the
+stack), and the vg1 feed PMOS is 36 mV into triode. M1, M2 and the tail stack are just short of
+the plan's floors, and the feed PMOS only sets the replica current less exactly. They are on the
+pending list.
+
 Main decisions and where they moved from the plan:
 
 - A resistor from vdd to each boost node (rv, 1.5 kohm) carries almost all of I3. M4 is a long,
@@ -115,9 +121,9 @@ code 16.7. At the corners the same bench was run once by hand on an earlier netl
 tail and DAC changes above) and the needed code was out of range at slow 125 C and fast -40 C.
 This is the main open item of the design (see Open items).
 
-The whole-circuit transient (``benches/top.sp``, schematic, typical, one core) calibrated to code
-16 in 12 cycles and ended 5.1 mV above the target, with 19.7 dB of transient gain at 2.45 GHz,
-1.72 mW and 0.06 mV of output ripple in the quiet window.
+The whole-circuit transient (``benches/top.sp``, sign-off run, schematic, typical) calibrated to
+code 16 in 12 cycles and ended 4.4 mV above the target, with 19.6 dB of transient gain at
+2.45 GHz and 1.74 mW. The three typical mismatch samples that finished ended 3.3 to 10.1 mV off.
 
 Noise
 -----
