@@ -115,15 +115,57 @@ headroom in the vbp leg.
 Calibration
 -----------
 
-``benches/dac_transfer.sp`` at typical (schematic) gives the output common mode against code.
-The step is 5.8 to 8.1 mV a code, largest near the ends, and the common mode crosses 0.6 V at
-code 16.7. At the corners the same bench was run once by hand on an earlier netlist (before the
+``benches/dac_transfer.sp`` (sign-off tool's sim, schematic, typical) gives the output common
+mode against code. The step is 6.2 to 8.5 mV a code, smallest at the 15 to 16 carry, and the
+common mode crosses 0.6 V at code 16.7, so the needed code is 17. vg1 no longer moves with the
+code (0.1 mV), and vbias spans 45.5 mV over the range. At the corners the same bench was run once by hand on an earlier netlist (before the
 tail and DAC changes above) and the needed code was out of range at slow 125 C and fast -40 C.
 This is the main open item of the design (see Open items).
 
 The whole-circuit transient (``benches/top.sp``, sign-off run, schematic, typical) calibrated to
 code 16 in 12 cycles and ended 4.4 mV above the target, with 19.6 dB of transient gain at
 2.45 GHz and 1.74 mW. The three typical mismatch samples that finished ended 3.3 to 10.1 mV off.
+
+Timeline of the top deck
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Event (typical, sign-off run)
+   * - 0 to 1 us
+     - supply and iref ramp; the bias legs are within 2% 0.07 us after vdd reaches 90%
+   * - 8.06 us
+     - rst_n released, a quarter period after a clock edge
+   * - 8.25 to 8.5 us
+     - two synchronizer edges; the search starts at mid-scale
+   * - 11.0 us
+     - done rises, 12 cycles after release, code held, comparator clock off
+   * - 16.5 to 17.5 us
+     - quiet window for common mode, ripple and supply power
+   * - 17.5 to 17.6 us
+     - -50 dBm tone at 2.45 GHz; gain from the last 40 ns
+
+Small signal of the core
+------------------------
+
+``benches/core_ac.sp`` (sign-off tool's sim, schematic, typical, code 16) holds the core with its
+bias and looks inside it:
+
+- Gain 19.7 dB at 2.45 GHz, peak 30.8 dB at low frequency, 3 dB down at 0.92 GHz. The gain at
+  2.45 GHz is set by the output-node capacitance.
+- Differential input impedance 81.2 - j6.8 ohm (S11 -19.1 dB), above the 65 to 75 ohm the plan
+  aimed at, so about 1 dB of gain is left on the table (R5).
+- Boost gain 5.8 (15.2 dB) at 2.45 GHz, with the boost node 3 dB down at 3.09 GHz, above the
+  plan's 2.5 GHz (R7).
+- The M1 gate sees 0.925 of the boost swing across Cc (R6).
+- Gain with 25, 50 and 75 fF a side: 21.8, 19.7 and 18.0 dB (R5).
+- Gain from the pins does not depend on the source resistance. From the source voltage it is
+  14.3, 12.7 and 11.4 dB with 35, 50 and 65 ohm a side.
+
+Junction areas are left to the kit's sg13_lv subcircuits, which fill as, ad, ps and pd from w, l
+and ng. No device shares diffusion with another yet, so none gives its own.
 
 Noise
 -----
