@@ -1,5 +1,3 @@
-# rf bench: calibrate by the logic, hold the code with tie cells, then .ac and .noise in one session
-
 set root [pwd]
 source [file join $root scripts rawfile.tcl]
 source [file join $root scripts rfmeas.tcl]

@@ -53,7 +53,8 @@ Main decisions and where they moved from the plan:
   weak PMOS (2/0.5 um, about 9 uA) that only holds the common mode of the boost nodes through R3
   (7.9 kohm). With M4 carrying 250 uA its noise was the largest term (37% of the output noise).
 - The tail is 650 uA a side rather than 550 uA, which bought about 0.6 dB of noise figure and 1 dB
-  of gain for 0.24 mW. Supply power is 1.72 mW.
+  of gain in the core runs with ideal bias, for 0.24 mW. Supply power is 1.74 mW in the sign-off
+  run.
 - The VG1 replica is M1 at M1's current density stacked on an rppd whose PTAT drop stands for the
   tail's need. A replica tail at the edge of saturation was tried first and put the real tail deep
   in triode (see the failures below).
@@ -63,7 +64,7 @@ Main decisions and where they moved from the plan:
 Corners
 -------
 
-The first whole sign-off of this netlist (schematic, nominal runs) gave:
+The last sign-off run of this netlist (schematic, nominal runs) gave:
 
 .. list-table::
    :header-rows: 1

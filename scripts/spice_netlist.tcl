@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/spice_netlist.tcl NETLIST.json OUT.sp [TOP]
-
 package require json
 
 proc fail {message} {

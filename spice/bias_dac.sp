@@ -1,13 +1,11 @@
-* bias_dac: 5-bit binary-weighted current-steering DAC with dump branch, and RB
-
 .subckt bias_dac vdd vss idac vg1 vbias b4 b3 b2 b1 b0 b4n b3n b2n b1n b0n
 
 * RB
-* 15 kohm turns about 70 nA a code into about 1 mV on the M3 gates
+* 15 kohm turns about 75 nA a code into about 1.1 mV on the M3 gates
 xrb vg1 vbias vss rppd w=1u l=57u b=0
 
 * UNIT DIODE
-* sixteen 4 um long units carry the feed, so one unit is about 60 nA
+* sixteen 4 um long units carry the 1.2 uA feed, so one unit is about 75 nA
 xmd idac idac vss vss sg13_lv_nmos w=16u l=4u ng=16
 
 * CURRENT UNITS

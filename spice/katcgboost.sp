@@ -1,5 +1,3 @@
-* katcgboost: top level, the analog blocks with their DAC drivers, and the calibration logic
-
 .subckt katcgboost_analog vdd vss inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0
 + cmp_clk above
 

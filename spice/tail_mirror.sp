@@ -1,5 +1,3 @@
-* tail_mirror: cascoded NMOS mirror from iref, both tails, VG1 replica, M2 gate bias, DAC feed
-
 .subckt tail_mirror vdd vss iref tailp tailn vg1 vbp idac
 
 * REFERENCE LEG
