@@ -6,7 +6,7 @@ BUILD := build
 LOGIC := $(BUILD)/sar_cal
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic test signoff clean
+.PHONY: all logic tools test signoff clean
 
 all: logic
 
@@ -18,10 +18,14 @@ $(LOGIC)/sar_cal.json: rtl/sar_cal.sv scripts/synth_sar_cal.tcl
 $(LOGIC)/sar_cal.sp: $(LOGIC)/sar_cal.json scripts/spice_netlist.tcl
 	tclsh scripts/spice_netlist.tcl $< $@
 
-test:
+# tcllib carries the complex arithmetic of the known-network tests
+tools:
+	@dpkg -s tcllib >/dev/null 2>&1 || (apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcllib)
+
+test: tools
 	tclsh tests/all.tcl
 
-signoff: all
+signoff: tools all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

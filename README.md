@@ -70,10 +70,10 @@ models, Yosys with `read_slang`, and `tclsh` 8.6 with tcllib. The kit is found u
 (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
-    make signoff    # builds the logic netlist, then signoff run on each configuration in signoff/
-    make test       # the tcltest suite of the measurement scripts
+    make signoff    # installs tcllib if missing, builds the logic netlist, then signoff run on each configuration
+    make test       # installs tcllib if missing, then the tcltest suite of the measurement scripts
 
-`bash .ci/run` installs tcllib, builds, runs both, and prints `signoff/pending`.
+`bash .ci/run` runs both from a clean clone and prints `signoff/pending`.
 
 ## Layout of the repository
 
