@@ -1,35 +1,8 @@
 katcgboost core: small-signal gain, input impedance and boost path at code 16
 
 .include spice/katcgboost.sp
-
-* TARGET
-vvcm vcm_ref 0 0.6
-
-* CODE 16 HELD BY TIE CELLS, COMPARATOR IDLE
-xt4 code4 vdd 0 sg13g2_tiehi
-xt3 code3 vdd 0 sg13g2_tielo
-xt2 code2 vdd 0 sg13g2_tielo
-xt1 code1 vdd 0 sg13g2_tielo
-xt0 code0 vdd 0 sg13g2_tielo
-xtck cmp_clk vdd 0 sg13g2_tielo
-
-* SUPPLY AND REFERENCE
-vsup vdd 0 {vdd}
-biref vdd iref i={10u*(temper+273.15)/298.15}
-
-* RF SOURCE
-* floating 100 ohm source, AC-coupled, common mode open but for 1 Gohm
-vrf sp sn dc 0 ac 1
-rsp sp ap 50
-rsn sn an 50
-rfp sp 0 1g
-rfn sn 0 1g
-ccp ap inp 10p
-ccn an inn 10p
-
-* LOAD
-clp outp 0 50f
-cln outn 0 50f
+.include benches/held_bias.inc
+.include benches/code16.inc
 
 xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk above katcgboost_analog
 

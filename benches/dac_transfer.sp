@@ -1,26 +1,7 @@
 katcgboost bias DAC: output common mode against code, at DC
 
 .include spice/katcgboost.sp
-
-* TARGET
-vvcm vcm_ref 0 0.6
-
-* COMPARATOR IDLE
-xtck cmp_clk vdd 0 sg13g2_tielo
-
-* SUPPLY AND REFERENCE
-vsup vdd 0 {vdd}
-biref vdd iref i={10u*(temper+273.15)/298.15}
-
-* RF SOURCE
-* floating 100 ohm source, AC-coupled, common mode open but for 1 Gohm
-vrf sp sn dc 0
-rsp sp ap 50
-rsn sn an 50
-rfp sp 0 1g
-rfn sn 0 1g
-ccp ap inp 10p
-ccn an inn 10p
+.include benches/held_bias.inc
 
 * CODE
 * each pin driven from a 1 kohm source, so the kit inverters see a real driver
@@ -34,10 +15,6 @@ rcode3 c3 code3 1k
 rcode2 c2 code2 1k
 rcode1 c1 code1 1k
 rcode0 c0 code0 1k
-
-* LOAD
-clp outp 0 50f
-cln outn 0 50f
 
 xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk above katcgboost_analog
 

@@ -281,6 +281,12 @@ Design failures and fixes
 - ngspice noise output. With ``.save`` lines the per-device noise disappears. The device totals
   that ngspice prints for OSDI devices are wrong, so the noise table sums each device's parts.
 - ``>`` inside a ``.control`` expression is an output redirect. The benches use ``gt``.
+- Bench faults met on the way. The rf bench's first calibration deck echoed a whole vector
+  instead of its last value, so it never saw done rise; it now reads the code pins with
+  ``meas ... find at``. The top deck printed ``ripple_cm_mv`` in volts under a millivolt name. The
+  operating-point bench still named a device that the tail mirror had lost. All three are fixed,
+  and the block benches now share the held code and the bench sources (``benches/code16.inc``,
+  ``benches/held_bias.inc``) so that they cannot drift apart.
 - Comparator hysteresis. With the NAND latch driven straight from the StrongARM, the latch's
   state-dependent load held the old decision down to -5 mV. Two inverters on each side fixed it.
 - Comparator kickback. The input pair's channel charge, returned at reset, left 1 mV on the sense
