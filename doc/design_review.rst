@@ -89,3 +89,57 @@ plan added two cases (C1, C2). Results of the runs are in the design notes.
        the differential and common-mode peak-to-peak output.
      - ``top.ripple_mv`` (with ``top.ripple_cm_mv`` beside it), and ``benches/cm_loop.sp``, a
        common-mode kick with the source floating
+   * - R9
+     - rv from vdd carried 402 of M3's 411 uA, so at ss, 1.08 V, 125 C its drop grew by a third,
+       the boost nodes sat at 0.25 V and M3 went into triode (gain 3.7 dB).
+     - Blocks gain, NF and S11 at slow hot
+     - M4, diode-connected for the common mode through R3, carries the PTAT growth of I3 and
+       sets the boost node near VDD - VSG4. The resistor from vdd keeps only the share that the
+       cold corner needs.
+     - ``benches/op_table.sp`` at the four corners and the crossings, ``rf.gain_db`` and
+       ``rf.s11_db`` at slow hot
+   * - R10
+     - Every device's share of F - 1 grows with its absolute temperature while the source stays
+       at 290 K, so F - 1 = 2.24 at typical becomes about 3.2 at slow hot (6.2 dB).
+     - Blocks NF at slow hot
+     - F - 1 is brought to about 1.8 at typical. Each current source's noise is weighed against
+       the headroom it is given, and typical power may rise to 1.95 mW.
+     - ``rf.nf_db`` at every corner, and the per-device noise tables at typical and slow hot in
+       the design notes
+   * - R11
+     - At ss, 1.08 V, 125 C M2's degeneration (0.26 V) and vdss (0.43 to 0.48 V) need 0.69 V
+       against 0.48 V, and vbp falls to 0.11 V and starves the vbp leg and the DAC feed.
+     - Blocks gain and cm_error
+     - M2's degeneration plus vdss plus margin fits in 0.48 V at slow hot, with the vbp unit
+       scaled the same way.
+     - ``benches/op_table.sp`` at slow hot (M2 and the vbp leg), ``top.cm_error_mv``
+   * - R12
+     - At 125 C the tail stack needs about 0.42 V and M1 0.33 V under a 0.6 V output, and the
+       cascode bias from iref across rc drifts the wrong way and lifts the iref pin to 0.8 V.
+     - Blocks gain at hot
+     - The tail, its cascode and M1 are sized to fit in 0.6 V at 125 C, and the cascode gates
+       come from a leg of their own that tracks the bottom device's vdss.
+     - ``benches/op_table.sp`` at 125 C (tt and ss)
+   * - R13
+     - The vg1 feed PMOS was 36 mV into triode at typical and about 0.28 V short at slow hot.
+     - Blocks gain at slow corners
+     - The feed has no degeneration and a low vdss, and vg1 stays at most VDD - 0.15 V at 1.08 V.
+     - ``benches/op_table.sp`` at both slow corners (vg1 and the feed PMOS)
+   * - R14
+     - The boost node follows VDD, so DIBL of a 0.13 um M3 and M2's VSD move the needed code by
+       13 to 40 codes between the slow hot and fast cold corners, and the small vbp-leg devices
+       add about 5 codes sigma.
+     - Blocks cm_error at fast cold
+     - M3's drain voltage no longer follows VDD one for one, the vbp-leg devices are ten times
+       larger, and the needed code must lie in 4 to 27 at every corner.
+     - ``benches/dac_transfer.sp`` at the four corners and the crossings (needed code),
+       ``top.cm_error_mv`` and ``top.cal_cycles`` under mismatch
+   * - R15
+     - 6 of 20 mismatch runs of the top deck stopped with "timestep too small" on iref at a
+       rising clock edge, and MIMs from vg1 and vbias to ground would join the two gate networks
+       into a common-mode loop with a gain of 0.6 to 1.2 (est.).
+     - Blocks cm_error and cal_cycles
+     - The cascode gates are taken off iref, vb is decoupled to ground and vbp to vdd, the vbias
+       capacitor sits between vg1 and vbias, and vg1 has no MIM to ground.
+     - Every top-deck run finishing (24 in a sign-off), and ``benches/cm_loop_gain.sp``, which
+       breaks the loop at Cc at every corner (row ``cm_loop_gain``, at most 0.5)
