@@ -30,3 +30,12 @@ signoff: tools all
 
 clean:
 	rm -rf $(BUILD)
+
+# CROSSINGS
+# each block bench once at the crossings, outside CI; the tables land in build/crossings
+CROSSINGS := signoff/crossings/katcgboost_crossings.toml
+CROSSING_CORNERS := slow_1p08V_m40C,fast_1p08V_125C,slow_passives_bcs_1p08V_125C,fast_passives_wcs_1p32V_m40C
+.PHONY: crossings
+crossings: all
+	signoff sim $(CROSSINGS) dac_transfer core_ac comparator cm_loop cm_loop_gain --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/blocks
+	signoff sim $(CROSSINGS) op_table --schematic --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/op_table
