@@ -32,10 +32,11 @@ clean:
 	rm -rf $(BUILD)
 
 # CROSSINGS
-# each block bench once at the crossings, outside CI; the tables land in build/crossings
+# each block bench once at the crossings, outside CI; every run's figures are in its log under
+# build/crossings, the printed summary in build/crossings-*.txt
 CROSSINGS := signoff/crossings/katcgboost_crossings.toml
 CROSSING_CORNERS := slow_1p08V_m40C,fast_1p08V_125C,slow_passives_bcs_1p08V_125C,fast_passives_wcs_1p32V_m40C
 .PHONY: crossings
 crossings: all
-	signoff sim $(CROSSINGS) dac_transfer core_ac comparator cm_loop cm_loop_gain --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/blocks
-	signoff sim $(CROSSINGS) op_table --schematic --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/op_table
+	signoff sim $(CROSSINGS) dac_transfer core_ac comparator cm_loop cm_loop_gain --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/blocks > $(BUILD)/crossings-blocks.txt; status=$$?; cat $(BUILD)/crossings-blocks.txt; exit $$status
+	signoff sim $(CROSSINGS) op_table --schematic --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/op_table > $(BUILD)/crossings-op_table.txt; status=$$?; cat $(BUILD)/crossings-op_table.txt; exit $$status
