@@ -49,8 +49,9 @@ end
 ac dec 40 1k 30g
 let tv = -(v(yp) + v(yn))/(v(xdut.xcore.xccp.1) + v(xdut.xcore.xccn.1))
 * a cut onto a node that is not Cc's plate carries no current
-let cc_current = maximum(mag(i(vinjp)))
-if cc_current lt 1e-6
+let cc_current = 0
+let cc_current = maximum(mag(i(vinjp))) + maximum(mag(i(vinjn))) - abs(maximum(mag(i(vinjp))) - maximum(mag(i(vinjn))))
+if cc_current lt 2e-6
   echo "Error: no current through the cut, so it is not in the Cc branch"
   quit 1
 end
