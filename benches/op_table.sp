@@ -1,4 +1,4 @@
-katcgboost operating point: devices of the core and the tail mirror at code 16
+katcgboost operating point: devices of the core and the tail mirror at code 16, with headroom margins
 
 .include spice/katcgboost.sp
 .include benches/held_bias.inc
@@ -9,17 +9,19 @@ xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk 
 * Device parameters are read by instance name, so under the sign-off tool this bench needs
 * --schematic, because extracted netlists renumber the devices.
 .control
-save v(inp) v(inn) v(outp) v(outn) v(iref) v(xdut.xcore.v3p) v(xdut.xcore.v3n)
-+ v(xdut.vg1) v(xdut.vbias) v(xdut.vbp) v(xdut.xtail.vb) v(xdut.idac) v(xdut.sense)
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(iref) i(vsup) v(xdut.xcore.v3p) v(xdut.xcore.v3n)
++ v(xdut.xcore.s2p) v(xdut.xcore.s2n) v(xdut.xcore.vg4) v(xdut.vg1) v(xdut.vbias) v(xdut.vbp)
++ v(xdut.xtail.vb) v(xdut.xtail.vmid) v(xdut.xtail.outr) v(xdut.xtail.nr) v(xdut.xtail.v3r)
++ v(xdut.idac) v(xdut.sense)
 op
 
 * DEVICES
 * PSP gives PMOS values with the polarity taken out, so a biased device reads positive throughout
-foreach name m1p m1n m3p m3n
-  let ids = @n.xdut.xcore.x{$name}.nsg13_lv_nmos[ids]
-  let vgs = @n.xdut.xcore.x{$name}.nsg13_lv_nmos[vgs]
-  let vds = @n.xdut.xcore.x{$name}.nsg13_lv_nmos[vds]
-  let vdsat = @n.xdut.xcore.x{$name}.nsg13_lv_nmos[vdss]
+foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xmtbp xtail.xmtbn xtail.xmtr xtail.xm1r xtail.xm3r xtail.xmrb xtail.xmqb xtail.xmat xtail.xmaa xtail.xmab xtail.xmne xtail.xmnf xtail.xmvc xtail.xm1v xtail.xmmid
+  let ids = @n.xdut.{$name}.nsg13_lv_nmos[ids]
+  let vgs = @n.xdut.{$name}.nsg13_lv_nmos[vgs]
+  let vds = @n.xdut.{$name}.nsg13_lv_nmos[vds]
+  let vdsat = @n.xdut.{$name}.nsg13_lv_nmos[vdss]
   let margin = vds - vdsat
   echo "{$name}_ids = $&ids"
   echo "{$name}_vgs = $&vgs"
@@ -27,35 +29,11 @@ foreach name m1p m1n m3p m3n
   echo "{$name}_vdsat = $&vdsat"
   echo "{$name}_margin = $&margin"
 end
-foreach name m2p m2n m4p m4n
-  let ids = @n.xdut.xcore.x{$name}.nsg13_lv_pmos[ids]
-  let vgs = @n.xdut.xcore.x{$name}.nsg13_lv_pmos[vgs]
-  let vds = @n.xdut.xcore.x{$name}.nsg13_lv_pmos[vds]
-  let vdsat = @n.xdut.xcore.x{$name}.nsg13_lv_pmos[vdss]
-  let margin = vds - vdsat
-  echo "{$name}_ids = $&ids"
-  echo "{$name}_vgs = $&vgs"
-  echo "{$name}_vds = $&vds"
-  echo "{$name}_vdsat = $&vdsat"
-  echo "{$name}_margin = $&margin"
-end
-foreach name mtbp mtcp mtbn mtcn mrc mrb mpb mqb mqc m1r
-  let ids = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[ids]
-  let vgs = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vgs]
-  let vds = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vds]
-  let vdsat = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vdss]
-  let margin = vds - vdsat
-  echo "{$name}_ids = $&ids"
-  echo "{$name}_vgs = $&vgs"
-  echo "{$name}_vds = $&vds"
-  echo "{$name}_vdsat = $&vdsat"
-  echo "{$name}_margin = $&margin"
-end
-foreach name mpd mqd mgd mdf
-  let ids = @n.xdut.xtail.x{$name}.nsg13_lv_pmos[ids]
-  let vgs = @n.xdut.xtail.x{$name}.nsg13_lv_pmos[vgs]
-  let vds = @n.xdut.xtail.x{$name}.nsg13_lv_pmos[vds]
-  let vdsat = @n.xdut.xtail.x{$name}.nsg13_lv_pmos[vdss]
+foreach name xcore.xm2p xcore.xm2n xcore.xm4p xcore.xm4n xtail.xm4r xtail.xm2r xtail.xmla xtail.xmlb xtail.xmlc xtail.xmld xtail.xmpd xtail.xmqd xtail.xmgd xtail.xmdf
+  let ids = @n.xdut.{$name}.nsg13_lv_pmos[ids]
+  let vgs = @n.xdut.{$name}.nsg13_lv_pmos[vgs]
+  let vds = @n.xdut.{$name}.nsg13_lv_pmos[vds]
+  let vdsat = @n.xdut.{$name}.nsg13_lv_pmos[vdss]
   let margin = vds - vdsat
   echo "{$name}_ids = $&ids"
   echo "{$name}_vgs = $&vgs"
@@ -65,54 +43,106 @@ foreach name mpd mqd mgd mdf
 end
 
 * MARGINS
-* the tail cascode pair against 50 mV, M1, M3 and M2 against 100 mV
+* Each reads in millivolts above its floor, so a negative value is a miss: the tails 50 mV above
+* vdss, M1, M3 and M2 100 mV, the vg1 feed saturated with vg1 at least 150 mV below vdd, the boost
+* nodes above 0.5 V and every replica and amplifier device saturated.
 let tail_margin = 10
-let core_margin = 10
-foreach name mtbp mtcp mtbn mtcn
-  let margin = @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vds] - @n.xdut.xtail.x{$name}.nsg13_lv_nmos[vdss]
+foreach name xmtbp xmtbn
+  let margin = @n.xdut.xtail.{$name}.nsg13_lv_nmos[vds] - @n.xdut.xtail.{$name}.nsg13_lv_nmos[vdss] - 0.05
   let tail_margin = tail_margin + (margin - tail_margin)*(margin lt tail_margin)
 end
-foreach name m1p m1n m3p m3n
-  let margin = @n.xdut.xcore.x{$name}.nsg13_lv_nmos[vds] - @n.xdut.xcore.x{$name}.nsg13_lv_nmos[vdss]
-  let core_margin = core_margin + (margin - core_margin)*(margin lt core_margin)
+let m1_margin = 10
+foreach name xm1p xm1n
+  let margin = @n.xdut.xcore.{$name}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$name}.nsg13_lv_nmos[vdss] - 0.1
+  let m1_margin = m1_margin + (margin - m1_margin)*(margin lt m1_margin)
 end
-foreach name m2p m2n
-  let margin = @n.xdut.xcore.x{$name}.nsg13_lv_pmos[vds] - @n.xdut.xcore.x{$name}.nsg13_lv_pmos[vdss]
-  let core_margin = core_margin + (margin - core_margin)*(margin lt core_margin)
+let m3_margin = 10
+foreach name xm3p xm3n
+  let margin = @n.xdut.xcore.{$name}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$name}.nsg13_lv_nmos[vdss] - 0.1
+  let m3_margin = m3_margin + (margin - m3_margin)*(margin lt m3_margin)
 end
-let tail_margin_min_mv = 1000*tail_margin
-let core_margin_min_mv = 1000*core_margin
-echo "tail_margin_min_mv = $&tail_margin_min_mv"
-echo "core_margin_min_mv = $&core_margin_min_mv"
+let m2_margin = 10
+foreach name xm2p xm2n
+  let margin = @n.xdut.xcore.{$name}.nsg13_lv_pmos[vds] - @n.xdut.xcore.{$name}.nsg13_lv_pmos[vdss] - 0.1
+  let m2_margin = m2_margin + (margin - m2_margin)*(margin lt m2_margin)
+end
+let m4_margin = 10
+foreach name xm4p xm4n
+  let margin = @n.xdut.xcore.{$name}.nsg13_lv_pmos[vds] - @n.xdut.xcore.{$name}.nsg13_lv_pmos[vdss]
+  let m4_margin = m4_margin + (margin - m4_margin)*(margin lt m4_margin)
+end
+let replica_margin = 10
+foreach name xmtr xm1r xm3r xmaa xmab xmat xmnf xmvc
+  let margin = @n.xdut.xtail.{$name}.nsg13_lv_nmos[vds] - @n.xdut.xtail.{$name}.nsg13_lv_nmos[vdss]
+  let replica_margin = replica_margin + (margin - replica_margin)*(margin lt replica_margin)
+end
+foreach name xm2r xmlc xmld xmpd xmdf
+  let margin = @n.xdut.xtail.{$name}.nsg13_lv_pmos[vds] - @n.xdut.xtail.{$name}.nsg13_lv_pmos[vdss]
+  let replica_margin = replica_margin + (margin - replica_margin)*(margin lt replica_margin)
+end
+let feed_margin = @n.xdut.xtail.xmgd.nsg13_lv_pmos[vds] - @n.xdut.xtail.xmgd.nsg13_lv_pmos[vdss]
+let vg1_margin = v(vdd) - v(xdut.vg1) - 0.15
+let boost_margin = v(xdut.xcore.v3p) - 0.5
+let boost_margin = boost_margin + (v(xdut.xcore.v3n) - 0.5 - boost_margin)*(v(xdut.xcore.v3n) - 0.5 lt boost_margin)
+let m2_degeneration_mv = 1000*(v(vdd) - (v(xdut.xcore.s2p) + v(xdut.xcore.s2n))/2)
+let m2_vdsat_mv = 1000*@n.xdut.xcore.xm2p.nsg13_lv_pmos[vdss]
+let tail_margin_mv = 1000*tail_margin
+let m1_margin_mv = 1000*m1_margin
+let m3_margin_mv = 1000*m3_margin
+let m2_margin_mv = 1000*m2_margin
+let m4_margin_mv = 1000*m4_margin
+let replica_margin_mv = 1000*replica_margin
+let feed_margin_mv = 1000*feed_margin
+let vg1_margin_mv = 1000*vg1_margin
+let boost_margin_mv = 1000*boost_margin
+let core_margin = tail_margin
+foreach name m1_margin m3_margin m2_margin m4_margin replica_margin feed_margin vg1_margin boost_margin
+  let core_margin = core_margin + ({$name} - core_margin)*({$name} lt core_margin)
+end
+let margin_min_mv = 1000*core_margin
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "m1_margin_mv = $&m1_margin_mv"
+echo "m3_margin_mv = $&m3_margin_mv"
+echo "m2_margin_mv = $&m2_margin_mv"
+echo "m2_degeneration_mv = $&m2_degeneration_mv"
+echo "m2_vdsat_mv = $&m2_vdsat_mv"
+echo "m4_margin_mv = $&m4_margin_mv"
+echo "replica_margin_mv = $&replica_margin_mv"
+echo "feed_margin_mv = $&feed_margin_mv"
+echo "vg1_margin_mv = $&vg1_margin_mv"
+echo "boost_margin_mv = $&boost_margin_mv"
+echo "margin_min_mv = $&margin_min_mv"
+
+* SUPPLY
+* comparator clock held low, so this is the analog part at code 16
+let supply_ua = -1e6*i(vsup)
+let power_mw = -1e3*i(vsup)*v(vdd)
+echo "supply_ua = $&supply_ua"
+echo "power_mw = $&power_mw"
 
 * NODES
 let v_inp = v(inp)
 let v_inn = v(inn)
 let v_v3p = v(xdut.xcore.v3p)
 let v_v3n = v(xdut.xcore.v3n)
+let v_vg4 = v(xdut.xcore.vg4)
 let v_outp = v(outp)
 let v_outn = v(outn)
 let v_vcm = (v(outp) + v(outn))/2
 let v_vg1 = v(xdut.vg1)
 let v_vbias = v(xdut.vbias)
+let v_vmid = v(xdut.xtail.vmid)
 let v_vbp = v(xdut.vbp)
 let v_vb = v(xdut.xtail.vb)
+let v_outr = v(xdut.xtail.outr)
+let v_nr = v(xdut.xtail.nr)
+let v_v3r = v(xdut.xtail.v3r)
 let v_iref = v(iref)
 let v_idac = v(xdut.idac)
 let v_sense = v(xdut.sense)
-echo "v_inp = $&v_inp"
-echo "v_inn = $&v_inn"
-echo "v_v3p = $&v_v3p"
-echo "v_v3n = $&v_v3n"
-echo "v_outp = $&v_outp"
-echo "v_outn = $&v_outn"
-echo "v_vcm = $&v_vcm"
-echo "v_vg1 = $&v_vg1"
-echo "v_vbias = $&v_vbias"
-echo "v_vbp = $&v_vbp"
-echo "v_vb = $&v_vb"
-echo "v_iref = $&v_iref"
-echo "v_idac = $&v_idac"
-echo "v_sense = $&v_sense"
+foreach name v_inp v_inn v_v3p v_v3n v_vg4 v_outp v_outn v_vcm v_vg1 v_vbias v_vmid v_vbp v_vb v_outr v_nr v_v3r v_iref v_idac v_sense
+  let value = {$name}
+  echo "{$name} = $&value"
+end
 .endc
 .end
