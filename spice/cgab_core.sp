@@ -20,8 +20,8 @@ xrvn vdd v3n vss rppd w=2u l=11.5u b=0
 * MAIN LOADS
 xm2p outp vbp s2p vdd sg13_lv_pmos w=60u l=0.2u ng=24 ; vdss 0.25 V at slow hot
 xm2n outn vbp s2n vdd sg13_lv_pmos w=60u l=0.2u ng=24
-xrdp vdd s2p vss rppd w=4u l=3u b=0 ; 60 mV at typical
-xrdn vdd s2n vss rppd w=4u l=3u b=0
+xrdp vdd s2p vss rppd w=4u l=2.1u b=0 ; 50 mV at typical, 80 mV at slow hot
+xrdn vdd s2n vss rppd w=4u l=2.1u b=0
 xr1p outp ctr vss rppd w=1u l=15u b=0
 xr1n outn ctr vss rppd w=1u l=15u b=0
 xrcm ctr vss vss rppd w=1u l=15u b=0

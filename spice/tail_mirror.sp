@@ -20,12 +20,12 @@ xr3r v3r vg4r vss rppd w=0.5u l=19u b=0
 xrxr vg4r vss vss rppd w=0.5u l=320u b=0
 xrvr vdd v3r vss rppd w=0.5u l=23u b=0
 xm2r outr vbp s2r vdd sg13_lv_pmos w=7.5u l=0.2u ng=3
-xrdr vdd s2r vss rppd w=0.5u l=3u b=0
+xrdr vdd s2r vss rppd w=0.5u l=2.1u b=0
 xrout outr vss vss rppd w=0.5u l=184u b=0
 
 * CODE 16 FOR THE REPLICA
 xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
-xrbm vg1 vmid vss rppd w=1u l=9.5u b=0
+xrbm vg1 vmid vss rppd w=1u l=36u b=0
 
 * AMPLIFIER ON VBP
 * The amplifier sets the current of the diode on vbp through mvc, so vbp can sit as low as the
@@ -55,7 +55,7 @@ xmqd vbq vbq vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
 * VG1 REPLICA
 xmgd vg1 vbq vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20
 xm1v vg1 vg1 ny vss sg13_lv_nmos w=4u l=0.13u ng=2
-xrrep ny vss vss rppd w=1u l=42.5u b=0
+xrrep ny vss vss rppd w=1u l=44u b=0
 
 * DAC FEED
 xmdf idac vbq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
