@@ -59,6 +59,7 @@ xrrep ny vss vss rppd w=1u l=44u b=0
 xmdf idac vbq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 
 * WIRE LOADS
+xwic iref vss cparasitic c=20f
 xwvb vb vss cparasitic c=20f
 xwbp vbp vss cparasitic c=15f
 xwbq vbq vss cparasitic c=10f
