@@ -13,8 +13,8 @@ xm4p v3p vg4 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; takes the PTAT growth of
 xm4n v3n vg4 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
 xr3p v3p vg4 vss rppd w=0.5u l=38u b=0 ; 20 kohm, quiet against the boost load
 xr3n v3n vg4 vss rppd w=0.5u l=38u b=0
-xrvp vdd v3p vss rppd w=2u l=9.2u b=0 ; 1.2 kohm, nearly all of I3 at typical and cold
-xrvn vdd v3n vss rppd w=2u l=9.2u b=0
+xrvp vdd v3p vss rppd w=2u l=7.7u b=0 ; 1 kohm, nearly all of I3 at typical and cold
+xrvn vdd v3n vss rppd w=2u l=7.7u b=0
 
 * MAIN LOADS
 xm2p outp vbp s2p vdd sg13_lv_pmos w=60u l=0.2u ng=24 ; vdss 0.25 V at slow hot
