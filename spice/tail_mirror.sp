@@ -1,8 +1,10 @@
 .subckt tail_mirror vdd vss iref vcm_ref tailp tailn vg1 vbp idac
 
 * REFERENCE
+* The diode sits on the pin and the tails take vb through rin, filtered by cvb. With the diode
+* behind rin, the calibration transient stopped at clock edges on node iref at slow cold.
+xmrb iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xrin iref vb vss rppd w=1u l=4u b=0
-xmrb vb vb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xcvb vb vss cap_cmim w=20u l=20u
 
 * TAILS
