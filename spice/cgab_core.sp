@@ -9,8 +9,8 @@ xm3p v3p g3p inp vss sg13_lv_nmos w=64u l=0.13u ng=32 ; M1's density, 1.6 times 
 xm3n v3n g3n inn vss sg13_lv_nmos w=64u l=0.13u ng=32
 
 * BOOST LOADS
-xm4p v3p vg4 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; takes the PTAT growth of I3
-xm4n v3n vg4 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
+xm4p v3p vg4 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; takes the PTAT growth of I3
+xm4n v3n vg4 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 xr3p v3p vg4 vss rppd w=0.5u l=38u b=0 ; 20 kohm, quiet against the boost load
 xr3n v3n vg4 vss rppd w=0.5u l=38u b=0
 xrvp vdd v3p vss rppd w=2u l=7.7u b=0 ; 1 kohm, nearly all of I3 at typical and cold

@@ -17,7 +17,7 @@ xmtbn tailn vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32
 xmtr nr vb vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 xm1r outr vg1 nr vss sg13_lv_nmos w=5u l=0.13u ng=2
 xm3r v3r vmid nr vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm4r v3r v3r vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xm4r v3r v3r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xrvr vdd v3r vss rppd w=0.5u l=15.4u b=0
 xm2r outr vbp s2r vdd sg13_lv_pmos w=7.5u l=0.2u ng=3
 xrdr vdd s2r vss rppd w=0.5u l=2.1u b=0
