@@ -21,11 +21,12 @@ xm4r v3r v3r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xrvr vdd v3r vss rppd w=0.5u l=15.4u b=0
 xm2r outr vbp s2r vdd sg13_lv_pmos w=7.5u l=0.2u ng=3
 xrdr vdd s2r vss rppd w=0.5u l=2.1u b=0
+xrlr vdd outr vss rppd w=0.5u l=64u b=0
 xrout outr vss vss rppd w=0.5u l=184u b=0
 
 * CODE 16 FOR THE REPLICA
 xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
-xrbm vg1 vmid vss rppd w=1u l=36u b=0
+xrbm vg1 vmid vss rppd w=1u l=61u b=0
 
 * AMPLIFIER ON VBP
 * The amplifier sets the current of the diode on vbp through mvc, so vbp can sit as low as the
