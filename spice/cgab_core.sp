@@ -9,8 +9,10 @@ xm3p v3p g3p inp vss sg13_lv_nmos w=64u l=0.13u ng=32 ; M1's density, 1.6 times 
 xm3n v3n g3n inn vss sg13_lv_nmos w=64u l=0.13u ng=32
 
 * BOOST LOADS
-xm4p v3p vg4 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; takes the PTAT growth of I3
-xm4n v3n vg4 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xm4p v3p vg4 s4p vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; on only at hot, for the PTAT growth of I3
+xm4n v3n vg4 s4n vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xrd4p vdd s4p vss rppd w=2u l=3u b=0 ; 400 ohm, halves M4's noise at slow hot
+xrd4n vdd s4n vss rppd w=2u l=3u b=0
 xr3p v3p vg4 vss rppd w=0.5u l=38u b=0 ; 20 kohm, quiet against the boost load
 xr3n v3n vg4 vss rppd w=0.5u l=38u b=0
 xrvp vdd v3p vss rppd w=2u l=7.7u b=0 ; 1 kohm, nearly all of I3 at typical and cold
@@ -21,8 +23,8 @@ xm2p outp vbp s2p vdd sg13_lv_pmos w=60u l=0.2u ng=24 ; vdss 0.25 V at slow hot
 xm2n outn vbp s2n vdd sg13_lv_pmos w=60u l=0.2u ng=24
 xrdp vdd s2p vss rppd w=4u l=2.1u b=0 ; 50 mV at typical, 80 mV at slow hot
 xrdn vdd s2n vss rppd w=4u l=2.1u b=0
-xrlp vdd outp vss rppd w=1u l=16u b=0 ; 4.2 kohm carries about 45% of I2 at typical, quieter than M2
-xrln vdd outn vss rppd w=1u l=16u b=0
+xrlp vdd outp vss rppd w=1u l=13.7u b=0 ; 3.6 kohm carries half of I2 at typical, quieter than M2
+xrln vdd outn vss rppd w=1u l=13.7u b=0
 xr1p outp ctr vss rppd w=1u l=15u b=0
 xr1n outn ctr vss rppd w=1u l=15u b=0
 xrcm ctr vss vss rppd w=1u l=15u b=0
