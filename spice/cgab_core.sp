@@ -19,8 +19,8 @@ xrvp vdd v3p vss rppd w=2u l=7.7u b=0 ; 1 kohm, nearly all of I3 at typical and 
 xrvn vdd v3n vss rppd w=2u l=7.7u b=0
 
 * MAIN LOADS
-xm2p outp vbp s2p vdd sg13_lv_pmos w=60u l=0.2u ng=24 ; vdss 0.25 V at slow hot
-xm2n outn vbp s2n vdd sg13_lv_pmos w=60u l=0.2u ng=24
+xm2p outp vbp s2p vdd sg13_lv_pmos w=60u l=0.25u ng=24 ; vdss 0.25 V at slow hot
+xm2n outn vbp s2n vdd sg13_lv_pmos w=60u l=0.25u ng=24
 xrdp vdd s2p vss rppd w=4u l=2.1u b=0 ; 50 mV at typical, 80 mV at slow hot
 xrdn vdd s2n vss rppd w=4u l=2.1u b=0
 xrlp vdd outp vss rppd w=1u l=13.7u b=0 ; 3.6 kohm carries half of I2 at typical, quieter than M2
@@ -35,8 +35,8 @@ xc2p g3p inn cap_cmim w=30u l=30u ; 1.35 pF, so M3's gate takes most of the oppo
 xc2n g3n inp cap_cmim w=30u l=30u
 xccp v3p g1n cap_cmim w=25u l=25u ; 0.94 pF against about 0.1 pF at M1's gate
 xccn v3n g1p cap_cmim w=25u l=25u
-xc4p v3p outp cap_cmim w=3u l=3u
-xc4n v3n outn cap_cmim w=3u l=3u
+xc4p v3p outp cap_cmim w=2u l=2u
+xc4n v3n outn cap_cmim w=2u l=2u
 
 * GATE BIAS
 xrg1p vg1 g1p vss rppd w=0.5u l=40u b=0

@@ -20,7 +20,7 @@ xm3r v3r vmid nr vss sg13_lv_nmos w=8u l=0.13u ng=4
 xm4r v3r v3r s4r vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xrd4r vdd s4r vss rppd w=0.5u l=6u b=0
 xrvr vdd v3r vss rppd w=0.5u l=15.4u b=0
-xm2r outr vbp s2r vdd sg13_lv_pmos w=7.5u l=0.2u ng=3
+xm2r outr vbp s2r vdd sg13_lv_pmos w=7.5u l=0.25u ng=3
 xrdr vdd s2r vss rppd w=0.5u l=2.1u b=0
 xrlr vdd outr vss rppd w=0.5u l=54.8u b=0
 xrout outr vss vss rppd w=0.5u l=184u b=0
