@@ -1,9 +1,9 @@
 .subckt bias_dac vdd vss idac vg1 vbias b4 b3 b2 b1 b0 b4n b3n b2n b1n b0n
 
 * RB
-* 16 kohm turns about 100 nA a code into about 1.6 mV on the M3 gates, 8.4 mV at the outputs at
+* 18 kohm turns about 100 nA a code into about 1.8 mV on the M3 gates, under 10 mV at the outputs at
 * slow hot, the corner with the largest step
-xrb vg1 vbias vss rppd w=1u l=61u b=0
+xrb vg1 vbias vss rppd w=1u l=70u b=0
 
 * UNIT DIODE
 * sixteen 4 um long units carry the 1.6 uA feed, so one unit is about 100 nA

@@ -30,7 +30,7 @@ xrout outr vss vss rppd w=0.5u l=184u b=0 ; eight times R1 plus twice Rcm
 
 * CODE 16 FOR THE REPLICA
 xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
-xrbm vg1 vmid vss rppd w=1u l=61u b=0
+xrbm vg1 vmid vss rppd w=1u l=70u b=0
 
 * AMPLIFIER ON VBP
 * The amplifier sets the current of the diode on vbp through mvc, so vbp can sit as low as the
