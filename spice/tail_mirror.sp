@@ -1,4 +1,10 @@
 .subckt tail_mirror vdd vss iref vcm_ref tailp tailn vg1 vbp idac
+* The amplifier is a subcircuit of its own, so a testbench can open the replica loop at its input.
+xbias vdd vss iref tailp tailn vg1 vbp idac vb outr tail_bias
+xamp vdd vss vb outr vcm_ref vbp vbp_amplifier
+.ends tail_mirror
+
+.subckt tail_bias vdd vss iref tailp tailn vg1 vbp idac vb outr
 
 * REFERENCE
 * The diode sits on the pin and the tails take vb through rin, filtered by cvb. With the diode
@@ -8,8 +14,9 @@ xrin iref vb vss rppd w=1u l=4u b=0
 xcvb vb vss cap_cmim w=20u l=20u
 
 * TAILS
-* Single devices, because a cascode and M1 with their margins do not fit under 0.6 V at 125 C,
-* where every vdss is at least 0.14 V.
+* Single devices. At ss, 1.08 V, 125 C the vg1 feed leaves saturation once the input node passes
+* about 0.31 V, because M1 needs 0.62 V of VGS there. A cascode tail (256 um cascode on a 512 um
+* bottom) still needs 0.32 V at zero margin there, and it raised the typical noise figure by 0.34 dB.
 xmtbp tailp vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32 ; 670 uA, vdss 0.16 V at typical
 xmtbn tailn vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32
 
@@ -32,27 +39,6 @@ xrout outr vss vss rppd w=0.5u l=184u b=0 ; eight times R1 plus twice Rcm
 xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
 xrbm vg1 vmid vss rppd w=1u l=70u b=0
 
-* AMPLIFIER ON VBP
-* The amplifier sets the current of the diode on vbp through mvc, so vbp can sit as low as the
-* slow hot corner needs. Both pair drains sit on diodes, because the pair's threshold moves with
-* its drain voltage by about 9 mV at 2 um. The pair is degenerated and cn sets the dominant pole.
-xmat nat vb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xraa nat saa vss rppd w=0.5u l=20u b=0
-xrab nat sab vss rppd w=0.5u l=20u b=0
-xmaa nad outr saa vss sg13_lv_nmos w=4u l=2u ng=1
-xmab nbd vcm_ref sab vss sg13_lv_nmos w=4u l=2u ng=1
-xmla nad nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xmlb nbd nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xmlc nctl nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xmld ne nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xmne ne ne vss vss sg13_lv_nmos w=1u l=2u ng=1
-xmnf nctl ne vss vss sg13_lv_nmos w=1u l=2u ng=1
-xcn nctl vss cap_cmim w=50u l=50u ; 11% overshoot at fast cold
-xmvc vbp nctl svc vss sg13_lv_nmos w=8u l=1u ng=2
-xrvc svc vss vss rppd w=0.5u l=15u b=0
-xmpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 ; 7 to 16 uA, its size is not critical
-xcbp vdd vbp cap_cmim w=30u l=30u
-
 * FEED REFERENCE
 xmqb vbq vb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmqd vbq vbq vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
@@ -70,7 +56,33 @@ xmdf idac vbq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 * WIRE LOADS
 xwic iref vss cparasitic c=20f
 xwvb vb vss cparasitic c=20f
-xwbp vbp vss cparasitic c=15f
 xwbq vbq vss cparasitic c=10f
 xwg1 vg1 vss cparasitic c=10f
-.ends tail_mirror
+.ends tail_bias
+
+.subckt vbp_amplifier vdd vss vb sense ref vbp
+
+* AMPLIFIER ON VBP
+* The amplifier sets the current of the diode on vbp through mvc, so vbp can sit as low as the
+* slow hot corner needs. Both pair drains sit on diodes, because the pair's threshold moves with
+* its drain voltage by about 9 mV at 2 um. The pair is degenerated and cn sets the dominant pole.
+xmat nat vb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xraa nat saa vss rppd w=0.5u l=20u b=0
+xrab nat sab vss rppd w=0.5u l=20u b=0
+xmaa nad sense saa vss sg13_lv_nmos w=4u l=2u ng=1
+xmab nbd ref sab vss sg13_lv_nmos w=4u l=2u ng=1
+xmla nad nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmlb nbd nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmlc nctl nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmld ne nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmne ne ne vss vss sg13_lv_nmos w=1u l=2u ng=1
+xmnf nctl ne vss vss sg13_lv_nmos w=1u l=2u ng=1
+xcn nctl vss cap_cmim w=50u l=50u ; 11% overshoot at fast cold
+xmvc vbp nctl svc vss sg13_lv_nmos w=8u l=1u ng=2
+xrvc svc vss vss rppd w=0.5u l=15u b=0
+xmpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 ; 7 to 16 uA, its size is not critical
+xcbp vdd vbp cap_cmim w=30u l=30u
+
+* WIRE LOADS
+xwbp vbp vss cparasitic c=15f
+.ends vbp_amplifier
