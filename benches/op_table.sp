@@ -11,13 +11,13 @@ xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk 
 .control
 save v(vdd) v(inp) v(inn) v(outp) v(outn) v(iref) i(vsup) v(xdut.xcore.v3p) v(xdut.xcore.v3n)
 + v(xdut.xcore.s2p) v(xdut.xcore.s2n) v(xdut.xcore.vg4) v(xdut.vg1) v(xdut.vbias) v(xdut.vbp)
-+ v(xdut.xtail.vb) v(xdut.xtail.xbias.vmid) v(xdut.xtail.outr) v(xdut.xtail.xbias.nr) v(xdut.xtail.xbias.v3r)
++ v(xdut.vb) v(xdut.xtail.vmid) v(xdut.outr) v(xdut.xtail.nr) v(xdut.xtail.v3r)
 + v(xdut.idac) v(xdut.sense)
 op
 
 * DEVICES
 * PSP gives PMOS values with the polarity taken out, so a biased device reads positive throughout
-foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xbias.xmtbp xtail.xbias.xmtbn xtail.xbias.xmtr xtail.xbias.xm1r xtail.xbias.xm3r xtail.xbias.xmrb xtail.xbias.xmqb xtail.xamp.xmat xtail.xamp.xmaa xtail.xamp.xmab xtail.xamp.xmne xtail.xamp.xmnf xtail.xamp.xmvc xtail.xbias.xm1v xtail.xbias.xmmid
+foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xmtbp xtail.xmtbn xtail.xmtr xtail.xm1r xtail.xm3r xtail.xmrb xtail.xmqb xamp.xmat xamp.xmaa xamp.xmab xamp.xmne xamp.xmnf xamp.xmvc xtail.xm1v xtail.xmmid
   let ids = @n.xdut.{$name}.nsg13_lv_nmos[ids]
   let vgs = @n.xdut.{$name}.nsg13_lv_nmos[vgs]
   let vds = @n.xdut.{$name}.nsg13_lv_nmos[vds]
@@ -29,7 +29,7 @@ foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xbias.xmtbp xtail
   echo "{$name}_vdsat = $&vdsat"
   echo "{$name}_margin = $&margin"
 end
-foreach name xcore.xm2p xcore.xm2n xcore.xm4p xcore.xm4n xtail.xbias.xm4r xtail.xbias.xm2r xtail.xamp.xmla xtail.xamp.xmlb xtail.xamp.xmlc xtail.xamp.xmld xtail.xamp.xmpd xtail.xbias.xmqd xtail.xbias.xmgd xtail.xbias.xmdf
+foreach name xcore.xm2p xcore.xm2n xcore.xm4p xcore.xm4n xtail.xm4r xtail.xm2r xamp.xmla xamp.xmlb xamp.xmlc xamp.xmld xamp.xmpd xtail.xmqd xtail.xmgd xtail.xmdf
   let ids = @n.xdut.{$name}.nsg13_lv_pmos[ids]
   let vgs = @n.xdut.{$name}.nsg13_lv_pmos[vgs]
   let vds = @n.xdut.{$name}.nsg13_lv_pmos[vds]
@@ -48,7 +48,7 @@ end
 * nodes above 0.5 V and every replica and amplifier device saturated.
 let tail_margin = 10
 foreach name xmtbp xmtbn
-  let margin = @n.xdut.xtail.xbias.{$name}.nsg13_lv_nmos[vds] - @n.xdut.xtail.xbias.{$name}.nsg13_lv_nmos[vdss] - 0.05
+  let margin = @n.xdut.xtail.{$name}.nsg13_lv_nmos[vds] - @n.xdut.xtail.{$name}.nsg13_lv_nmos[vdss] - 0.05
   let tail_margin = tail_margin + (margin - tail_margin)*(margin lt tail_margin)
 end
 let m1_margin = 10
@@ -72,15 +72,15 @@ foreach name xm4p xm4n
   let m4_margin = m4_margin + (margin - m4_margin)*(margin lt m4_margin)
 end
 let replica_margin = 10
-foreach name xbias.xmtr xbias.xm1r xbias.xm3r xamp.xmaa xamp.xmab xamp.xmat xamp.xmnf xamp.xmvc
-  let margin = @n.xdut.xtail.{$name}.nsg13_lv_nmos[vds] - @n.xdut.xtail.{$name}.nsg13_lv_nmos[vdss]
+foreach name xtail.xmtr xtail.xm1r xtail.xm3r xamp.xmaa xamp.xmab xamp.xmat xamp.xmnf xamp.xmvc
+  let margin = @n.xdut.{$name}.nsg13_lv_nmos[vds] - @n.xdut.{$name}.nsg13_lv_nmos[vdss]
   let replica_margin = replica_margin + (margin - replica_margin)*(margin lt replica_margin)
 end
-foreach name xbias.xm2r xamp.xmlc xamp.xmld xamp.xmpd xbias.xmdf
-  let margin = @n.xdut.xtail.{$name}.nsg13_lv_pmos[vds] - @n.xdut.xtail.{$name}.nsg13_lv_pmos[vdss]
+foreach name xtail.xm2r xamp.xmlc xamp.xmld xamp.xmpd xtail.xmdf
+  let margin = @n.xdut.{$name}.nsg13_lv_pmos[vds] - @n.xdut.{$name}.nsg13_lv_pmos[vdss]
   let replica_margin = replica_margin + (margin - replica_margin)*(margin lt replica_margin)
 end
-let feed_margin = @n.xdut.xtail.xbias.xmgd.nsg13_lv_pmos[vds] - @n.xdut.xtail.xbias.xmgd.nsg13_lv_pmos[vdss]
+let feed_margin = @n.xdut.xtail.xmgd.nsg13_lv_pmos[vds] - @n.xdut.xtail.xmgd.nsg13_lv_pmos[vdss]
 let vg1_margin = v(vdd) - v(xdut.vg1) - 0.15
 let boost_margin = v(xdut.xcore.v3p) - 0.5
 let boost_margin = boost_margin + (v(xdut.xcore.v3n) - 0.5 - boost_margin)*(v(xdut.xcore.v3n) - 0.5 lt boost_margin)
@@ -131,12 +131,12 @@ let v_outn = v(outn)
 let v_vcm = (v(outp) + v(outn))/2
 let v_vg1 = v(xdut.vg1)
 let v_vbias = v(xdut.vbias)
-let v_vmid = v(xdut.xtail.xbias.vmid)
+let v_vmid = v(xdut.xtail.vmid)
 let v_vbp = v(xdut.vbp)
-let v_vb = v(xdut.xtail.vb)
-let v_outr = v(xdut.xtail.outr)
-let v_nr = v(xdut.xtail.xbias.nr)
-let v_v3r = v(xdut.xtail.xbias.v3r)
+let v_vb = v(xdut.vb)
+let v_outr = v(xdut.outr)
+let v_nr = v(xdut.xtail.nr)
+let v_v3r = v(xdut.xtail.v3r)
 let v_iref = v(iref)
 let v_idac = v(xdut.idac)
 let v_sense = v(xdut.sense)

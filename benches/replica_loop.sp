@@ -31,10 +31,10 @@ xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk 
 xenv inp inn outp outn source_and_load
 
 * OPENED LOOP
-* A second analog part with the tail mirror taken apart into its two subcircuits, so the loop
+* A second analog part with the tail mirror and the vbp amplifier as separate instances, so the loop
 * can be opened between the replica output and the amplifier input.
 xcore vdd 0 inpo inno outpo outno vg1o vbiaso vbpo senseo cgab_core
-xbias vdd 0 iropen inpo inno vg1o vbpo idaco vbo outr tail_bias
+xtailo vdd 0 iropen inpo inno vg1o vbpo idaco vbo outr tail_mirror
 xamp vdd 0 vbo ampin vcm_ref vbpo vbp_amplifier
 xdac vdd 0 idaco vg1o vbiaso b4 b3 b2 b1 b0 b4n b3n b2n b1n b0n bias_dac
 xcmp vdd 0 senseo vcm_ref cmpo_clk aboveo cm_comparator
@@ -58,7 +58,7 @@ vprobe outr ampin dc 0 ac 0
 iprobe 0 ampin dc 0 ac 0
 
 .control
-save v(outr) v(ampin) i(vprobe) v(xdut.xtail.outr)
+save v(outr) v(ampin) i(vprobe) v(xdut.outr)
 
 * VOLTAGE INJECTION
 alter vprobe ac = 1
@@ -101,9 +101,9 @@ end
 
 * STEP
 tran 2n 6u
-meas tran outr_before avg v(xdut.xtail.outr) from=1.5u to=2u
-meas tran outr_after avg v(xdut.xtail.outr) from=5.5u to=6u
-meas tran outr_peak max v(xdut.xtail.outr) from=2u to=5.5u
+meas tran outr_before avg v(xdut.outr) from=1.5u to=2u
+meas tran outr_after avg v(xdut.outr) from=5.5u to=6u
+meas tran outr_peak max v(xdut.outr) from=2u to=5.5u
 let replica_step_mv = 1000*(outr_after - outr_before)
 let replica_overshoot_pct = 100*(outr_peak - outr_after)/(outr_after - outr_before)
 echo "replica_step_mv = $&replica_step_mv"

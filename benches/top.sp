@@ -41,7 +41,7 @@ xdut vdd 0 inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1
 .control
 save v(vdd) v(outp) v(outn) v(inp) v(inn) v(vcm_ref) v(done) v(rst_n) v(clk) i(vsup)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xanalog.sense)
-+ v(xdut.xanalog.xtail.vb) v(xdut.xanalog.vbp) v(xdut.xanalog.vg1) v(xdut.xanalog.vbias)
++ v(xdut.xanalog.vb) v(xdut.xanalog.vbp) v(xdut.xanalog.vg1) v(xdut.xanalog.vbias)
 tran 10n 17.6u 0 10n
 let vdd_final = v(vdd)[length(v(vdd))-1]
 meas tran t90 when v(vdd)=0.9*vdd_final rise=1
@@ -68,10 +68,10 @@ let power_mw = -1000*isup*vdd_final
 let cal_cycles = ceil((t_done - t_rel)/250n)
 
 * START-UP
-meas tran vb_rel find v(xdut.xanalog.xtail.vb) at=8u
+meas tran vb_rel find v(xdut.xanalog.vb) at=8u
 meas tran vbp_rel find v(xdut.xanalog.vbp) at=8u
 meas tran vg1_rel find v(xdut.xanalog.vg1) at=8u
-let dev_vb = abs(v(xdut.xanalog.xtail.vb)/vb_rel - 1)
+let dev_vb = abs(v(xdut.xanalog.vb)/vb_rel - 1)
 let dev_vbp = abs((vdd_final - v(xdut.xanalog.vbp))/(vdd_final - vbp_rel) - 1)
 let dev_vg1 = abs(v(xdut.xanalog.vg1)/vg1_rel - 1)
 let dev_two = (dev_vb + dev_vbp + abs(dev_vb - dev_vbp))/2

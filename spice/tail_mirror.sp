@@ -1,10 +1,4 @@
-.subckt tail_mirror vdd vss iref vcm_ref tailp tailn vg1 vbp idac
-* The amplifier is a subcircuit of its own, so a testbench can open the replica loop at its input.
-xbias vdd vss iref tailp tailn vg1 vbp idac vb outr tail_bias
-xamp vdd vss vb outr vcm_ref vbp vbp_amplifier
-.ends tail_mirror
-
-.subckt tail_bias vdd vss iref tailp tailn vg1 vbp idac vb outr
+.subckt tail_mirror vdd vss iref tailp tailn vg1 vbp idac vb outr
 
 * REFERENCE
 * The diode sits on the pin and the tails take vb through rin, filtered by cvb. With the diode
@@ -58,31 +52,4 @@ xwic iref vss cparasitic c=20f
 xwvb vb vss cparasitic c=20f
 xwbq vbq vss cparasitic c=10f
 xwg1 vg1 vss cparasitic c=10f
-.ends tail_bias
-
-.subckt vbp_amplifier vdd vss vb sense ref vbp
-
-* AMPLIFIER ON VBP
-* The amplifier sets the current of the diode on vbp through mvc, so vbp can sit as low as the
-* slow hot corner needs. Both pair drains sit on diodes, because the pair's threshold moves with
-* its drain voltage by about 9 mV at 2 um. The pair is degenerated and cn sets the dominant pole.
-xmat nat vb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xraa nat saa vss rppd w=0.5u l=20u b=0
-xrab nat sab vss rppd w=0.5u l=20u b=0
-xmaa nad sense saa vss sg13_lv_nmos w=4u l=2u ng=1
-xmab nbd ref sab vss sg13_lv_nmos w=4u l=2u ng=1
-xmla nad nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xmlb nbd nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xmlc nctl nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xmld ne nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xmne ne ne vss vss sg13_lv_nmos w=1u l=2u ng=1
-xmnf nctl ne vss vss sg13_lv_nmos w=1u l=2u ng=1
-xcn nctl vss cap_cmim w=50u l=50u ; 11% overshoot at fast cold
-xmvc vbp nctl svc vss sg13_lv_nmos w=8u l=1u ng=2
-xrvc svc vss vss rppd w=0.5u l=15u b=0
-xmpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 ; 7 to 16 uA, its size is not critical
-xcbp vdd vbp cap_cmim w=30u l=30u
-
-* WIRE LOADS
-xwbp vbp vss cparasitic c=15f
-.ends vbp_amplifier
+.ends tail_mirror
