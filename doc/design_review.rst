@@ -143,3 +143,84 @@ plan added two cases (C1, C2). Results of the runs are in the design notes.
        capacitor sits between vg1 and vbias, and vg1 has no MIM to ground.
      - Every top-deck run finishing (24 in a sign-off), and ``benches/cm_loop_gain.sp``, which
        breaks the loop at Cc at every corner (row ``cm_loop_gain``, at most 0.5)
+
+A third reading, by one fresh reader of the second circuit (replica-biased output common mode,
+single-device tails), worked the cases below by hand and with small ngspice decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - F - 1 is 3.11 at ss, 1.08 V, 125 C (6.14 dB) and 6.3 to 6.5 dB at ff, 1.08 V, 125 C with
+       either passive corner, against 2.55 allowed. M1 (0.51) and the M2 branch (0.76) are far
+       over their shares at typical.
+     - Blocks noise_figure
+     - Open. Three attempts are recorded in the design notes. The row stays on the pending list
+       with its best figure.
+     - ``rf.nf_db`` at every corner, the per-device noise tables in the design notes
+   * - R17
+     - The first extraction added about 36 fF on each output, 47 fF on each boost node and 40 fF
+       on each input. Added to the schematic, the gain falls to 13.4 dB at fast cold and 13.7 dB
+       at slow cold (est.), and the noise figure rises by about 0.5 dB.
+     - Blocks gain once extracted
+     - The core is redrawn in multi-finger units with local straps, to cut the wiring on the RF
+       nets. What remains is judged on the extracted core.
+     - ``rf.gain_db``, ``core.gain_db`` and ``top.gain_db`` on the extracted core
+   * - R18
+     - One 1 um2 reference diode sets every tail. Over 30 seeds at fast cold the tail current
+       spreads by 7.7% sigma and the gain by 0.72 dB sigma (least 15.25 dB).
+     - Erodes the gain margin
+     - Open. A longer diode at the same W/L halved the tail current (4/1 um gave 322 uA against
+       666 uA at typical), so the fix is a pre-mirror that feeds a wider diode at the tails'
+       density, whose current must come out of the power budget.
+     - Listed. The top deck's samples print the gain beside the common mode
+   * - R19
+     - At fast cold M2 carries only 42 uA, because the resistor beside it takes the rest. In one
+       seed M2 turns off and the replica stays 42 mV above vcm_ref, and in another vbp still moves
+       3 to 5 us after the ramp (start-up 4.71 us in one sign-off sample).
+     - Erodes the start-up margin
+     - Open. M2 must keep about 100 uA at fast cold, which moves current from the resistor
+       beside it back into M2 and costs noise at typical.
+     - ``top.startup_us`` at every corner
+   * - R20
+     - The needed code spreads by 7.8 codes sigma at slow cold (25 seeds), and 3 of 25 fall
+       outside 4 to 27 (1.5, 27.2, 29.8).
+     - Erodes the cm_error margin
+     - Open. The replica's M1r/M3r pair sets most of it. A larger replica costs current.
+     - ``top.cm_error_mv`` and ``top.cal_cycles`` under mismatch, ``benches/dac_transfer.sp``
+   * - R21
+     - The step reaches 10.9 mV a code at ff with wcs passives, 1.08 V, 125 C, and 10.0 to
+       10.6 mV in four slow-hot seeds.
+     - Erodes the cm_error margin
+     - Open, with R20.
+     - ``benches/dac_transfer.sp`` at the crossings (``make crossings``)
+   * - R22
+     - The input node follows rrep's resistor corner while the tail's and M1's vdss do not. The
+       tails keep 26.5 and 33.5 mV above vdss with bcs passives, against 50 mV, and M1 51 mV at
+       ff with wcs passives, 1.08 V, 125 C, against 100 mV.
+     - Erodes margins
+     - Open. Every device stays saturated.
+     - ``benches/op_table.sp`` at the crossings
+   * - R23
+     - A code step settles in 131 to 198 ns against the plan's 100 ns.
+     - Erodes a margin
+     - None. The comparator decides about 375 ns after a code change, so the common mode it sees
+       has settled.
+     - ``top.cm_error_mv``
+   * - R24
+     - The top deck stopped during the supply ramp at ss, 1.20 V, -40 C in one seed.
+     - Coverage
+     - The reader's copy had no step guards. The guards in the bench's stimulus (a breakpoint
+       every 2.5 ns during the ramp) cure the same mechanism, see the design notes.
+     - Every top-deck run of the sign-off finishing
+   * - R25
+     - The top deck takes 143 to 182 s a run on a loaded machine, against its 3-minute budget.
+     - Erodes the run-time margin
+     - None yet. The run times of the sign-off are kept in the design notes.
+     - The sign-off run's time
