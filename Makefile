@@ -38,5 +38,5 @@ CROSSINGS := signoff/crossings/katcgboost_crossings.toml
 CROSSING_CORNERS := slow_1p08V_m40C,fast_1p08V_125C,slow_passives_bcs_1p08V_125C,fast_passives_wcs_1p32V_m40C
 .PHONY: crossings
 crossings: all
-	signoff sim $(CROSSINGS) dac_transfer core_ac comparator cm_loop cm_loop_gain --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/blocks > $(BUILD)/crossings-blocks.txt; status=$$?; cat $(BUILD)/crossings-blocks.txt; exit $$status
+	signoff sim $(CROSSINGS) dac_transfer core_ac comparator cm_loop cm_loop_gain replica_loop --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/blocks > $(BUILD)/crossings-blocks.txt; status=$$?; cat $(BUILD)/crossings-blocks.txt; exit $$status
 	signoff sim $(CROSSINGS) op_table --schematic --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/op_table > $(BUILD)/crossings-op_table.txt; status=$$?; cat $(BUILD)/crossings-op_table.txt; exit $$status
