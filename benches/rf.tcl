@@ -1,6 +1,7 @@
 set root [pwd]
 source [file join $root scripts rawfile.tcl]
 source [file join $root scripts rfmeas.tcl]
+source [file join $root scripts calibrate.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CAP} {
     if {![info exists env($name)]} {
@@ -22,40 +23,6 @@ if {![dict exists $capFactors $env(SIGNOFF_CAP)]} {
 set capFactor [dict get $capFactors $env(SIGNOFF_CAP)]
 set c4Scales [list [expr {0.72 / $capFactor}] 0.8 1.0 1.2 [expr {1.32 / $capFactor}]]
 
-proc readFile {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc writeFile {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Fails on anything in the log that makes the run worthless, since ngspice's exit code is not reliable.
-proc ngspice {deck} {
-    set log [file rootname $deck].log
-    catch {exec ngspice -b $deck >& $log}
-    set text [readFile $log]
-    foreach pattern {
-        {(?m)^\s*(Error|ERROR|Fatal)\M}
-        {Warning from checkvalid}
-        {Timestep too small}
-        {simulation\(s\) aborted}
-        {(?i)transient op}
-        {no data saved}
-    } {
-        if {[regexp -- $pattern $text line]} {
-            puts stderr "rf: $deck: [string trim $line] (see $log)"
-            exit 1
-        }
-    }
-    return $text
-}
-
 set common [format {.include "%s"
 .include "%s"
 .include "%s"
@@ -63,57 +30,10 @@ set common [format {.include "%s"
 } $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
     $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $vdd]
 
-# CALIBRATION TRANSIENT
-set calibration "* rf calibration transient\n$common"
-append calibration [format {.include "%s/spice/katcgboost.sp"
-.param tclk=250n
-.param trel=8.0625u
-.include "%s/benches/stimulus.inc"
-clp outp 0 50f
-cln outn 0 50f
-ccode4 code4 0 5f
-ccode3 code3 0 5f
-ccode2 code2 0 5f
-ccode1 code1 0 5f
-ccode0 code0 0 5f
-cdone done 0 5f
-xdut vdd 0 inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1 code0 katcgboost
-.control
-save v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 10n 11.6u 0 10n
-meas tran done_end find v(done) at=11.5u
-meas tran code4_end find v(code4) at=11.5u
-meas tran code3_end find v(code3) at=11.5u
-meas tran code2_end find v(code2) at=11.5u
-meas tran code1_end find v(code1) at=11.5u
-meas tran code0_end find v(code0) at=11.5u
-echo "calibration_done $&done_end"
-echo "calibration_bits $&code4_end $&code3_end $&code2_end $&code1_end $&code0_end"
-.endc
-.end
-} $root $root]
-writeFile [file join $dir calibration.sp] $calibration
-set log [ngspice [file join $dir calibration.sp]]
-if {![regexp {calibration_done (\S+)} $log -> done] || $done < $vdd / 2} {
-    puts stderr "rf: the calibration never raised done"
-    exit 1
-}
-regexp {calibration_bits (\S+) (\S+) (\S+) (\S+) (\S+)} $log -> b4 b3 b2 b1 b0
-set code 0
-set bits {}
-foreach level [list $b4 $b3 $b2 $b1 $b0] {
-    set bit [expr {$level > $vdd / 2}]
-    set code [expr {2 * $code + $bit}]
-    lappend bits $bit
-}
-
-# HELD CODE
-# tie cells hold the code found, and cmp_clk is held low so the comparator idles
-set ties {}
-foreach bit $bits index {4 3 2 1 0} {
-    append ties "xtie$index code$index vdd 0 sg13g2_tie[expr {$bit ? {hi} : {lo}}]\n"
-}
-append ties "xtieclk cmp_clk vdd 0 sg13g2_tielo\n"
+# CALIBRATION AND HELD CODE
+set bits [calibrate::bits rf $dir $root $common $vdd]
+set code [calibrate::code $bits]
+set ties [calibrate::ties $bits]
 
 # SMALL-SIGNAL SESSION
 set source_dtemp [expr {16.85 - $temp}]
@@ -171,8 +91,8 @@ write %s v(inp) v(inn) v(outp) v(outn) i(vrf) i(vp2)
     incr index
 }
 append small ".endc\n.end\n"
-writeFile [file join $dir small.sp] $small
-ngspice [file join $dir small.sp]
+calibrate::writeFile [file join $dir small.sp] $small
+calibrate::ngspice rf [file join $dir small.sp]
 
 # GAIN AND S11
 proc difference {plot plus minus} {
