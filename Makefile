@@ -4,9 +4,12 @@ export PDK_ROOT PDK
 
 BUILD := build
 LOGIC := $(BUILD)/sar_cal
+LAYOUT := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic tools test signoff clean
+.PHONY: all logic layout tools test signoff clean
 
 all: logic
 
@@ -17,6 +20,27 @@ $(LOGIC)/sar_cal.json: rtl/sar_cal.sv scripts/synth_sar_cal.tcl
 
 $(LOGIC)/sar_cal.sp: $(LOGIC)/sar_cal.json scripts/spice_netlist.tcl
 	tclsh scripts/spice_netlist.tcl $< $@
+
+# Magic runs in the build folder, where it leaves its log; stdin is closed so that an error in
+# the script ends the run instead of waiting at Magic's prompt
+layout: $(LAYOUT)/cgab_core.gds $(LAYOUT)/cgab_core_drawn.sp doc/cgab_core_layout.png
+
+$(LAYOUT)/cgab_core.gds: layout/cgab_core.tcl layout/extblock.py
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/cgab_core_magic.gds
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cgab_core.tcl \
+		</dev/null >magic.log 2>&1
+	@test -s $(LAYOUT)/cgab_core_magic.gds || (tail -20 $(LAYOUT)/magic.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)/cgab_core_magic.gds $@
+
+# the schematic that LVS compares: cgab_core without its estimated wire loads, which the
+# extraction replaces
+$(LAYOUT)/cgab_core_drawn.sp: spice/cgab_core.sp
+	mkdir -p $(LAYOUT)
+	grep -v -i -E '^x[^ ]* .* cparasitic( |$$)' $< >$@
+
+doc/cgab_core_layout.png: $(LAYOUT)/cgab_core.gds layout/snapshot.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/snapshot.py
 
 # tcllib carries the complex arithmetic of the known-network tests
 tools:

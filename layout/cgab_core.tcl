@@ -1,0 +1,800 @@
+# Draws the CGAB core from the kit's device generators and writes cgab_core_magic.gds in the
+# current folder (Makefile: make layout). Run from build/layout with the kit's magicrc.
+
+# SIZES
+# Every figure follows spice/cgab_core.sp: total width, length and fingers of each transistor,
+# width and length of each resistor, and the MIM sides. unit is the fingers drawn in one cell.
+set sizes {
+    m1   {w 18.0 l 0.13 ng 10 unit 1}
+    m3   {w 40.0 l 0.13 ng 20 unit 2}
+    m2   {w 22.4 l 0.5  ng 28 unit 2}
+    m4   {w 2.0  l 0.5  ng 2  unit 1}
+    r3   {w 1.0 l 30.0 segments 2}
+    rv   {w 2.0 l 11.0 segments 2}
+    rd   {w 4.0 l 8.9  segments 2}
+    r1   {w 1.0 l 15.0 segments 2}
+    rcm  {w 1.0 l 15.0 segments 2}
+    rg1  {w 0.5 l 40.0 segments 2}
+    rg3  {w 0.5 l 40.0 segments 2}
+    rs   {w 0.5 l 90.0 segments 4}
+    c2   {w 18.0 l 18.0}
+    cc   {w 20.0 l 20.0}
+    c4   {w 3.0  l 3.0}
+    cs   {w 25.0 l 25.0}
+}
+
+# GRID AND SPACINGS (um)
+set unitGap 0.5        ;# between transistor cells of a row
+set resistorGap 0.6    ;# between resistor strips
+set groupGap 2.0       ;# between resistor groups
+set capGap 3.0         ;# between MIM bottom plates
+set trackWidth 0.4     ;# metal3 tracks
+set trackPitch 0.8
+set laneWidth 0.4      ;# metal4 lanes
+set lanePitch 1.0
+set stubWidth 0.2      ;# metal2 from a pin to its track
+set tapHeight 0.6
+set channelMargin 0.6  ;# from a row to the first track
+
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc size {device key} {
+    return [dict get $::sizes $device $key]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set coords {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend coords [snap $value]um
+    }
+    box {*}$coords
+    paint $layer
+}
+
+proc via {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# DEVICE CELLS
+# Each distinct device is generated once in a scratch cell and measured there. A cell records
+# its bounding box and its pins relative to the cell origin: the diffusion strips (or resistor
+# heads) and the gate pads.
+load scratch -silent
+set generated {}
+
+proc generate {key generator params} {
+    global generated
+    if {[dict exists $generated $key]} {
+        return
+    }
+    # the generator hands an existing cell to equal parameters, so each call gets a place of its own
+    load scratch -silent
+    set offset [expr {100 * [dict size $generated]}]
+    box ${offset}um 0 ${offset}um 0
+    magic::gencell sg13g2::$generator x$key {*}$params
+    set def [instance list celldef x$key]
+    load $def -silent
+    select top cell
+    set bbox [box values]
+    set cell [dict create def $def bbox $bbox]
+    switch $generator {
+        sg13_lv_nmos - sg13_lv_pmos {
+            set nf [dict get $params nf]
+            set names [expr {$nf == 1 ? {D S G} : {D0 S1 G0 G1}}]
+            foreach name $names {
+                findlabel $name
+                dict set labels $name [lrange [box values] 0 1]
+            }
+            if {$nf == 1} {
+                set first [dict get $labels D]
+                set second [dict get $labels S]
+                set gates [list [dict get $labels G]]
+            } else {
+                set first [dict get $labels D0]
+                set second [dict get $labels S1]
+                set gates [list [dict get $labels G0] [dict get $labels G1]]
+            }
+            set pitch [expr {[lindex $second 0] - [lindex $first 0]}]
+            set strips {}
+            for {set k 0} {$k <= $nf} {incr k} {
+                lappend strips [list [expr {[lindex $first 0] + $k * $pitch}] [lindex $first 1]]
+            }
+            dict set cell strips $strips
+            dict set cell gates $gates
+        }
+        rppd {
+            findlabel R1
+            dict set cell top [lrange [box values] 0 1]
+            findlabel R2
+            dict set cell bottom [lrange [box values] 0 1]
+        }
+        cap_cmim {
+        }
+    }
+    dict set generated $key $cell
+}
+
+proc cell {key field} {
+    return [dict get $::generated $key $field]
+}
+
+proc cellWidth {key} {
+    lassign [cell $key bbox] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+
+# Places a generated cell with its origin at (x, y) in the top cell.
+proc place {key name x y} {
+    lassign [cell $key bbox] x1 y1 x2 y2
+    set left [snap [expr {$x + $x1}]]
+    set bottom [snap [expr {$y + $y1}]]
+    box ${left}um ${bottom}um ${left}um ${bottom}um
+    getcell [cell $key def]
+    identify $name
+}
+
+set transistors {
+    m1 sg13_lv_nmos m3 sg13_lv_nmos m2 sg13_lv_pmos m4 sg13_lv_pmos
+}
+foreach {device generator} $transistors {
+    set finger [expr {[size $device w] / [size $device ng]}]
+    generate $device $generator [list w $finger l [size $device l] nf [size $device unit] \
+        guard 0 botc 0 topc 1]
+    generate ${device}dummy $generator [list w $finger l [size $device l] nf 1 \
+        guard 0 botc 0 topc 1]
+}
+foreach device {r3 rv rd r1 rcm rg1 rg3 rs} {
+    set length [expr {[size $device l] / [size $device segments]}]
+    generate $device rppd [list w [size $device w] l $length bar 0 guard 0]
+}
+foreach device {c2 cc c4 cs} {
+    generate $device cap_cmim [list w [size $device w] l [size $device l]]
+}
+
+# NETLIST OF PINS
+# Every pin is {net channel side x y}: side is "below" for a pin in the row under the channel
+# and "above" for one in the row over it, so stubs from the two rows never share a subchannel.
+set pins {}
+set caps {}
+
+proc pin {net channel side x y} {
+    lappend ::pins [list $net $channel $side [snap $x] [snap $y]]
+}
+
+# Lays out one row of transistor cells from left to right. units is a list of
+# {key name sourceNet drainNet gateNet}. Strips alternate source and drain from the left, and
+# the source strips sit at the cell's ends. Returns the row's width.
+proc transistorRow {units x0 y rowBelow rowAbove} {
+    set x $x0
+    foreach unit $units {
+        lassign $unit key name source drain gate
+        lassign [cell $key bbox] x1 y1 x2 y2
+        set originX [expr {$x - $x1}]
+        set stripY [lindex [cell $key strips] 0 1]
+        set originY [expr {$y - $stripY}]
+        place $key $name $originX $originY
+        set index 0
+        foreach strip [cell $key strips] {
+            set net [expr {$index % 2 == 0 ? $source : $drain}]
+            pin $net $rowBelow above [expr {$originX + [lindex $strip 0]}] $y
+            incr index
+        }
+        foreach gatePad [cell $key gates] {
+            pin $gate $rowAbove below [expr {$originX + [lindex $gatePad 0]}] \
+                [expr {$originY + [lindex $gatePad 1]}]
+        }
+
+        # The generator leaves the metal1 pads of two short gates closer than M1.b, so they are
+        # joined; both belong to one gate net.
+        set gates [cell $key gates]
+        if {[llength $gates] > 1} {
+            set gateY [expr {$originY + [lindex $gates 0 1]}]
+            rect metal1 [expr {$originX + [lindex $gates 0 0] - 0.1}] [expr {$gateY - 0.105}] \
+                [expr {$originX + [lindex $gates end 0] + 0.1}] [expr {$gateY + 0.105}]
+        }
+        set x [expr {$x + ($x2 - $x1) + $::unitGap}]
+    }
+    return [expr {$x - $::unitGap - $x0}]
+}
+
+proc rowExtent {units y} {
+    set low 1e9
+    set high -1e9
+    foreach unit $units {
+        set key [lindex $unit 0]
+        lassign [cell $key bbox] x1 y1 x2 y2
+        set stripY [lindex [cell $key strips] 0 1]
+        set low [expr {min($low, $y - $stripY + $y1)}]
+        set high [expr {max($high, $y - $stripY + $y2)}]
+    }
+    return [list $low $high]
+}
+
+proc rowWidth {units} {
+    set width 0
+    foreach unit $units {
+        set width [expr {$width + [cellWidth [lindex $unit 0]] + $::unitGap}]
+    }
+    return [expr {$width - $::unitGap}]
+}
+
+# ABBA order of n unit cells a side, which is its own mirror image, so both halves share a centroid
+proc interleave {count} {
+    set order {}
+    for {set k 0} {$k < 2 * $count} {incr k} {
+        lappend order [expr {($k % 4 == 0 || $k % 4 == 3) ? "p" : "n"}]
+    }
+    return $order
+}
+
+# NMOS ROW
+# M3 is split about M1 so that the row reads M3 M1 M3 and stays a palindrome
+set m3Units [expr {[size m3 ng] / [size m3 unit]}]
+set m1Units [expr {[size m1 ng] / [size m1 unit]}]
+set m3Order [interleave $m3Units]
+set nmosRow [list [list m3dummy dn0 vss vss vss]]
+set count {p 0 n 0}
+foreach side [lrange $m3Order 0 [expr {$m3Units - 1}]] {
+    dict incr count $side
+    lappend nmosRow [list m3 xm3${side}_[dict get $count $side] in$side v3$side g3$side]
+}
+set count {p 0 n 0}
+foreach side [interleave $m1Units] {
+    dict incr count $side
+    lappend nmosRow [list m1 xm1${side}_[dict get $count $side] in$side out$side g1$side]
+}
+set count {p 0 n 0}
+foreach side [lrange $m3Order $m3Units end] {
+    dict incr count $side
+    lappend nmosRow [list m3 xm3${side}_b[dict get $count $side] in$side v3$side g3$side]
+}
+lappend nmosRow [list m3dummy dn1 vss vss vss]
+
+# PMOS ROW
+# M4 takes the row ends as A B ... B A around the interleaved M2 cells
+set pmosRow [list [list m4dummy dp0 vdd vdd vdd] [list m4 xm4p_1 vdd v3p vg4] \
+    [list m4 xm4n_1 vdd v3n vg4]]
+set count {p 0 n 0}
+foreach side [interleave [expr {[size m2 ng] / [size m2 unit]}]] {
+    dict incr count $side
+    lappend pmosRow [list m2 xm2${side}_[dict get $count $side] s2$side out$side vbp]
+}
+lappend pmosRow [list m4 xm4n_2 vdd v3n vg4] [list m4 xm4p_2 vdd v3p vg4] \
+    [list m4dummy dp1 vdd vdd vdd]
+
+# RESISTOR BANK
+# Each resistor is split into equal segments in series, drawn as vertical strips in the order
+# A B B A, with a dummy strip at each end of a group of one width. Odd segments enter at the
+# bottom, so with an even count both ends of a resistor meet the channel under the bank.
+proc segments {device name ends} {
+    set count [size $device segments]
+    set nets [list [lindex $ends 0]]
+    for {set k 1} {$k < $count} {incr k} {
+        lappend nets ${name}_$k
+    }
+    lappend nets [lindex $ends 1]
+    set strips {}
+    for {set k 0} {$k < $count} {incr k} {
+        set first [lindex $nets $k]
+        set second [lindex $nets [expr {$k + 1}]]
+        if {$k % 2 == 0} {
+            lappend strips [list $device ${name}_s$k $first $second]
+        } else {
+            lappend strips [list $device ${name}_s$k $second $first]
+        }
+    }
+    return $strips
+}
+
+# Interleaves the segments of resistors as A B B A (or A B C C B A) per pair of segments.
+proc interleaveStrips {args} {
+    set lists {}
+    foreach resistor $args {
+        lappend lists [segments {*}$resistor]
+    }
+    set count [llength [lindex $lists 0]]
+    set strips {}
+    for {set k 0} {$k < $count} {incr k} {
+        set group {}
+        foreach list $lists {
+            lappend group [lindex $list $k]
+        }
+        if {$k % 2 == 1} {
+            set group [lreverse $group]
+        }
+        lappend strips {*}$group
+    }
+    return $strips
+}
+
+proc dummyStrip {device name} {
+    return [list $device $name vss vss]
+}
+
+set bankGroups [list \
+    [concat [list [dummyStrip rs xrd0]] \
+        [interleaveStrips {rs xrsp {outp sense}} {rs xrsn {outn sense}}] \
+        [interleaveStrips {rg1 xrg1p {vg1 g1p}} {rg1 xrg1n {vg1 g1n}}] \
+        [interleaveStrips {rg3 xrg3p {vbias g3p}} {rg3 xrg3n {vbias g3n}}] \
+        [list [dummyStrip rs xrd1]]] \
+    [concat [list [dummyStrip r3 xrd2]] \
+        [interleaveStrips {r3 xr3p {v3p vg4}} {r3 xr3n {v3n vg4}}] \
+        [interleaveStrips {r1 xr1p {outp ctr}} {rcm xrcm {ctr vss}} {r1 xr1n {outn ctr}}] \
+        [list [dummyStrip r3 xrd3]]] \
+    [list [dummyStrip rv xrd4] {*}[interleaveStrips {rv xrvp {vdd v3p}} {rv xrvn {vdd v3n}}] \
+        [dummyStrip rv xrd5]] \
+    [list [dummyStrip rd xrd6] {*}[interleaveStrips {rd xrdp {vdd s2p}} {rd xrdn {vdd s2n}}] \
+        [dummyStrip rd xrd7]]]
+
+proc bankWidth {groups} {
+    set width 0
+    foreach group $groups {
+        foreach strip $group {
+            set width [expr {$width + [cellWidth [lindex $strip 0]] + $::resistorGap}]
+        }
+        set width [expr {$width - $::resistorGap + $::groupGap}]
+    }
+    return [expr {$width - $::groupGap}]
+}
+
+proc bankHeight {groups} {
+    set height 0
+    foreach group $groups {
+        foreach strip $group {
+            lassign [cell [lindex $strip 0] bbox] x1 y1 x2 y2
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+    }
+    return $height
+}
+
+proc resistorBank {groups x0 y0 channelBelow channelAbove} {
+    set x $x0
+    foreach group $groups {
+        foreach strip $group {
+            lassign $strip key name bottomNet topNet
+            lassign [cell $key bbox] x1 y1 x2 y2
+            set originX [expr {$x - $x1}]
+            set originY [expr {$y0 - $y1}]
+            place $key $name $originX $originY
+            lassign [cell $key bottom] bx by
+            lassign [cell $key top] tx ty
+            pin $bottomNet $channelBelow above [expr {$originX + $bx}] [expr {$originY + $by}]
+            pin $topNet $channelAbove below [expr {$originX + $tx}] [expr {$originY + $ty}]
+            set x [expr {$x + ($x2 - $x1) + $::resistorGap}]
+        }
+        set x [expr {$x - $::resistorGap + $::groupGap}]
+    }
+}
+
+# FLOORPLAN
+# From the bottom: the MIM row, channel A, the NMOS row, channel B, the PMOS row, channel C,
+# the resistor bank, channel D and the sense capacitor. The axis of symmetry is x = axis.
+set nmosWidth [rowWidth $nmosRow]
+set pmosWidth [rowWidth $pmosRow]
+set bankWidth [bankWidth $bankGroups]
+
+proc capSide {key} {
+    return [expr {[size $key w] + 1.2}]
+}
+
+set capRowWidth [expr {2 * ([capSide c2] + [capSide cc] + [capSide c4]) + 5 * $::capGap}]
+set coreWidth [expr {max($nmosWidth, $pmosWidth, $bankWidth, $capRowWidth) + 4.0}]
+set axis [snap [expr {$coreWidth / 2.0}]]
+
+# Track counts are not known until every pin is placed, so the rows are first placed at
+# trial heights, the channels are packed, and the whole is then drawn again at the final heights.
+proc floorplan {heights} {
+    global axis nmosRow pmosRow bankGroups nmosWidth pmosWidth bankWidth capRowWidth
+    set ::pins {}
+    set ::caps {}
+    set y 1.0
+
+    # mim row, mirrored about the axis: C2 outside, Cc, then C4 at the axis
+    set capBottom $y
+    set x [expr {$axis - $capRowWidth / 2.0}]
+    set capTop 0
+    foreach {key name top bottom} {
+        c2 xc2p g3p inn  cc xccp v3p g1n  c4 xc4p v3p outp
+        c4 xc4n v3n outn  cc xccn v3n g1p  c2 xc2n g3n inp
+    } {
+        set side [capSide $key]
+        lappend ::caps [list $key $name $top $bottom [expr {$x + $side / 2.0}] \
+            [expr {$capBottom + $side / 2.0}]]
+        set capTop [expr {max($capTop, $capBottom + $side)}]
+        set x [expr {$x + $side + $::capGap}]
+    }
+    set y [expr {$capTop + 1.5}]
+
+    # channel A and the NMOS row
+    dict set ::channels A bottom $y
+    set y [expr {$y + [dict get $heights A]}]
+    set tapBottom $y
+    set y [expr {$y + $::tapHeight + 0.6}]
+    set trial [rowExtent $nmosRow 0]
+    set nmosY [expr {$y - [lindex $trial 0]}]
+    dict set ::rows nmos [list [expr {$axis - $nmosWidth / 2.0}] $nmosY $tapBottom]
+    set y [expr {$nmosY + [lindex $trial 1]}]
+
+    # channel B and the PMOS row
+    dict set ::channels B bottom $y
+    set y [expr {$y + [dict get $heights B] + 0.5}]
+    set trial [rowExtent $pmosRow 0]
+    set pmosY [expr {$y - [lindex $trial 0]}]
+    set y [expr {$pmosY + [lindex $trial 1]}]
+    set tapBottom [expr {$y + 0.6}]
+    dict set ::rows pmos [list [expr {$axis - $pmosWidth / 2.0}] $pmosY $tapBottom]
+    set y [expr {$tapBottom + $::tapHeight + 0.6}]
+
+    # channel C, the resistor bank and channel D
+    dict set ::channels C bottom $y
+    set y [expr {$y + [dict get $heights C]}]
+    dict set ::rows bank [list [expr {$axis - $bankWidth / 2.0}] $y]
+    set y [expr {$y + [bankHeight $bankGroups]}]
+    dict set ::channels D bottom $y
+    set y [expr {$y + [dict get $heights D]}]
+
+    # sense capacitor on the axis
+    set side [capSide cs]
+    lappend ::caps [list cs xcs sense vss $axis [expr {$y + 1.5 + $side / 2.0}]]
+    set ::coreHeight [expr {$y + 1.5 + $side + 1.0}]
+}
+
+# PLACEMENT
+# Places every cell at the floorplan's heights and records the pins. The tap strips are tied
+# from their ends, outside the rows, so their stubs never meet those of the transistors.
+proc placeAll {} {
+    global nmosRow pmosRow bankGroups
+    lassign [dict get $::rows nmos] x y tapY
+    set width [transistorRow $nmosRow $x $y A B]
+    set ::taps [list [list psd psc [expr {$x - 1.2}] $tapY [expr {$x + $width + 1.2}]]]
+    pin vss A above [expr {$x - 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
+    pin vss A above [expr {$x + $width + 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
+
+    lassign [dict get $::rows pmos] x y tapY
+    set width [transistorRow $pmosRow $x $y B C]
+    lappend ::taps [list nsd nsc [expr {$x - 1.2}] $tapY [expr {$x + $width + 1.2}]]
+    pin vdd C below [expr {$x - 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
+    pin vdd C below [expr {$x + $width + 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
+    set extent [rowExtent $pmosRow $y]
+    set ::nwell [list [expr {$x - 1.6}] [expr {[lindex $extent 0] - 0.4}] \
+        [expr {$x + $width + 1.6}] [expr {$tapY + $::tapHeight + 0.4}]]
+
+    lassign [dict get $::rows bank] x y
+    resistorBank $bankGroups $x $y C D
+
+    foreach cap $::caps {
+        lassign $cap key name top bottom cx cy
+        lassign [cell $key bbox] x1 y1 x2 y2
+        place $key $name [expr {$cx - ($x1 + $x2) / 2.0}] [expr {$cy - ($y1 + $y2) / 2.0}]
+    }
+}
+
+# ROUTING
+# Stubs on metal2 run from each pin to its net's track on metal3 in the channel. A net with
+# more than one track, or with a MIM plate, gets one vertical lane on metal4 that joins its
+# tracks and drops through via4 onto a bottom plate or lands a top plate's TopMetal1 strap.
+proc capPlates {} {
+    # {net kind cap} for every plate; top plates of one net on adjacent MIMs share a strap
+    set plates {}
+    foreach cap $::caps {
+        lassign $cap key name top bottom cx cy
+        lappend plates [list $top top $cap] [list $bottom bottom $cap]
+    }
+    return $plates
+}
+
+proc capSpan {cap} {
+    lassign $cap key name top bottom cx cy
+    set half [expr {[capSide $key] / 2.0}]
+    return [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] \
+        [expr {$cy + $half}]]
+}
+
+# The top plate of a MIM with a larger one of the same net beside it is strapped to that one.
+proc landingCap {net} {
+    set best {}
+    foreach plate [capPlates] {
+        lassign $plate plateNet kind cap
+        if {$plateNet eq $net && $kind eq "top"} {
+            if {$best eq {} || [size [lindex $cap 0] w] > [size [lindex $best 0] w]} {
+                set best $cap
+            }
+        }
+    }
+    return $best
+}
+
+proc assignLanes {} {
+    global pins
+    set ::lanes {}
+    set taken {}
+    set nets {}
+    foreach pin $pins {
+        lassign $pin net channel side x y
+        dict lappend nets $net [list $channel $side $x]
+    }
+    set plated {}
+    foreach plate [capPlates] {
+        dict lappend plated [lindex $plate 0] $plate
+    }
+
+    # nets on MIMs first, since their lanes must fall within a plate
+    set order {}
+    foreach net [dict keys $plated] {
+        lappend order $net
+    }
+    foreach net [lsort [dict keys $nets]] {
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
+    foreach net $order {
+        set places {}
+        if {[dict exists $nets $net]} {
+            foreach entry [dict get $nets $net] {
+                lassign $entry channel side x
+                dict set places "$channel $side" 1
+            }
+        }
+        set plates [expr {[dict exists $plated $net] ? [dict get $plated $net] : {}}]
+        if {[dict size $places] < 2 && [llength $plates] == 0} {
+            continue
+        }
+
+        # a top plate lands at the middle of its MIM, a bottom plate anywhere on it
+        set window {}
+        set preferred {}
+        foreach plate $plates {
+            lassign $plate plateNet kind cap
+            if {$kind eq "top" && $cap ne [landingCap $net]} {
+                continue
+            }
+            lassign [capSpan $cap] x1 y1 x2 y2
+            set window [list [expr {$x1 + 1.0}] [expr {$x2 - 1.0}]]
+            set preferred [expr {($x1 + $x2) / 2.0}]
+            if {$kind eq "bottom"} {
+                set preferred [expr {$preferred + 2.0 * $::lanePitch}]
+            }
+        }
+        if {$preferred eq {}} {
+            set xs {}
+            foreach entry [dict get $nets $net] {
+                lappend xs [lindex $entry 2]
+            }
+            set xs [lsort -real $xs]
+            set preferred [lindex $xs [expr {[llength $xs] / 2}]]
+            set window [list 1.0 [expr {$::coreWidth - 1.0}]]
+        }
+        set found {}
+        for {set k 0} {$k < 400 && $found eq {}} {incr k} {
+            set offset [expr {($k + 1) / 2 * $::lanePitch * ($k % 2 ? 1 : -1)}]
+            set x [snap [expr {$preferred + $offset}]]
+            if {$x < [lindex $window 0] || $x > [lindex $window 1]} {
+                continue
+            }
+            set clear 1
+            foreach other $taken {
+                if {abs($other - $x) < $::lanePitch - 1e-6} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                set found $x
+            }
+        }
+        if {$found eq {}} {
+            error "no lane for $net"
+        }
+        lappend taken $found
+        dict set ::lanes $net $found
+    }
+}
+
+# Left-edge packing of the tracks of each channel side. Returns the levels of every
+# {channel side net} and the count of levels per channel side.
+proc packTracks {} {
+    global pins
+    set spans {}
+    foreach pin $pins {
+        lassign $pin net channel side x y
+        set key [list $channel $side $net]
+        if {[dict exists $spans $key]} {
+            lassign [dict get $spans $key] low high
+            dict set spans $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $key [list $x $x]
+        }
+    }
+    dict for {key span} $spans {
+        set net [lindex $key 2]
+        if {[dict exists $::lanes $net]} {
+            set lane [dict get $::lanes $net]
+            lassign $span low high
+            dict set spans $key [list [expr {min($low, $lane)}] [expr {max($high, $lane)}]]
+        }
+    }
+    set ::spans $spans
+    set ::levels {}
+    set counts {}
+    foreach channel {A B C D} {
+        foreach side {below above} {
+            set keys {}
+            dict for {key span} $spans {
+                if {[lindex $key 0] eq $channel && [lindex $key 1] eq $side} {
+                    lappend keys [list $key [lindex $span 0]]
+                }
+            }
+            set ends {}
+            foreach entry [lsort -real -index 1 $keys] {
+                set key [lindex $entry 0]
+                lassign [dict get $spans $key] low high
+                set level 0
+                while {$level < [llength $ends] && [lindex $ends $level] > $low - 1.2} {
+                    incr level
+                }
+                if {$level == [llength $ends]} {
+                    lappend ends $high
+                } else {
+                    lset ends $level $high
+                }
+                dict set ::levels $key $level
+            }
+            dict set counts "$channel $side" [llength $ends]
+        }
+    }
+    return $counts
+}
+
+proc channelHeights {counts} {
+    set heights {}
+    foreach channel {A B C D} {
+        set below [dict get $counts "$channel below"]
+        set above [dict get $counts "$channel above"]
+        set height [expr {2 * $::channelMargin + ($below + $above) * $::trackPitch}]
+        if {$below > 0 && $above > 0} {
+            set height [expr {$height + $::trackPitch}]
+        }
+        dict set heights $channel $height
+    }
+    return $heights
+}
+
+proc trackY {key} {
+    lassign $key channel side net
+    set level [dict get $::levels $key]
+    set bottom [dict get $::channels $channel bottom]
+    if {$side eq "below"} {
+        return [expr {$bottom + $::channelMargin + $::trackWidth / 2.0 + $level * $::trackPitch}]
+    }
+    set top [expr {$bottom + [dict get $::heights $channel]}]
+    return [expr {$top - $::channelMargin - $::trackWidth / 2.0 - $level * $::trackPitch}]
+}
+
+proc drawRouting {} {
+    global pins
+    set half [expr {$::trackWidth / 2.0}]
+
+    # tracks
+    set laneYs {}
+    dict for {key span} $::spans {
+        lassign $span low high
+        set y [snap [trackY $key]]
+        rect metal3 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
+        set net [lindex $key 2]
+        if {[dict exists $::lanes $net]} {
+            set x [dict get $::lanes $net]
+            via via3 $x $y 0.1
+            dict lappend laneYs $net $y
+        }
+        dict set ::trackOf $net [list $low $high $y]
+    }
+
+    # stubs
+    foreach pin $pins {
+        lassign $pin net channel side x y
+        set ty [snap [trackY [list $channel $side $net]]]
+        if {$ty > $y} {
+            rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
+        } else {
+            rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        }
+        via via2 $x $ty 0.1
+    }
+
+    # plates
+    foreach plate [capPlates] {
+        lassign $plate net kind cap
+        lassign $cap key name top bottom cx cy
+        lassign [capSpan $cap] x1 y1 x2 y2
+        set x [dict get $::lanes $net]
+        if {$kind eq "bottom"} {
+            via via4 $x $cy 0.1
+            dict lappend laneYs $net $cy
+            continue
+        }
+        set landing [landingCap $net]
+        if {$cap ne $landing} {
+            # strap to the larger MIM of the same net at this one's middle height
+            set lx [lindex $landing 4]
+            rect metal6 [expr {min($cx, $lx) - 0.82}] [expr {$cy - 0.82}] \
+                [expr {max($cx, $lx) + 0.82}] [expr {$cy + 0.82}]
+            continue
+        }
+        # the landing sits outside the plate, on the side that faces the channels
+        if {$key eq "cs"} {
+            set ly [expr {$y1 - 1.2}]
+        } else {
+            set ly [expr {$y2 + 1.2}]
+        }
+        rect metal6 [expr {$x - 0.82}] [expr {min($ly, $cy) - 0.82}] [expr {$x + 0.82}] \
+            [expr {max($ly, $cy) + 0.82}]
+        rect metal5 [expr {$x - 0.5}] [expr {$ly - 0.5}] [expr {$x + 0.5}] [expr {$ly + 0.5}]
+        via via5 $x $ly 0.31
+        via via4 $x $ly 0.1
+        dict lappend laneYs $net $ly
+    }
+
+    # lanes
+    set laneHalf [expr {$::laneWidth / 2.0}]
+    dict for {net ys} $laneYs {
+        set x [dict get $::lanes $net]
+        set ys [lsort -real $ys]
+        rect metal4 [expr {$x - $laneHalf}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + $laneHalf}] \
+            [expr {[lindex $ys end] + 0.3}]
+    }
+}
+
+proc drawTaps {} {
+    foreach tap $::taps {
+        lassign $tap diffusion contact x1 y x2
+        set middle [expr {$y + $::tapHeight / 2.0}]
+        rect $diffusion $x1 $y $x2 [expr {$y + $::tapHeight}]
+        rect metal1 [expr {$x1 + 0.05}] [expr {$middle - 0.15}] [expr {$x2 - 0.05}] \
+            [expr {$middle + 0.15}]
+        rect $contact [expr {$x1 + 0.15}] [expr {$middle - 0.08}] [expr {$x2 - 0.15}] \
+            [expr {$middle + 0.08}]
+        foreach x [list [expr {$x1 + 0.4}] [expr {$x2 - 0.4}]] {
+            via via1 $x $middle 0.1
+        }
+    }
+    rect nwell {*}$::nwell
+}
+
+# Every port of the subcircuit is labelled on its track in the top cell.
+proc drawPorts {} {
+    set index 1
+    foreach net {vdd vss inp inn outp outn vg1 vbias vbp sense} {
+        lassign [dict get $::trackOf $net] low high y
+        set x [snap [expr {($low + $high) / 2.0}]]
+        box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um \
+            [snap [expr {$y + 0.1}]]um
+        label $net c metal3
+        port make $index
+        incr index
+    }
+}
+
+# TRIAL PLACEMENT
+load trial -silent
+floorplan {A 0 B 0 C 0 D 0}
+placeAll
+assignLanes
+set heights [channelHeights [packTracks]]
+
+# FINAL PLACEMENT
+load cgab_core -silent
+floorplan $heights
+placeAll
+assignLanes
+packTracks
+drawRouting
+drawTaps
+drawPorts
+
+select top cell
+puts [format "cgab_core: %.2f x %.2f um" $coreWidth $coreHeight]
+gds write cgab_core_magic.gds
+quit -noprompt
