@@ -28,13 +28,13 @@ set unitGap 0.5        ;# between transistor cells of a row
 set resistorGap 0.6    ;# between resistor strips
 set groupGap 2.0       ;# between resistor groups
 set capGap 3.0         ;# between MIM bottom plates
-set trackWidth 0.4     ;# metal3 tracks
-set trackPitch 0.8
+set trackWidth 0.3     ;# metal3 tracks
+set trackPitch 1.2
 set laneWidth 0.4      ;# metal4 lanes
-set lanePitch 1.0
+set lanePitch 2.0
 set stubWidth 0.2      ;# metal2 from a pin to its track
 set tapHeight 0.6
-set channelMargin 0.6  ;# from a row to the first track
+set channelMargin 0.4  ;# from a row to the first track
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -78,7 +78,7 @@ proc generate {key generator params} {
     load $def -silent
     select top cell
     set bbox [box values]
-    set cell [dict create def $def bbox $bbox]
+    set cell [dict create def $def bbox $bbox params $params]
     switch $generator {
         sg13_lv_nmos - sg13_lv_pmos {
             set nf [dict get $params nf]
@@ -140,10 +140,12 @@ set transistors {
 }
 foreach {device generator} $transistors {
     set finger [expr {[size $device w] / [size $device ng]}]
+    # no metal2 over the strips: it would run beside the neighbouring strips, so each strip
+    # takes one via1 at its end instead
     generate $device $generator [list w $finger l [size $device l] nf [size $device unit] \
-        guard 0 botc 0 topc 1]
+        guard 0 botc 0 topc 1 viasrc 0 viadrn 0]
     generate ${device}dummy $generator [list w $finger l [size $device l] nf 1 \
-        guard 0 botc 0 topc 1]
+        guard 0 botc 0 topc 1 viasrc 0 viadrn 0]
 }
 foreach device {r3 rv rd r1 rcm rg1 rg3 rs} {
     set length [expr {[size $device l] / [size $device segments]}]
@@ -163,51 +165,93 @@ proc pin {net channel side x y} {
     lappend ::pins [list $net $channel $side [snap $x] [snap $y]]
 }
 
-# Lays out one row of transistor cells from left to right. units is a list of
-# {key name sourceNet drainNet gateNet}. Strips alternate source and drain from the left, and
-# the source strips sit at the cell's ends. Returns the row's width.
-proc transistorRow {units x0 y rowBelow rowAbove} {
+# Lays out one row of transistor cells from left to right, with the diffusion strips' middles at
+# height y. units is a list of {key name sourceNet drainNet gateNet}. Strips alternate source
+# and drain from the left, and the source strips sit at the cell's ends. A flipped row has its
+# gates below and its strips' stubs going up. Returns the row's width.
+proc transistorRow {units x0 y strips gates flip} {
     set x $x0
+    set stripSide [expr {$flip ? "below" : "above"}]
+    set gateSide [expr {$flip ? "above" : "below"}]
     foreach unit $units {
         lassign $unit key name source drain gate
         lassign [cell $key bbox] x1 y1 x2 y2
-        set originX [expr {$x - $x1}]
         set stripY [lindex [cell $key strips] 0 1]
-        set originY [expr {$y - $stripY}]
-        place $key $name $originX $originY
+        if {$flip} {
+            set bottom [expr {$y - $y2 + $stripY}]
+        } else {
+            set bottom [expr {$y - $stripY + $y1}]
+        }
+        placeCorner $key $name $x $bottom $flip
         set index 0
+        set finger [dict get [cell $key params] w]
         foreach strip [cell $key strips] {
             set net [expr {$index % 2 == 0 ? $source : $drain}]
-            pin $net $rowBelow above [expr {$originX + [lindex $strip 0]}] $y
+            lassign $strip sx sy
+            lassign [mapPoint $key $x $bottom $flip $sx [expr {$sy - $finger / 2.0 + 0.25}]] px py
+            via via1 $px $py 0.1
+            pin $net $strips $stripSide $px $py
             incr index
         }
-        foreach gatePad [cell $key gates] {
-            pin $gate $rowAbove below [expr {$originX + [lindex $gatePad 0]}] \
-                [expr {$originY + [lindex $gatePad 1]}]
+        set pads [cell $key gates]
+        foreach pad $pads {
+            lassign [mapPoint $key $x $bottom $flip {*}$pad] px py
+            pin $gate $gates $gateSide $px $py
         }
 
         # The generator leaves the metal1 pads of two short gates closer than M1.b, so they are
         # joined; both belong to one gate net.
-        set gates [cell $key gates]
-        if {[llength $gates] > 1} {
-            set gateY [expr {$originY + [lindex $gates 0 1]}]
-            rect metal1 [expr {$originX + [lindex $gates 0 0] - 0.1}] [expr {$gateY - 0.105}] \
-                [expr {$originX + [lindex $gates end 0] + 0.1}] [expr {$gateY + 0.105}]
+        if {[llength $pads] > 1} {
+            lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads 0]] first gateY
+            lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads end]] last gateY
+            rect metal1 [expr {$first - 0.1}] [expr {$gateY - 0.105}] [expr {$last + 0.1}] \
+                [expr {$gateY + 0.105}]
         }
         set x [expr {$x + ($x2 - $x1) + $::unitGap}]
     }
     return [expr {$x - $::unitGap - $x0}]
 }
 
-proc rowExtent {units y} {
+proc mapPoint {key left bottom flip px py} {
+    lassign [cell $key bbox] x1 y1 x2 y2
+    set x [expr {$left + $px - $x1}]
+    if {$flip} {
+        return [list $x [expr {$bottom + $y2 - $py}]]
+    }
+    return [list $x [expr {$bottom + $py - $y1}]]
+}
+
+# Places a generated cell with its lower left corner at (left, bottom), upside down if flip.
+proc placeCorner {key name left bottom flip} {
+    set left [snap $left]
+    set bottom [snap $bottom]
+    box ${left}um ${bottom}um ${left}um ${bottom}um
+    getcell [cell $key def]
+    identify $name
+    if {$flip} {
+        upsidedown
+        select cell $name
+        lassign [box values] x1 y1
+        if {abs($x1 - $left) > 0.001 || abs($y1 - $bottom) > 0.001} {
+            error "$name moved to $x1 $y1 when flipped"
+        }
+    }
+}
+
+proc rowExtent {units y flip} {
     set low 1e9
     set high -1e9
     foreach unit $units {
         set key [lindex $unit 0]
         lassign [cell $key bbox] x1 y1 x2 y2
         set stripY [lindex [cell $key strips] 0 1]
-        set low [expr {min($low, $y - $stripY + $y1)}]
-        set high [expr {max($high, $y - $stripY + $y2)}]
+        if {$flip} {
+            set bottom [expr {$y - $y2 + $stripY}]
+        } else {
+            set bottom [expr {$y - $stripY + $y1}]
+        }
+        set low [expr {min($low, $bottom)}]
+        set high [expr {max($high, $bottom + $y2 - $y1)}]
     }
     return [list $low $high]
 }
@@ -229,40 +273,48 @@ proc interleave {count} {
     return $order
 }
 
-# NMOS ROW
-# M3 is split about M1 so that the row reads M3 M1 M3 and stays a palindrome
-set m3Units [expr {[size m3 ng] / [size m3 unit]}]
-set m1Units [expr {[size m1 ng] / [size m1 unit]}]
-set m3Order [interleave $m3Units]
-set nmosRow [list [list m3dummy dn0 vss vss vss]]
-set count {p 0 n 0}
-foreach side [lrange $m3Order 0 [expr {$m3Units - 1}]] {
-    dict incr count $side
-    lappend nmosRow [list m3 xm3${side}_[dict get $count $side] in$side v3$side g3$side]
+# NMOS ROWS
+# M3 and M1 have rows of their own, M1's upside down, so that the gates of both face the
+# channel between them and each row's drains get the tracks next to it
+proc pairRow {device dummy} {
+    set units [expr {[size $device ng] / [size $device unit]}]
+    set row [list [list $dummy ${device}_d0 vss vss vss]]
+    set count {p 0 n 0}
+    set drain [dict get {m1 out m3 v3} $device]
+    set gate [dict get {m1 g1 m3 g3} $device]
+    foreach side [interleave $units] {
+        dict incr count $side
+        lappend row [list $device x${device}${side}_[dict get $count $side] in$side \
+            $drain$side $gate$side]
+    }
+    lappend row [list $dummy ${device}_d1 vss vss vss]
+    return $row
 }
-set count {p 0 n 0}
-foreach side [interleave $m1Units] {
-    dict incr count $side
-    lappend nmosRow [list m1 xm1${side}_[dict get $count $side] in$side out$side g1$side]
-}
-set count {p 0 n 0}
-foreach side [lrange $m3Order $m3Units end] {
-    dict incr count $side
-    lappend nmosRow [list m3 xm3${side}_b[dict get $count $side] in$side v3$side g3$side]
-}
-lappend nmosRow [list m3dummy dn1 vss vss vss]
+set m3Row [pairRow m3 m3dummy]
+set m1Row [pairRow m1 m1dummy]
 
 # PMOS ROW
-# M4 takes the row ends as A B ... B A around the interleaved M2 cells
-set pmosRow [list [list m4dummy dp0 vdd vdd vdd] [list m4 xm4p_1 vdd v3p vg4] \
-    [list m4 xm4n_1 vdd v3n vg4]]
+# M4 sits in the middle as A B B A, between the two halves of the interleaved M2 cells, which
+# keeps the boost nodes' tracks short
+set m2Units [expr {[size m2 ng] / [size m2 unit]}]
+set m2Order [interleave $m2Units]
+set pmosRow [list [list m2dummy dp0 vdd vdd vdd]]
 set count {p 0 n 0}
-foreach side [interleave [expr {[size m2 ng] / [size m2 unit]}]] {
+foreach side [lrange $m2Order 0 [expr {$m2Units - 1}]] {
     dict incr count $side
     lappend pmosRow [list m2 xm2${side}_[dict get $count $side] s2$side out$side vbp]
 }
-lappend pmosRow [list m4 xm4n_2 vdd v3n vg4] [list m4 xm4p_2 vdd v3p vg4] \
-    [list m4dummy dp1 vdd vdd vdd]
+set count {p 0 n 0}
+foreach side [interleave [expr {[size m4 ng] / [size m4 unit]}]] {
+    dict incr count $side
+    lappend pmosRow [list m4 xm4${side}_[dict get $count $side] vdd v3$side vg4]
+}
+set count {p 0 n 0}
+foreach side [lrange $m2Order $m2Units end] {
+    dict incr count $side
+    lappend pmosRow [list m2 xm2${side}_b[dict get $count $side] s2$side out$side vbp]
+}
+lappend pmosRow [list m2dummy dp1 vdd vdd vdd]
 
 # RESISTOR BANK
 # Each resistor is split into equal segments in series, drawn as vertical strips in the order
@@ -370,9 +422,11 @@ proc resistorBank {groups x0 y0 channelBelow channelAbove} {
 }
 
 # FLOORPLAN
-# From the bottom: the MIM row, channel A, the NMOS row, channel B, the PMOS row, channel C,
-# the resistor bank, channel D and the sense capacitor. The axis of symmetry is x = axis.
-set nmosWidth [rowWidth $nmosRow]
+# From the bottom: the MIM row, channel A, the M3 row, channel G with the gates and the p-tap
+# strip, the M1 row, channel B, the PMOS row, channel C, the resistor bank under the sense
+# capacitor, and channel D. The axis of symmetry is x = axis.
+set m3Width [rowWidth $m3Row]
+set m1Width [rowWidth $m1Row]
 set pmosWidth [rowWidth $pmosRow]
 set bankWidth [bankWidth $bankGroups]
 
@@ -381,13 +435,13 @@ proc capSide {key} {
 }
 
 set capRowWidth [expr {2 * ([capSide c2] + [capSide cc] + [capSide c4]) + 5 * $::capGap}]
-set coreWidth [expr {max($nmosWidth, $pmosWidth, $bankWidth, $capRowWidth) + 4.0}]
+set coreWidth [expr {max($m3Width, $m1Width, $pmosWidth, $bankWidth, $capRowWidth) + 4.0}]
 set axis [snap [expr {$coreWidth / 2.0}]]
 
 # Track counts are not known until every pin is placed, so the rows are first placed at
 # trial heights, the channels are packed, and the whole is then drawn again at the final heights.
 proc floorplan {heights} {
-    global axis nmosRow pmosRow bankGroups nmosWidth pmosWidth bankWidth capRowWidth
+    global axis m3Row m1Row pmosRow bankGroups m3Width m1Width pmosWidth bankWidth capRowWidth
     set ::pins {}
     set ::caps {}
     set y 1.0
@@ -408,20 +462,27 @@ proc floorplan {heights} {
     }
     set y [expr {$capTop + 1.5}]
 
-    # channel A and the NMOS row
+    # channel A and the M3 row
     dict set ::channels A bottom $y
     set y [expr {$y + [dict get $heights A]}]
-    set tapBottom $y
-    set y [expr {$y + $::tapHeight + 0.6}]
-    set trial [rowExtent $nmosRow 0]
-    set nmosY [expr {$y - [lindex $trial 0]}]
-    dict set ::rows nmos [list [expr {$axis - $nmosWidth / 2.0}] $nmosY $tapBottom]
-    set y [expr {$nmosY + [lindex $trial 1]}]
+    set trial [rowExtent $m3Row 0 0]
+    set rowY [expr {$y - [lindex $trial 0]}]
+    dict set ::rows m3 [list [expr {$axis - $m3Width / 2.0}] $rowY]
+    set y [expr {$rowY + [lindex $trial 1]}]
 
-    # channel B and the PMOS row
+    # channel G, with the p-tap strip between its two sides, and the M1 row
+    dict set ::channels G bottom $y
+    dict set ::rows tap [expr {$y + [dict get $heights G,tap]}]
+    set y [expr {$y + [dict get $heights G]}]
+    set trial [rowExtent $m1Row 0 1]
+    set rowY [expr {$y - [lindex $trial 0]}]
+    dict set ::rows m1 [list [expr {$axis - $m1Width / 2.0}] $rowY]
+    set y [expr {$rowY + [lindex $trial 1]}]
+
+    # channel B and the PMOS row, whose n-tap strip lies on its gate side
     dict set ::channels B bottom $y
     set y [expr {$y + [dict get $heights B] + 0.5}]
-    set trial [rowExtent $pmosRow 0]
+    set trial [rowExtent $pmosRow 0 0]
     set pmosY [expr {$y - [lindex $trial 0]}]
     set y [expr {$pmosY + [lindex $trial 1]}]
     set tapBottom [expr {$y + 0.6}]
@@ -431,34 +492,40 @@ proc floorplan {heights} {
     # channel C, the resistor bank and channel D
     dict set ::channels C bottom $y
     set y [expr {$y + [dict get $heights C]}]
+    # the sense capacitor lies over the bank, so its landing falls on channel C
+    set side [capSide cs]
+    lappend ::caps [list cs xcs sense vss $axis [expr {$y + 1.0 + $side / 2.0}]]
     dict set ::rows bank [list [expr {$axis - $bankWidth / 2.0}] $y]
-    set y [expr {$y + [bankHeight $bankGroups]}]
+    set y [expr {$y + max([bankHeight $bankGroups], 1.0 + $side)}]
     dict set ::channels D bottom $y
     set y [expr {$y + [dict get $heights D]}]
-
-    # sense capacitor on the axis
-    set side [capSide cs]
-    lappend ::caps [list cs xcs sense vss $axis [expr {$y + 1.5 + $side / 2.0}]]
-    set ::coreHeight [expr {$y + 1.5 + $side + 1.0}]
+    set ::coreHeight [expr {$y + 1.0}]
 }
 
 # PLACEMENT
 # Places every cell at the floorplan's heights and records the pins. The tap strips are tied
 # from their ends, outside the rows, so their stubs never meet those of the transistors.
 proc placeAll {} {
-    global nmosRow pmosRow bankGroups
-    lassign [dict get $::rows nmos] x y tapY
-    set width [transistorRow $nmosRow $x $y A B]
-    set ::taps [list [list psd psc [expr {$x - 1.2}] $tapY [expr {$x + $width + 1.2}]]]
-    pin vss A above [expr {$x - 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
-    pin vss A above [expr {$x + $width + 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
+    global m3Row m1Row pmosRow bankGroups m3Width m1Width
+    lassign [dict get $::rows m3] x y
+    transistorRow $m3Row $x $y A G 0
+    lassign [dict get $::rows m1] x y
+    transistorRow $m1Row $x $y B G 1
+
+    set tapY [dict get $::rows tap]
+    set half [expr {max($m3Width, $m1Width) / 2.0}]
+    set left [expr {$::axis - $half}]
+    set right [expr {$::axis + $half}]
+    set ::taps [list [list psd psc [expr {$left - 1.2}] $tapY [expr {$right + 1.2}]]]
+    pin vss G below [expr {$left - 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
+    pin vss G below [expr {$right + 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
 
     lassign [dict get $::rows pmos] x y tapY
-    set width [transistorRow $pmosRow $x $y B C]
+    set width [transistorRow $pmosRow $x $y B C 0]
     lappend ::taps [list nsd nsc [expr {$x - 1.2}] $tapY [expr {$x + $width + 1.2}]]
     pin vdd C below [expr {$x - 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
     pin vdd C below [expr {$x + $width + 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
-    set extent [rowExtent $pmosRow $y]
+    set extent [rowExtent $pmosRow $y 0]
     set ::nwell [list [expr {$x - 1.6}] [expr {[lindex $extent 0] - 0.4}] \
         [expr {$x + $width + 1.6}] [expr {$tapY + $::tapHeight + 0.4}]]
 
@@ -593,6 +660,14 @@ proc assignLanes {} {
     }
 }
 
+# Sources take the tracks next to their row, so that the drain stubs run beside source stubs
+# only that far and then alone, and a supply track lies between the two sides' drains.
+set trackOrder {
+    {A above} {inp inn v3p vss v3n}
+    {B below} {inp inn outp vss outn}
+    {B above} {s2p s2n outp vdd outn}
+}
+
 # Left-edge packing of the tracks of each channel side. Returns the levels of every
 # {channel side net} and the count of levels per channel side.
 proc packTracks {} {
@@ -619,7 +694,7 @@ proc packTracks {} {
     set ::spans $spans
     set ::levels {}
     set counts {}
-    foreach channel {A B C D} {
+    foreach channel {A G B C D} {
         foreach side {below above} {
             set keys {}
             dict for {key span} $spans {
@@ -627,11 +702,26 @@ proc packTracks {} {
                     lappend keys [list $key [lindex $span 0]]
                 }
             }
+            # listed nets take the first levels in their order, each on a level of its own
             set ends {}
+            set order {}
+            if {[dict exists $::trackOrder "$channel $side"]} {
+                set order [dict get $::trackOrder "$channel $side"]
+            }
+            foreach net $order {
+                set key [list $channel $side $net]
+                if {[dict exists $spans $key]} {
+                    dict set ::levels $key [llength $ends]
+                    lappend ends 1e9
+                }
+            }
             foreach entry [lsort -real -index 1 $keys] {
                 set key [lindex $entry 0]
+                if {[lindex $key 2] in $order} {
+                    continue
+                }
                 lassign [dict get $spans $key] low high
-                set level 0
+                set level [llength $order]
                 while {$level < [llength $ends] && [lindex $ends $level] > $low - 1.2} {
                     incr level
                 }
@@ -650,11 +740,15 @@ proc packTracks {} {
 
 proc channelHeights {counts} {
     set heights {}
-    foreach channel {A B C D} {
+    foreach channel {A G B C D} {
         set below [dict get $counts "$channel below"]
         set above [dict get $counts "$channel above"]
         set height [expr {2 * $::channelMargin + ($below + $above) * $::trackPitch}]
-        if {$below > 0 && $above > 0} {
+        if {$channel eq "G"} {
+            # room for the p-tap strip between the two rows' gate tracks
+            dict set heights G,tap [expr {$::channelMargin + $below * $::trackPitch + 0.3}]
+            set height [expr {$height + $::tapHeight + 0.6}]
+        } elseif {$below > 0 && $above > 0} {
             set height [expr {$height + $::trackPitch}]
         }
         dict set heights $channel $height
@@ -779,7 +873,7 @@ proc drawPorts {} {
 
 # TRIAL PLACEMENT
 load trial -silent
-floorplan {A 0 B 0 C 0 D 0}
+floorplan {A 0 G 0 G,tap 0 B 0 C 0 D 0}
 placeAll
 assignLanes
 set heights [channelHeights [packTracks]]
@@ -796,5 +890,6 @@ drawPorts
 
 select top cell
 puts [format "cgab_core: %.2f x %.2f um" $coreWidth $coreHeight]
+puts "channels: $heights"
 gds write cgab_core_magic.gds
 quit -noprompt
