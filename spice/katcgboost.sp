@@ -3,7 +3,7 @@
 
 * ANALOG
 xcore vdd vss inp inn outp outn vg1 vbias vbp sense cgab_core
-xtail vdd vss iref inp inn vg1 vbp idac tail_mirror
+xtail vdd vss iref vcm_ref inp inn vg1 vbp idac tail_mirror
 xdac vdd vss idac vg1 vbias b4 b3 b2 b1 b0 b4n b3n b2n b1n b0n bias_dac
 xcmp vdd vss sense vcm_ref cmp_clk above cm_comparator
 

@@ -1,49 +1,66 @@
-.subckt tail_mirror vdd vss iref tailp tailn vg1 vbp idac
+.subckt tail_mirror vdd vss iref vcm_ref tailp tailn vg1 vbp idac
 
-* REFERENCE LEG
-* iref drops 300 mV across rc so that every bottom device sits about 0.18 V above vss
-xrc iref vb vss rppd w=0.5u l=57.4u b=0
-xmrc vb iref nx vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmrb nx vb vss vss sg13_lv_nmos w=3u l=0.5u ng=1
+* REFERENCE
+xrin iref vb vss rppd w=1u l=4u b=0
+xmrb vb vb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xcvb vb vss cap_cmim w=20u l=20u
 
 * TAILS
-* 65 fingers of the reference unit give 650 uA a side
-xmtbp ntp vb vss vss sg13_lv_nmos w=195u l=0.5u ng=65
-xmtcp tailp iref ntp vss sg13_lv_nmos w=260u l=0.13u ng=130
-xmtbn ntn vb vss vss sg13_lv_nmos w=195u l=0.5u ng=65
-xmtcn tailn iref ntn vss sg13_lv_nmos w=260u l=0.13u ng=130
+* single devices, because a cascode and M1 do not both fit under 0.6 V at 125 C
+xmtbp tailp vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32
+xmtbn tailn vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32
 
-* PMOS REFERENCE
-* one NMOS unit sinks 10 uA from the degenerated PMOS unit that sets vbp for M2; vbp sits too low
-* for a cascode, so this leg has none
-xmpb vbp vb vss vss sg13_lv_nmos w=3u l=0.5u ng=1
-xmpd vbp vbp spd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1
-xrpd vdd spd vss rppd w=0.5u l=31.5u b=0
+* HALF-CORE REPLICA
+* one eighth of a core half at code 16, with its output held at vcm_ref by the amplifier on vbp
+xmtr nr vb vss vss sg13_lv_nmos w=16u l=0.5u ng=4
+xm1r outr vg1 nr vss sg13_lv_nmos w=5u l=0.13u ng=2
+xm3r v3r vmid nr vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm4r v3r v3r vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xrvr vdd v3r vss rppd w=0.5u l=15.4u b=0
+xm2r outr vbp s2r vdd sg13_lv_pmos w=7.5u l=0.2u ng=3
+xrdr vdd s2r vss rppd w=0.5u l=2.1u b=0
+xrout outr vss vss rppd w=0.5u l=184u b=0
+
+* CODE 16 FOR THE REPLICA
+xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
+xrbm vg1 vmid vss rppd w=1u l=36u b=0
+
+* AMPLIFIER ON VBP
+* The amplifier sets the current of the diode on vbp through mvc, so vbp can sit as low as the
+* slow hot corner needs. Both pair drains sit on diodes, because the pair's threshold moves with
+* its drain voltage by about 9 mV at 2 um. The pair is degenerated and cn sets the dominant pole.
+xmat nat vb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xraa nat saa vss rppd w=0.5u l=20u b=0
+xrab nat sab vss rppd w=0.5u l=20u b=0
+xmaa nad outr saa vss sg13_lv_nmos w=4u l=2u ng=1
+xmab nbd vcm_ref sab vss sg13_lv_nmos w=4u l=2u ng=1
+xmla nad nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmlb nbd nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmlc nctl nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmld ne nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmne ne ne vss vss sg13_lv_nmos w=1u l=2u ng=1
+xmnf nctl ne vss vss sg13_lv_nmos w=1u l=2u ng=1
+xcn nctl vss cap_cmim w=36u l=36u
+xmvc vbp nctl svc vss sg13_lv_nmos w=8u l=1u ng=2
+xrvc svc vss vss rppd w=0.5u l=15u b=0
+xmpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1
+xcbp vdd vbp cap_cmim w=15u l=15u
 
 * FEED REFERENCE
-* a wide, lightly degenerated PMOS unit, because the VG1 feed has only about 0.25 V above vg1
-xmqb nqb vb vss vss sg13_lv_nmos w=3u l=0.5u ng=1
-xmqc vbq iref nqb vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmqd vbq vbq sqd vdd sg13_lv_pmos w=4u l=0.5u ng=2
-xrqd vdd sqd vss rppd w=0.5u l=19u b=0
+xmqb vbq vb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmqd vbq vbq vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
 
 * VG1 REPLICA
-* M1 replica at M1's current density on rrep, whose PTAT drop stands for the tail's need
-* (both Vdsat and 50 mV of margin), so the input node rises with temperature as the tail needs.
-* The DAC draws its full scale from vg1 at every code, so about 16 uA is left for the replica.
-xmgd vg1 vbq sgd vdd sg13_lv_pmos w=8u l=0.5u ng=4
-xrgd vdd sgd vss rppd w=0.5u l=9.4u b=0
-xm1r vg1 vg1 ny vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xrrep ny vss vss rppd w=1u l=86u b=0
+xmgd vg1 vbq vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20
+xm1v vg1 vg1 ny vss sg13_lv_nmos w=4u l=0.13u ng=2
+xrrep ny vss vss rppd w=1u l=44u b=0
 
 * DAC FEED
-* about 1 uA, sixteen DAC units, from a long PMOS on vbp
-xmdf idac vbp sdf vdd sg13_lv_pmos w=0.8u l=10u ng=1
-xrdf vdd sdf vss rppd w=0.5u l=31.5u b=0
+xmdf idac vbq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 
 * WIRE LOADS
-xwvb vb vss cparasitic c=20f
 xwic iref vss cparasitic c=20f
+xwvb vb vss cparasitic c=20f
 xwbp vbp vss cparasitic c=15f
 xwbq vbq vss cparasitic c=10f
 xwg1 vg1 vss cparasitic c=10f
