@@ -3,15 +3,17 @@
 
 # SIZES
 # Every figure follows spice/cgab_core.sp: total width, length and fingers of each transistor,
-# width and length of each resistor, and the MIM sides. unit is the fingers drawn in one cell.
+# width and length of each resistor, and the MIM sides. unit is the fingers drawn in one cell,
+# segments the strips in series that draw one resistor (short ones stay whole, since each
+# segment adds two heads).
 set sizes {
-    m1   {w 18.0 l 0.13 ng 10 unit 1}
-    m3   {w 40.0 l 0.13 ng 20 unit 2}
-    m2   {w 22.4 l 0.5  ng 28 unit 2}
-    m4   {w 2.0  l 0.5  ng 2  unit 1}
-    r3   {w 1.0 l 30.0 segments 2}
-    rv   {w 2.0 l 11.0 segments 2}
-    rd   {w 4.0 l 8.9  segments 2}
+    m1   {w 40.0 l 0.13 ng 16 unit 2}
+    m3   {w 64.0 l 0.13 ng 32 unit 2}
+    m2   {w 60.0 l 0.2  ng 24 unit 2}
+    m4   {w 48.0 l 0.13 ng 24 unit 2}
+    r3   {w 0.5 l 38.0 segments 2}
+    rv   {w 2.0 l 7.7  segments 1}
+    rd   {w 4.0 l 2.1  segments 1}
     r1   {w 1.0 l 15.0 segments 2}
     rcm  {w 1.0 l 15.0 segments 2}
     rg1  {w 0.5 l 40.0 segments 2}
@@ -25,6 +27,7 @@ set sizes {
 
 # GRID AND SPACINGS (um)
 set unitGap 0.5        ;# between transistor cells of a row
+set pmosGap -0.2       ;# PMOS cells overlap in their own n-well margins
 set resistorGap 0.6    ;# between resistor strips
 set groupGap 2.0       ;# between resistor groups
 set capGap 3.0         ;# between MIM bottom plates
@@ -207,9 +210,13 @@ proc transistorRow {units x0 y strips gates flip} {
             rect metal1 [expr {$first - 0.1}] [expr {$gateY - 0.105}] [expr {$last + 0.1}] \
                 [expr {$gateY + 0.105}]
         }
-        set x [expr {$x + ($x2 - $x1) + $::unitGap}]
+        set x [expr {$x + ($x2 - $x1) + [gap $key]}]
     }
-    return [expr {$x - $::unitGap - $x0}]
+    return [expr {$x - [gap $key] - $x0}]
+}
+
+proc gap {key} {
+    return [expr {[string match {m[24]*} $key] ? $::pmosGap : $::unitGap}]
 }
 
 proc mapPoint {key left bottom flip px py} {
@@ -259,9 +266,10 @@ proc rowExtent {units y flip} {
 proc rowWidth {units} {
     set width 0
     foreach unit $units {
-        set width [expr {$width + [cellWidth [lindex $unit 0]] + $::unitGap}]
+        set key [lindex $unit 0]
+        set width [expr {$width + [cellWidth $key] + [gap $key]}]
     }
-    return [expr {$width - $::unitGap}]
+    return [expr {$width - [gap $key]}]
 }
 
 # ABBA order of n unit cells a side, which is its own mirror image, so both halves share a centroid
@@ -273,48 +281,26 @@ proc interleave {count} {
     return $order
 }
 
-# NMOS ROWS
-# M3 and M1 have rows of their own, M1's upside down, so that the gates of both face the
-# channel between them and each row's drains get the tracks next to it
-proc pairRow {device dummy} {
+# TRANSISTOR ROWS
+# Each pair is interleaved about its own centroid, and two pairs share a row side by side:
+# M3 and M1 in the NMOS row, M2 and M4 in the PMOS row, which is drawn upside down so that the
+# gates of both rows face the channel between them. Dummies close each row.
+proc pairGroup {device source drain gate} {
     set units [expr {[size $device ng] / [size $device unit]}]
-    set row [list [list $dummy ${device}_d0 vss vss vss]]
+    set group {}
     set count {p 0 n 0}
-    set drain [dict get {m1 out m3 v3} $device]
-    set gate [dict get {m1 g1 m3 g3} $device]
     foreach side [interleave $units] {
         dict incr count $side
-        lappend row [list $device x${device}${side}_[dict get $count $side] in$side \
-            $drain$side $gate$side]
+        lappend group [list $device x${device}${side}_[dict get $count $side] \
+            [string map "@ $side" $source] [string map "@ $side" $drain] \
+            [string map "@ $side" $gate]]
     }
-    lappend row [list $dummy ${device}_d1 vss vss vss]
-    return $row
+    return $group
 }
-set m3Row [pairRow m3 m3dummy]
-set m1Row [pairRow m1 m1dummy]
-
-# PMOS ROW
-# M4 sits in the middle as A B B A, between the two halves of the interleaved M2 cells, which
-# keeps the boost nodes' tracks short
-set m2Units [expr {[size m2 ng] / [size m2 unit]}]
-set m2Order [interleave $m2Units]
-set pmosRow [list [list m2dummy dp0 vdd vdd vdd]]
-set count {p 0 n 0}
-foreach side [lrange $m2Order 0 [expr {$m2Units - 1}]] {
-    dict incr count $side
-    lappend pmosRow [list m2 xm2${side}_[dict get $count $side] s2$side out$side vbp]
-}
-set count {p 0 n 0}
-foreach side [interleave [expr {[size m4 ng] / [size m4 unit]}]] {
-    dict incr count $side
-    lappend pmosRow [list m4 xm4${side}_[dict get $count $side] vdd v3$side vg4]
-}
-set count {p 0 n 0}
-foreach side [lrange $m2Order $m2Units end] {
-    dict incr count $side
-    lappend pmosRow [list m2 xm2${side}_b[dict get $count $side] s2$side out$side vbp]
-}
-lappend pmosRow [list m2dummy dp1 vdd vdd vdd]
+set nmosRow [concat [list {m3dummy dn0 vss vss vss}] [pairGroup m3 in@ v3@ g3@] \
+    [pairGroup m1 in@ out@ g1@] [list {m1dummy dn1 vss vss vss}]]
+set pmosRow [concat [list {m2dummy dp0 vdd vdd vdd}] [pairGroup m2 s2@ out@ vbp] \
+    [pairGroup m4 vdd v3@ vg4] [list {m4dummy dp1 vdd vdd vdd}]]
 
 # RESISTOR BANK
 # Each resistor is split into equal segments in series, drawn as vertical strips in the order
@@ -422,11 +408,10 @@ proc resistorBank {groups x0 y0 channelBelow channelAbove} {
 }
 
 # FLOORPLAN
-# From the bottom: the MIM row, channel A, the M3 row, channel G with the gates and the p-tap
-# strip, the M1 row, channel B, the PMOS row, channel C, the resistor bank under the sense
-# capacitor, and channel D. The axis of symmetry is x = axis.
-set m3Width [rowWidth $m3Row]
-set m1Width [rowWidth $m1Row]
+# From the bottom: the MIM row, channel A, the NMOS row, channel G with the gates and both tap
+# strips, the PMOS row, channel B, the resistor bank under the sense capacitor, and channel D.
+# The axis of symmetry of the MIMs is x = axis.
+set nmosWidth [rowWidth $nmosRow]
 set pmosWidth [rowWidth $pmosRow]
 set bankWidth [bankWidth $bankGroups]
 
@@ -435,13 +420,13 @@ proc capSide {key} {
 }
 
 set capRowWidth [expr {2 * ([capSide c2] + [capSide cc] + [capSide c4]) + 5 * $::capGap}]
-set coreWidth [expr {max($m3Width, $m1Width, $pmosWidth, $bankWidth, $capRowWidth) + 4.0}]
+set coreWidth [expr {max($nmosWidth, $pmosWidth, $bankWidth, $capRowWidth) + 5.0}]
 set axis [snap [expr {$coreWidth / 2.0}]]
 
 # Track counts are not known until every pin is placed, so the rows are first placed at
 # trial heights, the channels are packed, and the whole is then drawn again at the final heights.
 proc floorplan {heights} {
-    global axis m3Row m1Row pmosRow bankGroups m3Width m1Width pmosWidth bankWidth capRowWidth
+    global axis nmosRow pmosRow bankGroups nmosWidth pmosWidth bankWidth capRowWidth
     set ::pins {}
     set ::caps {}
     set y 1.0
@@ -462,37 +447,28 @@ proc floorplan {heights} {
     }
     set y [expr {$capTop + 1.5}]
 
-    # channel A and the M3 row
+    # channel A and the NMOS row
     dict set ::channels A bottom $y
     set y [expr {$y + [dict get $heights A]}]
-    set trial [rowExtent $m3Row 0 0]
+    set trial [rowExtent $nmosRow 0 0]
     set rowY [expr {$y - [lindex $trial 0]}]
-    dict set ::rows m3 [list [expr {$axis - $m3Width / 2.0}] $rowY]
+    dict set ::rows nmos [list [expr {$axis - $nmosWidth / 2.0}] $rowY]
     set y [expr {$rowY + [lindex $trial 1]}]
 
-    # channel G, with the p-tap strip between its two sides, and the M1 row
+    # channel G, with the p-tap and n-tap strips between its two sides, and the PMOS row
     dict set ::channels G bottom $y
     dict set ::rows tap [expr {$y + [dict get $heights G,tap]}]
     set y [expr {$y + [dict get $heights G]}]
-    set trial [rowExtent $m1Row 0 1]
+    set trial [rowExtent $pmosRow 0 1]
     set rowY [expr {$y - [lindex $trial 0]}]
-    dict set ::rows m1 [list [expr {$axis - $m1Width / 2.0}] $rowY]
+    dict set ::rows pmos [list [expr {$axis - $pmosWidth / 2.0}] $rowY]
     set y [expr {$rowY + [lindex $trial 1]}]
+    dict set ::rows pmosTop $y
 
-    # channel B and the PMOS row, whose n-tap strip lies on its gate side
+    # channel B, the resistor bank and channel D
+    # the sense capacitor lies over the bank, so its landing falls on channel B
     dict set ::channels B bottom $y
-    set y [expr {$y + [dict get $heights B] + 0.5}]
-    set trial [rowExtent $pmosRow 0 0]
-    set pmosY [expr {$y - [lindex $trial 0]}]
-    set y [expr {$pmosY + [lindex $trial 1]}]
-    set tapBottom [expr {$y + 0.6}]
-    dict set ::rows pmos [list [expr {$axis - $pmosWidth / 2.0}] $pmosY $tapBottom]
-    set y [expr {$tapBottom + $::tapHeight + 0.6}]
-
-    # channel C, the resistor bank and channel D
-    dict set ::channels C bottom $y
-    set y [expr {$y + [dict get $heights C]}]
-    # the sense capacitor lies over the bank, so its landing falls on channel C
+    set y [expr {$y + [dict get $heights B]}]
     set side [capSide cs]
     lappend ::caps [list cs xcs sense vss $axis [expr {$y + 1.0 + $side / 2.0}]]
     dict set ::rows bank [list [expr {$axis - $bankWidth / 2.0}] $y]
@@ -506,31 +482,28 @@ proc floorplan {heights} {
 # Places every cell at the floorplan's heights and records the pins. The tap strips are tied
 # from their ends, outside the rows, so their stubs never meet those of the transistors.
 proc placeAll {} {
-    global m3Row m1Row pmosRow bankGroups m3Width m1Width
-    lassign [dict get $::rows m3] x y
-    transistorRow $m3Row $x $y A G 0
-    lassign [dict get $::rows m1] x y
-    transistorRow $m1Row $x $y B G 1
+    global nmosRow pmosRow bankGroups nmosWidth pmosWidth
+    lassign [dict get $::rows nmos] x y
+    transistorRow $nmosRow $x $y A G 0
+    lassign [dict get $::rows pmos] x y
+    transistorRow $pmosRow $x $y B G 1
 
-    set tapY [dict get $::rows tap]
-    set half [expr {max($m3Width, $m1Width) / 2.0}]
+    set ptapY [dict get $::rows tap]
+    set ntapY [expr {$ptapY + $::tapHeight + 1.4}]
+    set half [expr {max($nmosWidth, $pmosWidth) / 2.0}]
     set left [expr {$::axis - $half}]
     set right [expr {$::axis + $half}]
-    set ::taps [list [list psd psc [expr {$left - 1.2}] $tapY [expr {$right + 1.2}]]]
-    pin vss G below [expr {$left - 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
-    pin vss G below [expr {$right + 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
-
-    lassign [dict get $::rows pmos] x y tapY
-    set width [transistorRow $pmosRow $x $y B C 0]
-    lappend ::taps [list nsd nsc [expr {$x - 1.2}] $tapY [expr {$x + $width + 1.2}]]
-    pin vdd C below [expr {$x - 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
-    pin vdd C below [expr {$x + $width + 0.8}] [expr {$tapY + $::tapHeight / 2.0}]
-    set extent [rowExtent $pmosRow $y 0]
-    set ::nwell [list [expr {$x - 1.6}] [expr {[lindex $extent 0] - 0.4}] \
-        [expr {$x + $width + 1.6}] [expr {$tapY + $::tapHeight + 0.4}]]
+    set ::taps [list [list psd psc [expr {$left - 1.2}] $ptapY [expr {$right + 1.2}]] \
+        [list nsd nsc [expr {$left - 1.2}] $ntapY [expr {$right + 1.2}]]]
+    foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] {
+        pin vss G below $x [expr {$ptapY + $::tapHeight / 2.0}]
+        pin vdd G above $x [expr {$ntapY + $::tapHeight / 2.0}]
+    }
+    set ::nwell [list [expr {$left - 1.6}] [expr {$ntapY - 0.4}] [expr {$right + 1.6}] \
+        [expr {[dict get $::rows pmosTop] + 0.4}]]
 
     lassign [dict get $::rows bank] x y
-    resistorBank $bankGroups $x $y C D
+    resistorBank $bankGroups $x $y B D
 
     foreach cap $::caps {
         lassign $cap key name top bottom cx cy
@@ -661,11 +634,11 @@ proc assignLanes {} {
 }
 
 # Sources take the tracks next to their row, so that the drain stubs run beside source stubs
-# only that far and then alone, and a supply track lies between the two sides' drains.
+# only that far and then alone, and a supply track lies between the two sides' drains. Each
+# group of nets starts on a new level; nets of one group share a level where they do not overlap.
 set trackOrder {
-    {A above} {inp inn v3p vss v3n}
-    {B below} {inp inn outp vss outn}
-    {B above} {s2p s2n outp vdd outn}
+    {A above} {{inp} {inn} {v3p outp} {vss} {v3n outn}}
+    {B below} {{s2p} {s2n} {outp v3p} {vdd} {outn v3n}}
 }
 
 # Left-edge packing of the tracks of each channel side. Returns the levels of every
@@ -694,7 +667,7 @@ proc packTracks {} {
     set ::spans $spans
     set ::levels {}
     set counts {}
-    foreach channel {A G B C D} {
+    foreach channel {A G B D} {
         foreach side {below above} {
             set keys {}
             dict for {key span} $spans {
@@ -702,26 +675,54 @@ proc packTracks {} {
                     lappend keys [list $key [lindex $span 0]]
                 }
             }
-            # listed nets take the first levels in their order, each on a level of its own
-            set ends {}
-            set order {}
+            # levels holds the spans taken on each level
+            set levels {}
+            set listed {}
+            set groups {}
             if {[dict exists $::trackOrder "$channel $side"]} {
-                set order [dict get $::trackOrder "$channel $side"]
+                set groups [dict get $::trackOrder "$channel $side"]
             }
-            foreach net $order {
-                set key [list $channel $side $net]
-                if {[dict exists $spans $key]} {
-                    dict set ::levels $key [llength $ends]
-                    lappend ends 1e9
+            foreach group $groups {
+                set first [llength $levels]
+                foreach net $group {
+                    lappend listed $net
+                    set key [list $channel $side $net]
+                    if {![dict exists $spans $key]} {
+                        continue
+                    }
+                    lassign [dict get $spans $key] low high
+                    set level $first
+                    while {$level < [llength $levels]} {
+                        set clear 1
+                        foreach taken [lindex $levels $level] {
+                            if {$low < [lindex $taken 1] + 1.2 && $high > [lindex $taken 0] - 1.2} {
+                                set clear 0
+                            }
+                        }
+                        if {$clear} {
+                            break
+                        }
+                        incr level
+                    }
+                    if {$level == [llength $levels]} {
+                        lappend levels {}
+                    }
+                    lset levels $level [concat [lindex $levels $level] [list [list $low $high]]]
+                    dict set ::levels $key $level
                 }
             }
+            set ends {}
+            foreach level $levels {
+                lappend ends 1e9
+            }
+            set first [llength $ends]
             foreach entry [lsort -real -index 1 $keys] {
                 set key [lindex $entry 0]
-                if {[lindex $key 2] in $order} {
+                if {[lindex $key 2] in $listed} {
                     continue
                 }
                 lassign [dict get $spans $key] low high
-                set level [llength $order]
+                set level $first
                 while {$level < [llength $ends] && [lindex $ends $level] > $low - 1.2} {
                     incr level
                 }
@@ -740,14 +741,14 @@ proc packTracks {} {
 
 proc channelHeights {counts} {
     set heights {}
-    foreach channel {A G B C D} {
+    foreach channel {A G B D} {
         set below [dict get $counts "$channel below"]
         set above [dict get $counts "$channel above"]
         set height [expr {2 * $::channelMargin + ($below + $above) * $::trackPitch}]
         if {$channel eq "G"} {
-            # room for the p-tap strip between the two rows' gate tracks
+            # room for the two tap strips between the two rows' gate tracks
             dict set heights G,tap [expr {$::channelMargin + $below * $::trackPitch + 0.3}]
-            set height [expr {$height + $::tapHeight + 0.6}]
+            set height [expr {$height + 2 * $::tapHeight + 2.0}]
         } elseif {$below > 0 && $above > 0} {
             set height [expr {$height + $::trackPitch}]
         }
@@ -873,7 +874,7 @@ proc drawPorts {} {
 
 # TRIAL PLACEMENT
 load trial -silent
-floorplan {A 0 G 0 G,tap 0 B 0 C 0 D 0}
+floorplan {A 0 G 0 G,tap 0 B 0 D 0}
 placeAll
 assignLanes
 set heights [channelHeights [packTracks]]
@@ -891,5 +892,6 @@ drawPorts
 select top cell
 puts [format "cgab_core: %.2f x %.2f um" $coreWidth $coreHeight]
 puts "channels: $heights"
+puts "widths: nmos $nmosWidth pmos $pmosWidth bank $bankWidth caps $capRowWidth"
 gds write cgab_core_magic.gds
 quit -noprompt
