@@ -33,7 +33,7 @@ set groupGap 2.0       ;# between resistor groups
 set capGap 3.0         ;# between MIM bottom plates
 set trackWidth 0.3     ;# metal3 tracks
 set trackPitch 1.2
-set laneWidth 0.4      ;# metal4 lanes
+set laneWidth 0.3      ;# metal4 lanes
 set lanePitch 2.0
 set stubWidth 0.2      ;# metal2 from a pin to its track
 set tapHeight 0.6
@@ -634,11 +634,11 @@ proc assignLanes {} {
 }
 
 # Sources take the tracks next to their row, so that the drain stubs run beside source stubs
-# only that far and then alone, and a supply track lies between the two sides' drains. Each
-# group of nets starts on a new level; nets of one group share a level where they do not overlap.
+# only that far and then alone. Each group of nets starts on a new level; nets of one group
+# share a level where they do not overlap.
 set trackOrder {
-    {A above} {{inp} {inn} {v3p outp} {vss} {v3n outn}}
-    {B below} {{s2p} {s2n} {outp v3p} {vdd} {outn v3n}}
+    {A above} {{inp} {inn} {v3p outp} {v3n outn}}
+    {B below} {{vdd} {s2p} {s2n} {outp v3p} {outn v3n}}
 }
 
 # Left-edge packing of the tracks of each channel side. Returns the levels of every
