@@ -11,12 +11,17 @@ set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set temp $env(SIGNOFF_TEMP)
 
+# the bias blocks stay schematic: only the core comes from the layout, through SIGNOFF_NETLIST
 set common [format {.include "%s"
 .include "%s"
 .include "%s"
+.include "%s/spice/tail_mirror.sp"
+.include "%s/spice/bias_dac.sp"
+.include "%s/spice/cm_comparator.sp"
 .param vdd=%s
 } $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-    $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $vdd]
+    $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+    $root $root $root $vdd]
 
 # CALIBRATION AND HELD CODE
 set bits [calibrate::bits core $dir $root $common $vdd]

@@ -283,8 +283,9 @@ proc interleave {count} {
 
 # TRANSISTOR ROWS
 # Each pair is interleaved about its own centroid, and two pairs share a row side by side:
-# M3 and M1 in the NMOS row, M2 and M4 in the PMOS row, which is drawn upside down so that the
-# gates of both rows face the channel between them. Dummies close each row.
+# M3 and M1 in the NMOS row, M4 over M3 and M2 over M1 in the PMOS row, so that each drain net
+# keeps to one side. The PMOS row is drawn upside down, so that the gates of both rows face the
+# channel between them. Dummies close each row.
 proc pairGroup {device source drain gate} {
     set units [expr {[size $device ng] / [size $device unit]}]
     set group {}
@@ -299,8 +300,8 @@ proc pairGroup {device source drain gate} {
 }
 set nmosRow [concat [list {m3dummy dn0 vss vss vss}] [pairGroup m3 in@ v3@ g3@] \
     [pairGroup m1 in@ out@ g1@] [list {m1dummy dn1 vss vss vss}]]
-set pmosRow [concat [list {m2dummy dp0 vdd vdd vdd}] [pairGroup m2 s2@ out@ vbp] \
-    [pairGroup m4 vdd v3@ vg4] [list {m4dummy dp1 vdd vdd vdd}]]
+set pmosRow [concat [list {m4dummy dp0 vdd vdd vdd}] [pairGroup m4 vdd v3@ vg4] \
+    [pairGroup m2 s2@ out@ vbp] [list {m2dummy dp1 vdd vdd vdd}]]
 
 # RESISTOR BANK
 # Each resistor is split into equal segments in series, drawn as vertical strips in the order
@@ -351,19 +352,20 @@ proc dummyStrip {device name} {
     return [list $device $name vss vss]
 }
 
+# from the left: the boost loads over M4, the bias and sense strips, then the main loads over M2
 set bankGroups [list \
-    [concat [list [dummyStrip rs xrd0]] \
-        [interleaveStrips {rs xrsp {outp sense}} {rs xrsn {outn sense}}] \
-        [interleaveStrips {rg1 xrg1p {vg1 g1p}} {rg1 xrg1n {vg1 g1n}}] \
-        [interleaveStrips {rg3 xrg3p {vbias g3p}} {rg3 xrg3n {vbias g3n}}] \
-        [list [dummyStrip rs xrd1]]] \
+    [list [dummyStrip rv xrd0] {*}[interleaveStrips {rv xrvp {v3p vdd}} {rv xrvn {v3n vdd}}] \
+        [dummyStrip rv xrd1]] \
     [concat [list [dummyStrip r3 xrd2]] \
         [interleaveStrips {r3 xr3p {v3p vg4}} {r3 xr3n {v3n vg4}}] \
+        [interleaveStrips {rg3 xrg3p {vbias g3p}} {rg3 xrg3n {vbias g3n}}] \
+        [interleaveStrips {rg1 xrg1p {vg1 g1p}} {rg1 xrg1n {vg1 g1n}}] \
+        [interleaveStrips {rs xrsp {outp sense}} {rs xrsn {outn sense}}] \
+        [list [dummyStrip rs xrd3]]] \
+    [concat [list [dummyStrip r1 xrd4]] \
         [interleaveStrips {r1 xr1p {outp ctr}} {rcm xrcm {ctr vss}} {r1 xr1n {outn ctr}}] \
-        [list [dummyStrip r3 xrd3]]] \
-    [list [dummyStrip rv xrd4] {*}[interleaveStrips {rv xrvp {vdd v3p}} {rv xrvn {vdd v3n}}] \
-        [dummyStrip rv xrd5]] \
-    [list [dummyStrip rd xrd6] {*}[interleaveStrips {rd xrdp {vdd s2p}} {rd xrdn {vdd s2n}}] \
+        [list [dummyStrip r1 xrd5]]] \
+    [list [dummyStrip rd xrd6] {*}[interleaveStrips {rd xrdp {s2p vdd}} {rd xrdn {s2n vdd}}] \
         [dummyStrip rd xrd7]]]
 
 proc bankWidth {groups} {
@@ -584,7 +586,16 @@ proc assignLanes {} {
             continue
         }
 
-        # a top plate lands at the middle of its MIM, a bottom plate anywhere on it
+        # the lane falls on the plate as near as it can to the middle of the net's pins
+        set middle {}
+        if {[dict exists $nets $net]} {
+            set xs {}
+            foreach entry [dict get $nets $net] {
+                lappend xs [lindex $entry 2]
+            }
+            set xs [lsort -real $xs]
+            set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        }
         set window {}
         set preferred {}
         foreach plate $plates {
@@ -595,8 +606,8 @@ proc assignLanes {} {
             lassign [capSpan $cap] x1 y1 x2 y2
             set window [list [expr {$x1 + 1.0}] [expr {$x2 - 1.0}]]
             set preferred [expr {($x1 + $x2) / 2.0}]
-            if {$kind eq "bottom"} {
-                set preferred [expr {$preferred + 2.0 * $::lanePitch}]
+            if {$middle ne {}} {
+                set preferred [expr {min(max($middle, $x1 + 1.0), $x2 - 1.0)}]
             }
         }
         if {$preferred eq {}} {
