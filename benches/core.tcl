@@ -24,7 +24,9 @@ set common [format {.include "%s"
     $root $root $root $vdd]
 
 # CALIBRATION AND HELD CODE
-set bits [calibrate::bits core $dir $root $common $vdd]
+# A 2 ns step limit: with the extracted core and 10 ns, the transient stopped on 'timestep too
+# small' at node iref at both cold corners, a few clock edges after reset release.
+set bits [calibrate::bits core $dir $root $common $vdd 2n]
 set code [calibrate::code $bits]
 
 # GAIN AT THE TONE

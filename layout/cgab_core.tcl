@@ -26,18 +26,18 @@ set sizes {
 }
 
 # GRID AND SPACINGS (um)
-set unitGap 0.5        ;# between transistor cells of a row
-set pmosGap -0.2       ;# PMOS cells overlap in their own n-well margins
+set unitGap 0.25        ;# between transistor cells of a row
+set pmosGap -0.3       ;# PMOS cells overlap in their own n-well margins
 set resistorGap 0.6    ;# between resistor strips
 set groupGap 2.0       ;# between resistor groups
 set capGap 3.0         ;# between MIM bottom plates
-set trackWidth 0.3     ;# metal3 tracks
+set trackWidth 0.2     ;# metal3 tracks
 set trackPitch 1.2
 set laneWidth 0.3      ;# metal4 lanes
 set lanePitch 2.0
 set stubWidth 0.2      ;# metal2 from a pin to its track
 set tapHeight 0.6
-set channelMargin 0.4  ;# from a row to the first track
+set channelMargin 0.3  ;# from a row to the first track
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -869,17 +869,25 @@ proc drawTaps {} {
     rect nwell {*}$::nwell
 }
 
-# Every port of the subcircuit is labelled on its track in the top cell.
+# Every port of the subcircuit is labelled on its track in the top cell, and so are the inner
+# nets that the benches probe, so that their names survive a layout fault.
+proc labelTrack {net} {
+    lassign [dict get $::trackOf $net] low high y
+    set x [snap [expr {($low + $high) / 2.0}]]
+    box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um \
+        [snap [expr {$y + 0.1}]]um
+    label $net c metal3
+}
+
 proc drawPorts {} {
     set index 1
     foreach net {vdd vss inp inn outp outn vg1 vbias vbp sense} {
-        lassign [dict get $::trackOf $net] low high y
-        set x [snap [expr {($low + $high) / 2.0}]]
-        box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um \
-            [snap [expr {$y + 0.1}]]um
-        label $net c metal3
+        labelTrack $net
         port make $index
         incr index
+    }
+    foreach net {v3p v3n g1p g1n g3p g3n s2p s2n vg4 ctr} {
+        labelTrack $net
     }
 }
 

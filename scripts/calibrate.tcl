@@ -35,8 +35,9 @@ proc calibrate::ngspice {bench deck} {
 }
 
 # Runs the whole circuit from the supply ramp through reset release until done, and returns the
-# held bits, most significant first. common holds the header, netlist, cell and vdd lines.
-proc calibrate::bits {bench dir root common vdd} {
+# held bits, most significant first. common holds the header, netlist, cell and vdd lines, and
+# maxStep limits the transient's time step.
+proc calibrate::bits {bench dir root common vdd {maxStep 10n}} {
     set deck "* $bench calibration transient\n$common"
     append deck [format {.include "%s/spice/katcgboost.sp"
 .param tclk=250n
@@ -53,7 +54,7 @@ cdone done 0 5f
 xdut vdd 0 inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1 code0 katcgboost
 .control
 save v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 10n 11.6u 0 10n
+tran 10n 11.6u 0 %s
 meas tran done_end find v(done) at=11.5u
 meas tran code4_end find v(code4) at=11.5u
 meas tran code3_end find v(code3) at=11.5u
@@ -64,7 +65,7 @@ echo "calibration_done $&done_end"
 echo "calibration_bits $&code4_end $&code3_end $&code2_end $&code1_end $&code0_end"
 .endc
 .end
-} $root $root]
+} $root $root $maxStep]
     writeFile [file join $dir calibration.sp] $deck
     set log [ngspice $bench [file join $dir calibration.sp]]
     if {![regexp {calibration_done (\S+)} $log -> done] || $done < $vdd / 2} {
