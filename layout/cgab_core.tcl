@@ -1,6 +1,3 @@
-# Draws the CGAB core from the kit's device generators and writes cgab_core_magic.gds in the
-# current folder (Makefile: make layout). Run from build/layout with the kit's magicrc.
-
 # SIZES
 # Every figure follows spice/cgab_core.sp: total width, length and fingers of each transistor,
 # width and length of each resistor, and the MIM sides. unit is the fingers drawn in one cell,
@@ -799,14 +796,14 @@ proc drawRouting {} {
     }
 
     # stubs
+    # each end reaches 0.15 past its via, for the via endcap rules
+    set stubHalf [expr {$::stubWidth / 2.0}]
     foreach pin $pins {
         lassign $pin net channel side x y
         set ty [snap [trackY [list $channel $side $net]]]
-        if {$ty > $y} {
-            rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
-        } else {
-            rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-        }
+        set low [expr {min($y, $ty) - 0.15}]
+        set high [expr {max($y, $ty) + 0.15}]
+        rect metal2 [expr {$x - $stubHalf}] $low [expr {$x + $stubHalf}] $high
         via via2 $x $ty 0.1
     }
 
@@ -910,7 +907,5 @@ drawPorts
 
 select top cell
 puts [format "cgab_core: %.2f x %.2f um" $coreWidth $coreHeight]
-puts "channels: $heights"
-puts "widths: nmos $nmosWidth pmos $pmosWidth bank $bankWidth caps $capRowWidth"
 gds write cgab_core_magic.gds
 quit -noprompt

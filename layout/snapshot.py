@@ -1,9 +1,6 @@
-import sys
-
 import pya
 
-# Renders the core's GDS to a small PNG for the datasheet (run with klayout -zz).
-# gds and png come in through -rd.
+# gds and png come from klayout -rd
 view = pya.LayoutView()
 view.load_layout(gds, 0)
 view.max_hier()
