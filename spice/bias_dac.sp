@@ -2,7 +2,7 @@
 
 * RB
 * 15 kohm turns about 75 nA a code into about 1.1 mV on the M3 gates
-xrb vg1 vbias vss rppd w=1u l=36u b=0
+xrb vg1 vbias vss rppd w=1u l=61u b=0
 
 * UNIT DIODE
 * sixteen 4 um long units carry the 1.2 uA feed, so one unit is about 75 nA

@@ -9,8 +9,8 @@ xm3p v3p g3p inp vss sg13_lv_nmos w=64u l=0.13u ng=32 ; M1's density, 1.6 times 
 xm3n v3n g3n inn vss sg13_lv_nmos w=64u l=0.13u ng=32
 
 * BOOST LOADS
-xm4p v3p vg4 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; takes the PTAT growth of I3
-xm4n v3n vg4 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
+xm4p v3p vg4 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; takes the PTAT growth of I3
+xm4n v3n vg4 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 xr3p v3p vg4 vss rppd w=0.5u l=38u b=0 ; 20 kohm, quiet against the boost load
 xr3n v3n vg4 vss rppd w=0.5u l=38u b=0
 xrvp vdd v3p vss rppd w=2u l=7.7u b=0 ; 1 kohm, nearly all of I3 at typical and cold
@@ -21,16 +21,18 @@ xm2p outp vbp s2p vdd sg13_lv_pmos w=60u l=0.2u ng=24 ; vdss 0.25 V at slow hot
 xm2n outn vbp s2n vdd sg13_lv_pmos w=60u l=0.2u ng=24
 xrdp vdd s2p vss rppd w=4u l=2.1u b=0 ; 50 mV at typical, 80 mV at slow hot
 xrdn vdd s2n vss rppd w=4u l=2.1u b=0
+xrlp vdd outp vss rppd w=1u l=16u b=0 ; 4.2 kohm carries about 45% of I2 at typical, quieter than M2
+xrln vdd outn vss rppd w=1u l=16u b=0
 xr1p outp ctr vss rppd w=1u l=15u b=0
 xr1n outn ctr vss rppd w=1u l=15u b=0
 xrcm ctr vss vss rppd w=1u l=15u b=0
 
 * CROSS COUPLING
 * C2 bottom plates sit on the inputs and Cc bottom plates on the M1 gates, away from the boost nodes
-xc2p g3p inn cap_cmim w=18u l=18u
-xc2n g3n inp cap_cmim w=18u l=18u
-xccp v3p g1n cap_cmim w=20u l=20u
-xccn v3n g1p cap_cmim w=20u l=20u
+xc2p g3p inn cap_cmim w=30u l=30u ; 1.35 pF, so M3's gate takes most of the opposite input
+xc2n g3n inp cap_cmim w=30u l=30u
+xccp v3p g1n cap_cmim w=25u l=25u ; 0.94 pF against about 0.1 pF at M1's gate
+xccn v3n g1p cap_cmim w=25u l=25u
 xc4p v3p outp cap_cmim w=3u l=3u
 xc4n v3n outn cap_cmim w=3u l=3u
 
@@ -48,10 +50,10 @@ xcs sense vss cap_cmim w=25u l=25u
 
 * BOTTOM PLATES
 * about 2% of each MIM, the fifth metal over the substrate
-xbc2p inn vss cparasitic c=10f
-xbc2n inp vss cparasitic c=10f
-xbccp g1n vss cparasitic c=12f
-xbccn g1p vss cparasitic c=12f
+xbc2p inn vss cparasitic c=27f
+xbc2n inp vss cparasitic c=27f
+xbccp g1n vss cparasitic c=19f
+xbccn g1p vss cparasitic c=19f
 xbc4p outp vss cparasitic c=2f
 xbc4n outn vss cparasitic c=2f
 

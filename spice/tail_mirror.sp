@@ -1,8 +1,10 @@
 .subckt tail_mirror vdd vss iref vcm_ref tailp tailn vg1 vbp idac
 
 * REFERENCE
+* The diode sits on the pin and the tails take vb through rin, filtered by cvb. With the diode
+* behind rin, the calibration transient stopped at clock edges on node iref at slow cold.
+xmrb iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xrin iref vb vss rppd w=1u l=4u b=0
-xmrb vb vb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xcvb vb vss cap_cmim w=20u l=20u
 
 * TAILS
@@ -15,15 +17,16 @@ xmtbn tailn vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32
 xmtr nr vb vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 xm1r outr vg1 nr vss sg13_lv_nmos w=5u l=0.13u ng=2
 xm3r v3r vmid nr vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm4r v3r v3r vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xm4r v3r v3r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xrvr vdd v3r vss rppd w=0.5u l=15.4u b=0
 xm2r outr vbp s2r vdd sg13_lv_pmos w=7.5u l=0.2u ng=3
 xrdr vdd s2r vss rppd w=0.5u l=2.1u b=0
+xrlr vdd outr vss rppd w=0.5u l=64u b=0
 xrout outr vss vss rppd w=0.5u l=184u b=0
 
 * CODE 16 FOR THE REPLICA
 xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
-xrbm vg1 vmid vss rppd w=1u l=36u b=0
+xrbm vg1 vmid vss rppd w=1u l=61u b=0
 
 * AMPLIFIER ON VBP
 * The amplifier sets the current of the diode on vbp through mvc, so vbp can sit as low as the
