@@ -7,17 +7,18 @@ set sizes {
     m1   {w 40.0 l 0.13 ng 16 unit 2}
     m3   {w 64.0 l 0.13 ng 32 unit 2}
     m2   {w 60.0 l 0.2  ng 24 unit 2}
-    m4   {w 48.0 l 0.13 ng 24 unit 2}
+    m4   {w 16.0 l 0.13 ng 8  unit 2}
     r3   {w 0.5 l 38.0 segments 2}
     rv   {w 2.0 l 7.7  segments 1}
     rd   {w 4.0 l 2.1  segments 1}
+    rl   {w 1.0 l 16.0 segments 2}
     r1   {w 1.0 l 15.0 segments 2}
     rcm  {w 1.0 l 15.0 segments 2}
     rg1  {w 0.5 l 40.0 segments 2}
     rg3  {w 0.5 l 40.0 segments 2}
     rs   {w 0.5 l 90.0 segments 4}
-    c2   {w 18.0 l 18.0}
-    cc   {w 20.0 l 20.0}
+    c2   {w 30.0 l 30.0}
+    cc   {w 25.0 l 25.0}
     c4   {w 3.0  l 3.0}
     cs   {w 25.0 l 25.0}
 }
@@ -147,7 +148,7 @@ foreach {device generator} $transistors {
     generate ${device}dummy $generator [list w $finger l [size $device l] nf 1 \
         guard 0 botc 0 topc 1 viasrc 0 viadrn 0]
 }
-foreach device {r3 rv rd r1 rcm rg1 rg3 rs} {
+foreach device {r3 rv rd rl r1 rcm rg1 rg3 rs} {
     set length [expr {[size $device l] / [size $device segments]}]
     generate $device rppd [list w [size $device w] l $length bar 0 guard 0]
 }
@@ -361,6 +362,7 @@ set bankGroups [list \
         [list [dummyStrip rs xrd3]]] \
     [concat [list [dummyStrip r1 xrd4]] \
         [interleaveStrips {r1 xr1p {outp ctr}} {rcm xrcm {ctr vss}} {r1 xr1n {outn ctr}}] \
+        [interleaveStrips {rl xrlp {outp vdd}} {rl xrln {outn vdd}}] \
         [list [dummyStrip r1 xrd5]]] \
     [list [dummyStrip rd xrd6] {*}[interleaveStrips {rd xrdp {s2p vdd}} {rd xrdn {s2n vdd}}] \
         [dummyStrip rd xrd7]]]
@@ -407,8 +409,8 @@ proc resistorBank {groups x0 y0 channelBelow channelAbove} {
 }
 
 # FLOORPLAN
-# From the bottom: the MIM row, channel A, the NMOS row, channel G with the gates and both tap
-# strips, the PMOS row, channel B, the resistor bank under the sense capacitor, and channel D.
+# From the bottom: the lower MIM row, channel A, the NMOS row, channel G with the gates and both
+# tap strips, the PMOS row, channel B, the resistor bank and channel D under the upper MIM row.
 # The axis of symmetry of the MIMs is x = axis.
 set nmosWidth [rowWidth $nmosRow]
 set pmosWidth [rowWidth $pmosRow]
@@ -418,8 +420,9 @@ proc capSide {key} {
     return [expr {[size $key w] + 1.2}]
 }
 
-set capRowWidth [expr {2 * ([capSide c2] + [capSide cc] + [capSide c4]) + 5 * $::capGap}]
-set coreWidth [expr {max($nmosWidth, $pmosWidth, $bankWidth, $capRowWidth) + 5.0}]
+set capRowWidth [expr {2 * ([capSide cc] + [capSide c4]) + 3 * $::capGap}]
+set upperRowWidth [expr {2 * [capSide c2] + [capSide cs] + 2 * $::capGap}]
+set coreWidth [expr {max($nmosWidth, $pmosWidth, $bankWidth, $capRowWidth, $upperRowWidth) + 5.0}]
 set axis [snap [expr {$coreWidth / 2.0}]]
 
 # Track counts are not known until every pin is placed, so the rows are first placed at
@@ -430,13 +433,12 @@ proc floorplan {heights} {
     set ::caps {}
     set y 1.0
 
-    # mim row, mirrored about the axis: C2 outside, Cc, then C4 at the axis
+    # lower mim row, mirrored about the axis: Cc outside, then C4 at the axis
     set capBottom $y
     set x [expr {$axis - $capRowWidth / 2.0}]
     set capTop 0
     foreach {key name top bottom} {
-        c2 xc2p g3p inn  cc xccp v3p g1n  c4 xc4p v3p outp
-        c4 xc4n v3n outn  cc xccn v3n g1p  c2 xc2n g3n inp
+        cc xccp v3p g1n  c4 xc4p v3p outp  c4 xc4n v3n outn  cc xccn v3n g1p
     } {
         set side [capSide $key]
         lappend ::caps [list $key $name $top $bottom [expr {$x + $side / 2.0}] \
@@ -464,16 +466,25 @@ proc floorplan {heights} {
     set y [expr {$rowY + [lindex $trial 1]}]
     dict set ::rows pmosTop $y
 
-    # channel B, the resistor bank and channel D
-    # the sense capacitor lies over the bank, so its landing falls on channel B
+    # channel B, the resistor bank and channel D under the upper mim row
+    # the upper row (C2 outside, the sense capacitor on the axis) lies over the bank, so its
+    # landings fall on channel B
     dict set ::channels B bottom $y
     set y [expr {$y + [dict get $heights B]}]
-    set side [capSide cs]
-    lappend ::caps [list cs xcs sense vss $axis [expr {$y + 1.0 + $side / 2.0}]]
+    set capBottom [expr {$y + 1.0}]
+    set x [expr {$axis - $::upperRowWidth / 2.0}]
+    set capTop 0
+    foreach {key name top bottom} {c2 xc2p g3p inn  cs xcs sense vss  c2 xc2n g3n inp} {
+        set side [capSide $key]
+        lappend ::caps [list $key $name $top $bottom [expr {$x + $side / 2.0}] \
+            [expr {$capBottom + $side / 2.0}]]
+        set capTop [expr {max($capTop, $capBottom + $side)}]
+        set x [expr {$x + $side + $::capGap}]
+    }
     dict set ::rows bank [list [expr {$axis - $bankWidth / 2.0}] $y]
-    set y [expr {$y + max([bankHeight $bankGroups], 1.0 + $side)}]
+    set y [expr {$y + [bankHeight $bankGroups]}]
     dict set ::channels D bottom $y
-    set y [expr {$y + [dict get $heights D]}]
+    set y [expr {max($y + [dict get $heights D], $capTop)}]
     set ::coreHeight [expr {$y + 1.0}]
 }
 
@@ -827,7 +838,7 @@ proc drawRouting {} {
             continue
         }
         # the landing sits outside the plate, on the side that faces the channels
-        if {$key eq "cs"} {
+        if {$cy > [dict get $::channels B bottom]} {
             set ly [expr {$y1 - 1.2}]
         } else {
             set ly [expr {$y2 + 1.2}]
