@@ -409,8 +409,9 @@ proc resistorBank {groups x0 y0 channelBelow channelAbove} {
 }
 
 # FLOORPLAN
-# From the bottom: the lower MIM row, channel A, the NMOS row, channel G with the gates and both
-# tap strips, the PMOS row, channel B, the resistor bank and channel D under the upper MIM row.
+# From the bottom: the lower MIM row (C2), channel A, the NMOS row, channel G with the gates and
+# both tap strips, the PMOS row, channel B, the resistor bank and channel D under the upper MIM
+# row (Cc, C4 and the sense capacitor).
 # The axis of symmetry of the MIMs is x = axis.
 set nmosWidth [rowWidth $nmosRow]
 set pmosWidth [rowWidth $pmosRow]
@@ -420,8 +421,8 @@ proc capSide {key} {
     return [expr {[size $key w] + 1.2}]
 }
 
-set capRowWidth [expr {2 * ([capSide cc] + [capSide c4]) + 3 * $::capGap}]
-set upperRowWidth [expr {2 * [capSide c2] + [capSide cs] + 2 * $::capGap}]
+set capRowWidth [expr {2 * [capSide c2] + $::capGap}]
+set upperRowWidth [expr {2 * ([capSide cc] + [capSide c4]) + [capSide cs] + 4 * $::capGap}]
 set coreWidth [expr {max($nmosWidth, $pmosWidth, $bankWidth, $capRowWidth, $upperRowWidth) + 5.0}]
 set axis [snap [expr {$coreWidth / 2.0}]]
 
@@ -433,13 +434,11 @@ proc floorplan {heights} {
     set ::caps {}
     set y 1.0
 
-    # lower mim row, mirrored about the axis: Cc outside, then C4 at the axis
+    # lower mim row, mirrored about the axis: C2, whose bottom plates are the inputs
     set capBottom $y
     set x [expr {$axis - $capRowWidth / 2.0}]
     set capTop 0
-    foreach {key name top bottom} {
-        cc xccp v3p g1n  c4 xc4p v3p outp  c4 xc4n v3n outn  cc xccn v3n g1p
-    } {
+    foreach {key name top bottom} {c2 xc2p g3p inn  c2 xc2n g3n inp} {
         set side [capSide $key]
         lappend ::caps [list $key $name $top $bottom [expr {$x + $side / 2.0}] \
             [expr {$capBottom + $side / 2.0}]]
@@ -467,14 +466,16 @@ proc floorplan {heights} {
     dict set ::rows pmosTop $y
 
     # channel B, the resistor bank and channel D under the upper mim row
-    # the upper row (C2 outside, the sense capacitor on the axis) lies over the bank, so its
+    # the upper row (Cc outside, C4, the sense capacitor on the axis) lies over the bank, so its
     # landings fall on channel B
     dict set ::channels B bottom $y
     set y [expr {$y + [dict get $heights B]}]
     set capBottom [expr {$y + 1.0}]
     set x [expr {$axis - $::upperRowWidth / 2.0}]
     set capTop 0
-    foreach {key name top bottom} {c2 xc2p g3p inn  cs xcs sense vss  c2 xc2n g3n inp} {
+    foreach {key name top bottom} {
+        cc xccp v3p g1n  c4 xc4p v3p outp  cs xcs sense vss  c4 xc4n v3n outn  cc xccn v3n g1p
+    } {
         set side [capSide $key]
         lappend ::caps [list $key $name $top $bottom [expr {$x + $side / 2.0}] \
             [expr {$capBottom + $side / 2.0}]]
