@@ -43,11 +43,11 @@ xmlc nctl nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmld ne nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmne ne ne vss vss sg13_lv_nmos w=1u l=2u ng=1
 xmnf nctl ne vss vss sg13_lv_nmos w=1u l=2u ng=1
-xcn nctl vss cap_cmim w=36u l=36u
+xcn nctl vss cap_cmim w=50u l=50u
 xmvc vbp nctl svc vss sg13_lv_nmos w=8u l=1u ng=2
 xrvc svc vss vss rppd w=0.5u l=15u b=0
 xmpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1
-xcbp vdd vbp cap_cmim w=15u l=15u
+xcbp vdd vbp cap_cmim w=30u l=30u
 
 * FEED REFERENCE
 xmqb vbq vb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
