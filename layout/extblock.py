@@ -11,18 +11,16 @@ layout.read(source)
 top = layout.top_cell()
 psd = layout.layer(14, 0)
 extblock = layout.layer(111, 0)
-marker = db.Region()
-count = 0
+rppd = set()
 for cell in layout.each_cell():
-    if not cell.name.startswith("rppd"):
-        continue
-    shapes = db.Region(cell.shapes(psd))
-    if shapes.is_empty():
-        sys.exit(f"extblock: {cell.name} has no pSD")
-    count += 1
-if count == 0:
+    if cell.name.startswith("rppd"):
+        if db.Region(cell.shapes(psd)).is_empty():
+            sys.exit(f"extblock: {cell.name} has no pSD")
+        rppd.add(cell.cell_index())
+if not rppd:
     sys.exit("extblock: no rppd cell found")
-rppd = {cell.cell_index() for cell in layout.each_cell() if cell.name.startswith("rppd")}
+
+marker = db.Region()
 iterator = top.begin_shapes_rec(psd)
 while not iterator.at_end():
     if iterator.cell_index() in rppd:
