@@ -2,31 +2,35 @@
 
 * REFERENCE
 * The diode sits on the pin and the tails take vb through rin, filtered by cvb. With the diode
-* behind rin, the calibration transient stopped at clock edges on node iref at slow cold.
+* behind rin, the calibration transient stopped on node iref at slow cold more often.
 xmrb iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xrin iref vb vss rppd w=1u l=4u b=0
 xcvb vb vss cap_cmim w=20u l=20u
 
 * TAILS
-* single devices, because a cascode and M1 do not both fit under 0.6 V at 125 C
-xmtbp tailp vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32
+* Single devices, because a cascode and M1 with their margins do not fit under 0.6 V at 125 C,
+* where every vdss is at least 0.14 V.
+xmtbp tailp vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32 ; 670 uA, vdss 0.16 V at typical
 xmtbn tailn vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32
 
 * HALF-CORE REPLICA
-* one eighth of a core half at code 16, with its output held at vcm_ref by the amplifier on vbp
+* One eighth of a core half at code 16, with its output held at vcm_ref by the amplifier on vbp,
+* so M2 takes whatever the corner asks of it. Each device keeps the core's finger width, because
+* 2.5 um fingers against 2 um moved the outputs by 30 mV.
 xmtr nr vb vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 xm1r outr vg1 nr vss sg13_lv_nmos w=5u l=0.13u ng=2
 xm3r v3r vmid nr vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm4r v3r v3r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm4r v3r v3r s4r vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xrd4r vdd s4r vss rppd w=0.5u l=6u b=0
 xrvr vdd v3r vss rppd w=0.5u l=15.4u b=0
-xm2r outr vbp s2r vdd sg13_lv_pmos w=7.5u l=0.2u ng=3
+xm2r outr vbp s2r vdd sg13_lv_pmos w=7.5u l=0.25u ng=3
 xrdr vdd s2r vss rppd w=0.5u l=2.1u b=0
-xrlr vdd outr vss rppd w=0.5u l=64u b=0
-xrout outr vss vss rppd w=0.5u l=184u b=0
+xrlr vdd outr vss rppd w=0.5u l=54.8u b=0
+xrout outr vss vss rppd w=0.5u l=184u b=0 ; eight times R1 plus twice Rcm
 
 * CODE 16 FOR THE REPLICA
 xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
-xrbm vg1 vmid vss rppd w=1u l=61u b=0
+xrbm vg1 vmid vss rppd w=1u l=70u b=0
 
 * AMPLIFIER ON VBP
 * The amplifier sets the current of the diode on vbp through mvc, so vbp can sit as low as the
@@ -43,10 +47,10 @@ xmlc nctl nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmld ne nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmne ne ne vss vss sg13_lv_nmos w=1u l=2u ng=1
 xmnf nctl ne vss vss sg13_lv_nmos w=1u l=2u ng=1
-xcn nctl vss cap_cmim w=50u l=50u
+xcn nctl vss cap_cmim w=50u l=50u ; 11% overshoot at fast cold
 xmvc vbp nctl svc vss sg13_lv_nmos w=8u l=1u ng=2
 xrvc svc vss vss rppd w=0.5u l=15u b=0
-xmpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1
+xmpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 ; 7 to 16 uA, its size is not critical
 xcbp vdd vbp cap_cmim w=30u l=30u
 
 * FEED REFERENCE
@@ -54,7 +58,9 @@ xmqb vbq vb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmqd vbq vbq vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
 
 * VG1 REPLICA
-xmgd vg1 vbq vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20
+* M1 at its density on rrep, whose PTAT drop puts the input node at 0.18, 0.25 and 0.29 V at slow
+* cold, typical and slow hot. The DAC draws its full scale from vg1 at every code.
+xmgd vg1 vbq vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 ; weak inversion, saturated at slow hot
 xm1v vg1 vg1 ny vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrrep ny vss vss rppd w=1u l=44u b=0
 
