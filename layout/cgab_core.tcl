@@ -4,14 +4,15 @@
 # segments the strips in series that draw one resistor (short ones stay whole, since each
 # segment adds two heads).
 set sizes {
-    m1   {w 40.0 l 0.13 ng 16 unit 2}
-    m3   {w 64.0 l 0.13 ng 32 unit 2}
-    m2   {w 60.0 l 0.2  ng 24 unit 2}
+    m1   {w 40.0 l 0.13 ng 16 unit 4}
+    m3   {w 64.0 l 0.13 ng 32 unit 8}
+    m2   {w 60.0 l 0.25 ng 24 unit 6}
     m4   {w 16.0 l 0.13 ng 8  unit 2}
     r3   {w 0.5 l 38.0 segments 2}
     rv   {w 2.0 l 7.7  segments 1}
     rd   {w 4.0 l 2.1  segments 1}
-    rl   {w 1.0 l 16.0 segments 2}
+    rd4  {w 2.0 l 3.0  segments 1}
+    rl   {w 1.0 l 13.7 segments 2}
     r1   {w 1.0 l 15.0 segments 2}
     rcm  {w 1.0 l 15.0 segments 2}
     rg1  {w 0.5 l 40.0 segments 2}
@@ -19,7 +20,7 @@ set sizes {
     rs   {w 0.5 l 90.0 segments 4}
     c2   {w 30.0 l 30.0}
     cc   {w 25.0 l 25.0}
-    c4   {w 3.0  l 3.0}
+    c4   {w 2.0  l 2.0}
     cs   {w 25.0 l 25.0}
 }
 
@@ -83,7 +84,12 @@ proc generate {key generator params} {
     switch $generator {
         sg13_lv_nmos - sg13_lv_pmos {
             set nf [dict get $params nf]
-            set names [expr {$nf == 1 ? {D S G} : {D0 S1 G0 G1}}]
+            set names [expr {$nf == 1 ? {D S G} : {D0 S1}}]
+            if {$nf > 1} {
+                for {set k 0} {$k < $nf} {incr k} {
+                    lappend names G$k
+                }
+            }
             foreach name $names {
                 findlabel $name
                 dict set labels $name [lrange [box values] 0 1]
@@ -95,7 +101,10 @@ proc generate {key generator params} {
             } else {
                 set first [dict get $labels D0]
                 set second [dict get $labels S1]
-                set gates [list [dict get $labels G0] [dict get $labels G1]]
+                set gates {}
+                for {set k 0} {$k < $nf} {incr k} {
+                    lappend gates [dict get $labels G$k]
+                }
             }
             set pitch [expr {[lindex $second 0] - [lindex $first 0]}]
             set strips {}
@@ -141,14 +150,14 @@ set transistors {
 }
 foreach {device generator} $transistors {
     set finger [expr {[size $device w] / [size $device ng]}]
-    # no metal2 over the strips: it would run beside the neighbouring strips, so each strip
-    # takes one via1 at its end instead
+    # Contacts and metal1 cover the middle half of each finger, which halves the metal1 that
+    # faces the neighbouring strip, the largest coupling from drain to source.
     generate $device $generator [list w $finger l [size $device l] nf [size $device unit] \
-        guard 0 botc 0 topc 1 viasrc 0 viadrn 0]
+        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 diffcov 50 full_metal 0]
     generate ${device}dummy $generator [list w $finger l [size $device l] nf 1 \
-        guard 0 botc 0 topc 1 viasrc 0 viadrn 0]
+        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 diffcov 50 full_metal 0]
 }
-foreach device {r3 rv rd rl r1 rcm rg1 rg3 rs} {
+foreach device {r3 rv rd rd4 rl r1 rcm rg1 rg3 rs} {
     set length [expr {[size $device l] / [size $device segments]}]
     generate $device rppd [list w [size $device w] l $length bar 0 guard 0]
 }
@@ -184,29 +193,49 @@ proc transistorRow {units x0 y strips gates flip} {
             set bottom [expr {$y - $stripY + $y1}]
         }
         placeCorner $key $name $x $bottom $flip
+
+        # Drains join on a metal2 strap on the channel side of the strips' middle and sources on
+        # a second strap behind it. One stub a net leaves the cell, the source's from the end
+        # strip, clear of the drain strap, so no parallel stubs run along the fingers.
+        set stripList [cell $key strips]
+        set middle [lindex $stripList 0 1]
+        set straps [list $source [expr {$middle + 0.25}] {} $drain [expr {$middle - 0.25}] {}]
         set index 0
-        set finger [dict get [cell $key params] w]
-        foreach strip [cell $key strips] {
-            set net [expr {$index % 2 == 0 ? $source : $drain}]
+        foreach strip $stripList {
             lassign $strip sx sy
-            lassign [mapPoint $key $x $bottom $flip $sx [expr {$sy - $finger / 2.0 + 0.25}]] px py
-            via via1 $px $py 0.1
-            pin $net $strips $stripSide $px $py
+            set slot [expr {$index % 2 == 0 ? 2 : 5}]
+            lset straps $slot [concat [lindex $straps $slot] [list $sx]]
             incr index
         }
-        set pads [cell $key gates]
-        foreach pad $pads {
-            lassign [mapPoint $key $x $bottom $flip {*}$pad] px py
-            pin $gate $gates $gateSide $px $py
+        foreach {net height xs} $straps {
+            set points {}
+            foreach sx $xs {
+                set point [mapPoint $key $x $bottom $flip $sx $height]
+                via via1 {*}$point 0.1
+                lappend points $point
+            }
+            lassign [lindex $points 0] px1 py
+            lassign [lindex $points end] px2
+            rect metal2 [expr {min($px1, $px2) - 0.15}] [expr {$py - 0.1}] \
+                [expr {max($px1, $px2) + 0.15}] [expr {$py + 0.1}]
+            set exit [expr {$net eq $source ? 0 : [llength $points] / 2}]
+            pin $net $strips $stripSide {*}[lindex $points $exit]
         }
+        set pads [cell $key gates]
+        lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads [expr {[llength $pads] / 2}]]] \
+            px py
+        pin $gate $gates $gateSide $px $py
 
-        # The generator leaves the metal1 pads of two short gates closer than M1.b, so they are
-        # joined; both belong to one gate net.
+        # The generator leaves the metal1 pads of neighbouring gates closer than M1.b, so they
+        # are joined in one bar. Its via1 on every pad would leave metal2 islands under M2.d
+        # away from the one stub, so a metal2 bar joins them too.
         if {[llength $pads] > 1} {
             lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads 0]] first gateY
             lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads end]] last gateY
             rect metal1 [expr {$first - 0.1}] [expr {$gateY - 0.105}] [expr {$last + 0.1}] \
                 [expr {$gateY + 0.105}]
+            rect metal2 [expr {$first - 0.1}] [expr {$gateY - 0.145}] [expr {$last + 0.1}] \
+                [expr {$gateY + 0.145}]
         }
         set x [expr {$x + ($x2 - $x1) + [gap $key]}]
     }
@@ -298,7 +327,7 @@ proc pairGroup {device source drain gate} {
 }
 set nmosRow [concat [list {m3dummy dn0 vss vss vss}] [pairGroup m3 in@ v3@ g3@] \
     [pairGroup m1 in@ out@ g1@] [list {m1dummy dn1 vss vss vss}]]
-set pmosRow [concat [list {m4dummy dp0 vdd vdd vdd}] [pairGroup m4 vdd v3@ vg4] \
+set pmosRow [concat [list {m4dummy dp0 vdd vdd vdd}] [pairGroup m4 s4@ v3@ vg4] \
     [pairGroup m2 s2@ out@ vbp] [list {m2dummy dp1 vdd vdd vdd}]]
 
 # RESISTOR BANK
@@ -350,22 +379,30 @@ proc dummyStrip {device name} {
     return [list $device $name vss vss]
 }
 
-# from the left: the boost loads over M4, the bias and sense strips, then the main loads over M2
+# From the left: the bias strips, then the boost loads up to the axis, and the main loads and
+# sense strips beyond it, so that each RF net's heads sit under its own MIMs.
 set bankGroups [list \
-    [list [dummyStrip rv xrd0] {*}[interleaveStrips {rv xrvp {v3p vdd}} {rv xrvn {v3n vdd}}] \
-        [dummyStrip rv xrd1]] \
-    [concat [list [dummyStrip r3 xrd2]] \
-        [interleaveStrips {r3 xr3p {v3p vg4}} {r3 xr3n {v3n vg4}}] \
+    [list [dummyStrip rd4 xrd8] {*}[interleaveStrips {rd4 xrd4p {s4p vdd}} {rd4 xrd4n {s4n vdd}}] \
+        [dummyStrip rd4 xrd9]] \
+    [concat [list [dummyStrip rg3 xrd2]] \
         [interleaveStrips {rg3 xrg3p {vbias g3p}} {rg3 xrg3n {vbias g3n}}] \
         [interleaveStrips {rg1 xrg1p {vg1 g1p}} {rg1 xrg1n {vg1 g1n}}] \
-        [interleaveStrips {rs xrsp {outp sense}} {rs xrsn {outn sense}}] \
-        [list [dummyStrip rs xrd3]]] \
+        [list [dummyStrip rg1 xrd3]]] \
+    [list [dummyStrip rv xrd0] {*}[interleaveStrips {rv xrvp {v3p vdd}} {rv xrvn {v3n vdd}}] \
+        [dummyStrip rv xrd1]] \
+    [concat [list [dummyStrip r3 xrd10]] \
+        [interleaveStrips {r3 xr3p {v3p vg4}} {r3 xr3n {v3n vg4}}] \
+        [list [dummyStrip r3 xrd11]]] \
     [concat [list [dummyStrip r1 xrd4]] \
         [interleaveStrips {r1 xr1p {outp ctr}} {rcm xrcm {ctr vss}} {r1 xr1n {outn ctr}}] \
         [interleaveStrips {rl xrlp {outp vdd}} {rl xrln {outn vdd}}] \
         [list [dummyStrip r1 xrd5]]] \
+    [concat [list [dummyStrip rs xrd12]] \
+        [interleaveStrips {rs xrsp {outp sense}} {rs xrsn {outn sense}}] \
+        [list [dummyStrip rs xrd13]]] \
     [list [dummyStrip rd xrd6] {*}[interleaveStrips {rd xrdp {s2p vdd}} {rd xrdn {s2n vdd}}] \
         [dummyStrip rd xrd7]]]
+set bankSplit 4
 
 proc bankWidth {groups} {
     set width 0
@@ -421,10 +458,27 @@ proc capSide {key} {
     return [expr {[size $key w] + 1.2}]
 }
 
+# Each row is split at the axis between its boost and main devices, so the boost nets' lanes
+# fall under Cc left and right of it and the outputs' under C4 beside it.
+proc unitsWidth {units} {
+    set width 0
+    foreach unit $units {
+        set key [lindex $unit 0]
+        set width [expr {$width + [cellWidth $key] + [gap $key]}]
+    }
+    return $width
+}
+set nmosLeft [unitsWidth [lrange $nmosRow 0 [expr {[size m3 ng] / [size m3 unit]}]]]
+set pmosLeft [unitsWidth [lrange $pmosRow 0 [expr {[size m4 ng] / [size m4 unit]}]]]
+set bankLeft [expr {[bankWidth [lrange $bankGroups 0 [expr {$bankSplit - 1}]]] + $groupGap}]
 set capRowWidth [expr {2 * [capSide c2] + $::capGap}]
-set upperRowWidth [expr {2 * ([capSide cc] + [capSide c4]) + [capSide cs] + 4 * $::capGap}]
-set coreWidth [expr {max($nmosWidth, $pmosWidth, $bankWidth, $capRowWidth, $upperRowWidth) + 5.0}]
-set axis [snap [expr {$coreWidth / 2.0}]]
+set upperRowWidth [expr {2 * ([capSide cc] + [capSide c4]) + 3 * $::capGap}]
+set leftExtent [expr {max($nmosLeft, $pmosLeft, $bankLeft, $capRowWidth / 2.0, \
+    $upperRowWidth / 2.0)}]
+set rightExtent [expr {max($nmosWidth - $nmosLeft, $pmosWidth - $pmosLeft, \
+    $bankWidth - $bankLeft, $capRowWidth / 2.0 + $capGap + [capSide cs], $upperRowWidth / 2.0)}]
+set axis [snap [expr {$leftExtent + 2.5}]]
+set coreWidth [expr {$axis + $rightExtent + 2.5}]
 
 # Track counts are not known until every pin is placed, so the rows are first placed at
 # trial heights, the channels are packed, and the whole is then drawn again at the final heights.
@@ -434,11 +488,12 @@ proc floorplan {heights} {
     set ::caps {}
     set y 1.0
 
-    # lower mim row, mirrored about the axis: C2, whose bottom plates are the inputs
+    # lower mim row: C2 mirrored about the axis, whose bottom plates are the inputs, and the
+    # sense capacitor beside it
     set capBottom $y
     set x [expr {$axis - $capRowWidth / 2.0}]
     set capTop 0
-    foreach {key name top bottom} {c2 xc2p g3p inn  c2 xc2n g3n inp} {
+    foreach {key name top bottom} {c2 xc2p g3p inn  c2 xc2n g3n inp  cs xcs sense vss} {
         set side [capSide $key]
         lappend ::caps [list $key $name $top $bottom [expr {$x + $side / 2.0}] \
             [expr {$capBottom + $side / 2.0}]]
@@ -450,23 +505,23 @@ proc floorplan {heights} {
     # channel A and the NMOS row
     dict set ::channels A bottom $y
     set y [expr {$y + [dict get $heights A]}]
-    set trial [rowExtent $nmosRow 0 0]
+    set trial [rowExtent $nmosRow 0 1]
     set rowY [expr {$y - [lindex $trial 0]}]
-    dict set ::rows nmos [list [expr {$axis - $nmosWidth / 2.0}] $rowY]
+    dict set ::rows nmos [list [expr {$axis - $::nmosLeft}] $rowY]
     set y [expr {$rowY + [lindex $trial 1]}]
 
     # channel G, with the p-tap and n-tap strips between its two sides, and the PMOS row
     dict set ::channels G bottom $y
     dict set ::rows tap [expr {$y + [dict get $heights G,tap]}]
     set y [expr {$y + [dict get $heights G]}]
-    set trial [rowExtent $pmosRow 0 1]
+    set trial [rowExtent $pmosRow 0 0]
     set rowY [expr {$y - [lindex $trial 0]}]
-    dict set ::rows pmos [list [expr {$axis - $pmosWidth / 2.0}] $rowY]
+    dict set ::rows pmos [list [expr {$axis - $::pmosLeft}] $rowY]
     set y [expr {$rowY + [lindex $trial 1]}]
     dict set ::rows pmosTop $y
 
     # channel B, the resistor bank and channel D under the upper mim row
-    # the upper row (Cc outside, C4, the sense capacitor on the axis) lies over the bank, so its
+    # the upper row (Cc outside, C4 either side of the axis) lies over the bank, so its
     # landings fall on channel B
     dict set ::channels B bottom $y
     set y [expr {$y + [dict get $heights B]}]
@@ -474,7 +529,7 @@ proc floorplan {heights} {
     set x [expr {$axis - $::upperRowWidth / 2.0}]
     set capTop 0
     foreach {key name top bottom} {
-        cc xccp v3p g1n  c4 xc4p v3p outp  cs xcs sense vss  c4 xc4n v3n outn  cc xccn v3n g1p
+        cc xccp v3p g1n  c4 xc4p v3p outp  c4 xc4n v3n outn  cc xccn v3n g1p
     } {
         set side [capSide $key]
         lappend ::caps [list $key $name $top $bottom [expr {$x + $side / 2.0}] \
@@ -482,7 +537,7 @@ proc floorplan {heights} {
         set capTop [expr {max($capTop, $capBottom + $side)}]
         set x [expr {$x + $side + $::capGap}]
     }
-    dict set ::rows bank [list [expr {$axis - $bankWidth / 2.0}] $y]
+    dict set ::rows bank [list [expr {$axis - $::bankLeft}] $y]
     set y [expr {$y + [bankHeight $bankGroups]}]
     dict set ::channels D bottom $y
     set y [expr {max($y + [dict get $heights D], $capTop)}]
@@ -495,15 +550,14 @@ proc floorplan {heights} {
 proc placeAll {} {
     global nmosRow pmosRow bankGroups nmosWidth pmosWidth
     lassign [dict get $::rows nmos] x y
-    transistorRow $nmosRow $x $y A G 0
+    transistorRow $nmosRow $x $y G A 1
     lassign [dict get $::rows pmos] x y
-    transistorRow $pmosRow $x $y B G 1
+    transistorRow $pmosRow $x $y G B 0
 
     set ptapY [dict get $::rows tap]
     set ntapY [expr {$ptapY + $::tapHeight + 1.4}]
-    set half [expr {max($nmosWidth, $pmosWidth) / 2.0}]
-    set left [expr {$::axis - $half}]
-    set right [expr {$::axis + $half}]
+    set left [expr {$::axis - max($::nmosLeft, $::pmosLeft)}]
+    set right [expr {$::axis + max($nmosWidth - $::nmosLeft, $pmosWidth - $::pmosLeft)}]
     set ::taps [list [list psd psc [expr {$left - 1.2}] $ptapY [expr {$right + 1.2}]] \
         [list nsd nsc [expr {$left - 1.2}] $ntapY [expr {$right + 1.2}]]]
     foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] {
@@ -572,10 +626,22 @@ proc assignLanes {} {
         dict lappend plated [lindex $plate 0] $plate
     }
 
-    # nets on MIMs first, since their lanes must fall within a plate
+    # nets on MIMs first, since their lanes must fall within a plate, and those on the smallest
+    # plates (C4) ahead of the rest
+    set sized {}
+    dict for {net plates} $plated {
+        set side 1e9
+        foreach plate $plates {
+            lassign $plate plateNet kind cap
+            if {$kind eq "bottom" || $cap eq [landingCap $net]} {
+                set side [expr {min($side, [capSide [lindex $cap 0]])}]
+            }
+        }
+        lappend sized [list $net $side]
+    }
     set order {}
-    foreach net [dict keys $plated] {
-        lappend order $net
+    foreach entry [lsort -real -index 1 $sized] {
+        lappend order [lindex $entry 0]
     }
     foreach net [lsort [dict keys $nets]] {
         if {$net ni $order} {
@@ -654,11 +720,11 @@ proc assignLanes {} {
 }
 
 # Sources take the tracks next to their row, so that the drain stubs run beside source stubs
-# only that far and then alone. Each group of nets starts on a new level; nets of one group
+# only that far and then alone. Each group of nets starts on a new level, and nets of one group
 # share a level where they do not overlap.
 set trackOrder {
-    {A above} {{inp} {inn} {v3p outp} {v3n outn}}
-    {B below} {{vdd} {s2p} {s2n} {outp v3p} {outn v3n}}
+    {G below} {{inp} {inn} {v3p outp} {v3n outn}}
+    {G above} {{s4p s2p} {s4n s2n} {outp v3p} {outn v3n}}
 }
 
 # Left-edge packing of the tracks of each channel side. Returns the levels of every
@@ -895,7 +961,7 @@ proc drawPorts {} {
         port make $index
         incr index
     }
-    foreach net {v3p v3n g1p g1n g3p g3n s2p s2n vg4 ctr} {
+    foreach net {v3p v3n g1p g1n g3p g3n s2p s2n s4p s4n vg4 ctr} {
         labelTrack $net
     }
 }
