@@ -30,8 +30,36 @@ set common [format {.include "%s"
 } $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
     $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $vdd]
 
+# C4 BY ITS NODES
+# Extracted devices are renumbered, so the two MIMs are found by their nodes (boost node and the
+# in-phase output) inside cgab_core, in the schematic and the extracted netlist alike.
+proc c4Instances {netlist} {
+    set found {}
+    set inside 0
+    foreach line [split [calibrate::readFile $netlist] \n] {
+        set fields [string tolower [string trim $line]]
+        if {[string match ".subckt cgab_core *" $fields]} {
+            set inside 1
+        } elseif {[string match ".ends*" $fields]} {
+            set inside 0
+        } elseif {$inside && [llength $fields] >= 4 && [lindex $fields 3] eq "cap_cmim"} {
+            set nodes [lsort [lrange $fields 1 2]]
+            if {$nodes eq {outp v3p} || $nodes eq {outn v3n}} {
+                lappend found [lindex $fields 0]
+            }
+        }
+    }
+    return $found
+}
+set c4Names [c4Instances $env(SIGNOFF_NETLIST)]
+if {[llength $c4Names] != 2} {
+    puts stderr "rf: found [llength $c4Names] C4 MIMs in $env(SIGNOFF_NETLIST), not two: $c4Names"
+    exit 1
+}
+
 # CALIBRATION AND HELD CODE
-set bits [calibrate::bits rf $dir $root $common $vdd]
+# the same 2 ns step limit as the core bench, with which the cold corners finish
+set bits [calibrate::bits rf $dir $root $common $vdd 2n]
 set code [calibrate::code $bits]
 set ties [calibrate::ties $bits]
 
@@ -75,9 +103,10 @@ print all > %s
     [file join $dir band.raw] [file join $dir noise.raw] [file join $dir noise_table.txt]]
 set index 0
 foreach scale $c4Scales {
-    append small [format {alter @c.xdut.xcore.xc4p.c1[m] = %s
-alter @c.xdut.xcore.xc4n.c1[m] = %s
-alter rqp = 50
+    foreach name $c4Names {
+        append small [format "alter @c.xdut.xcore.%s.c1\[m\] = %s\n" $name $scale]
+    }
+    append small [format {alter rqp = 50
 alter rqn = 50
 alter vrf acmag = 1
 alter vp2 acmag = 0
@@ -87,7 +116,7 @@ alter vrf acmag = 0
 alter vp2 acmag = 1
 ac dec 20 1e8 1e10
 write %s v(inp) v(inn) v(outp) v(outn) i(vrf) i(vp2)
-} $scale $scale [file join $dir port_a$index.raw] [file join $dir port_b$index.raw]]
+} [file join $dir port_a$index.raw] [file join $dir port_b$index.raw]]
     incr index
 }
 append small ".endc\n.end\n"
