@@ -1,13 +1,13 @@
 # SIZES
 # Every figure follows spice/cgab_core.sp: total width, length and fingers of each transistor,
 # width and length of each resistor, and the MIM sides. unit is the fingers drawn in one cell,
-# segments the strips in series that draw one resistor (short ones stay whole, since each
-# segment adds two heads).
+# cover the percentage of each finger under contacts, segments the strips in series that draw
+# one resistor (short ones stay whole, since each segment adds two heads).
 set sizes {
-    m1   {w 40.0 l 0.13 ng 16 unit 4}
-    m3   {w 64.0 l 0.13 ng 32 unit 8}
-    m2   {w 60.0 l 0.25 ng 24 unit 6}
-    m4   {w 16.0 l 0.13 ng 8  unit 2}
+    m1   {w 40.0 l 0.13 ng 16 unit 8 cover 40}
+    m3   {w 64.0 l 0.13 ng 32 unit 16 cover 50}
+    m2   {w 60.0 l 0.25 ng 24 unit 12 cover 40}
+    m4   {w 16.0 l 0.13 ng 8  unit 4  cover 50}
     r3   {w 0.5 l 38.0 segments 2}
     rv   {w 2.0 l 7.7  segments 1}
     rd   {w 4.0 l 2.1  segments 1}
@@ -150,12 +150,13 @@ set transistors {
 }
 foreach {device generator} $transistors {
     set finger [expr {[size $device w] / [size $device ng]}]
-    # Contacts and metal1 cover the middle half of each finger, which halves the metal1 that
-    # faces the neighbouring strip, the largest coupling from drain to source.
+    # Contacts and metal1 cover only about 0.95 um in the middle of each finger, which keeps
+    # down the metal1 that faces the neighbouring strip, the largest coupling from drain to
+    # source, and still leaves room for the two straps' vias.
     generate $device $generator [list w $finger l [size $device l] nf [size $device unit] \
-        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 diffcov 50 full_metal 0]
+        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 diffcov [size $device cover] full_metal 0]
     generate ${device}dummy $generator [list w $finger l [size $device l] nf 1 \
-        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 diffcov 50 full_metal 0]
+        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 diffcov [size $device cover] full_metal 0]
 }
 foreach device {r3 rv rd rd4 rl r1 rcm rg1 rg3 rs} {
     set length [expr {[size $device l] / [size $device segments]}]
@@ -219,7 +220,14 @@ proc transistorRow {units x0 y strips gates flip} {
             rect metal2 [expr {min($px1, $px2) - 0.15}] [expr {$py - 0.1}] \
                 [expr {max($px1, $px2) + 0.15}] [expr {$py + 0.1}]
             set exit [expr {$net eq $source ? 0 : [llength $points] / 2}]
-            pin $net $strips $stripSide {*}[lindex $points $exit]
+            set side $stripSide
+            if {$flip && ($net ne $source || [string match *dummy $key])} {
+                lappend ::blockedStubs [lindex $points $exit 0]
+            } elseif {!$flip && $net eq $drain && ![string match *dummy $key]} {
+                set side below
+                set exit [clearExit $points $exit]
+            }
+            pin $net $strips $side {*}[lindex $points $exit]
         }
         set pads [cell $key gates]
         lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads [expr {[llength $pads] / 2}]]] \
@@ -240,6 +248,27 @@ proc transistorRow {units x0 y strips gates flip} {
         set x [expr {$x + ($x2 - $x1) + [gap $key]}]
     }
     return [expr {$x - [gap $key] - $x0}]
+}
+
+# The PMOS drains share the NMOS drains' tracks, so their stubs cross the channel. Each takes
+# the drain strip nearest its cell's middle that clears every NMOS stub below.
+proc clearExit {points preferred} {
+    set order [lsort -integer -command [list apply {{middle a b} {
+        expr {abs($a - $middle) - abs($b - $middle)}
+    }} $preferred] [lsearch -all $points *]]
+    foreach index $order {
+        set x [lindex $points $index 0]
+        set clear 1
+        foreach other $::blockedStubs {
+            if {abs($other - $x) < 0.45} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            return $index
+        }
+    }
+    error "no clear drain stub at [lindex $points $preferred]"
 }
 
 proc gap {key} {
@@ -311,8 +340,8 @@ proc interleave {count} {
 # TRANSISTOR ROWS
 # Each pair is interleaved about its own centroid, and two pairs share a row side by side:
 # M3 and M1 in the NMOS row, M4 over M3 and M2 over M1 in the PMOS row, so that each drain net
-# keeps to one side. The PMOS row is drawn upside down, so that the gates of both rows face the
-# channel between them. Dummies close each row.
+# keeps to one side. The NMOS row is drawn upside down, so that the strips of both rows face
+# channel G between them and the gates face the outer channels. Dummies close each row.
 proc pairGroup {device source drain gate} {
     set units [expr {[size $device ng] / [size $device unit]}]
     set group {}
@@ -446,9 +475,9 @@ proc resistorBank {groups x0 y0 channelBelow channelAbove} {
 }
 
 # FLOORPLAN
-# From the bottom: the lower MIM row (C2), channel A, the NMOS row, channel G with the gates and
-# both tap strips, the PMOS row, channel B, the resistor bank and channel D under the upper MIM
-# row (Cc, C4 and the sense capacitor).
+# From the bottom: the lower MIM row (C2 and the sense capacitor), channel A with the NMOS gates,
+# the NMOS row, channel G with the drains, sources and both tap strips, the PMOS row, channel B
+# with the PMOS gates, the resistor bank and channel D under the upper MIM row (Cc and C4).
 # The axis of symmetry of the MIMs is x = axis.
 set nmosWidth [rowWidth $nmosRow]
 set pmosWidth [rowWidth $pmosRow]
@@ -549,6 +578,7 @@ proc floorplan {heights} {
 # from their ends, outside the rows, so their stubs never meet those of the transistors.
 proc placeAll {} {
     global nmosRow pmosRow bankGroups nmosWidth pmosWidth
+    set ::blockedStubs {}
     lassign [dict get $::rows nmos] x y
     transistorRow $nmosRow $x $y G A 1
     lassign [dict get $::rows pmos] x y
@@ -719,12 +749,14 @@ proc assignLanes {} {
     }
 }
 
-# Sources take the tracks next to their row, so that the drain stubs run beside source stubs
-# only that far and then alone. Each group of nets starts on a new level, and nets of one group
-# share a level where they do not overlap.
+# The drains of both rows meet on the levels of channel G nearest the taps, where the lanes to
+# the MIMs start, and the RF heads of the bank take the levels nearest it. Each group of nets
+# starts on a new level, and nets of one group share a level where they do not overlap.
 set trackOrder {
-    {G below} {{inp} {inn} {v3p outp} {v3n outn}}
-    {G above} {{s4p s2p} {s4n s2n} {outp v3p} {outn v3n}}
+    {G below} {{vss} {inp} {inn} {v3p outp} {v3n outn}}
+    {G above} {{vdd} {s4p s2p} {s4n s2n}}
+    {B above} {{v3p outp} {v3n outn} {g1p g1n}}
+    {A above} {{g1p} {g1n}}
 }
 
 # Left-edge packing of the tracks of each channel side. Returns the levels of every
@@ -891,9 +923,12 @@ proc drawRouting {} {
         lassign $cap key name top bottom cx cy
         lassign [capSpan $cap] x1 y1 x2 y2
         set x [dict get $::lanes $net]
+        # a bottom plate takes its lane just inside its edge that faces the channels, so the
+        # lane stops there instead of running on to the plate's middle
         if {$kind eq "bottom"} {
-            via via4 $x $cy 0.1
-            dict lappend laneYs $net $cy
+            set by [expr {$cy > [dict get $::channels B bottom] ? $y1 + 1.0 : $y2 - 1.0}]
+            via via4 $x $by 0.1
+            dict lappend laneYs $net $by
             continue
         }
         set landing [landingCap $net]
