@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all logic layout tools test signoff clean
 
-all: logic
+all: logic layout
 
 logic: $(LOGIC)/sar_cal.sp
 

@@ -16,12 +16,13 @@ set common [format {.include "%s"
 .include "%s"
 .include "%s"
 .include "%s/spice/tail_mirror.sp"
+.include "%s/spice/vbp_amplifier.sp"
 .include "%s/spice/bias_dac.sp"
 .include "%s/spice/cm_comparator.sp"
 .param vdd=%s
 } $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
     $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
-    $root $root $root $vdd]
+    $root $root $root $root $vdd]
 
 # CALIBRATION AND HELD CODE
 # A 2 ns step limit: with the extracted core and 10 ns, the transient stopped on 'timestep too
