@@ -5,248 +5,367 @@ katcgboost is the common-gate active-boost (CGAB) LNA of "A Low Power Inductorle
 Double Gm Enhancement in 130 nm CMOS" (sections III.A to III.F), built on the SG13G2 low-voltage
 devices. The main stage M1 is a common-gate pair. Its gate swing is boosted by the common-gate
 stage M3, whose gates are cross-coupled to the opposite input through C2, so each M1 sees about
-(1 + G) times its input with G near 2·gm3·R3. The boost output drives the opposite M1 gate through
-Cc, and C4 joins each boost node to the in-phase output. A 5-bit DAC moves tail current between
-M3 and M1 through the M3 gate bias, and a successive-approximation search sets it once at reset
-release so that the output common mode sits on the 0.6 V target.
+(1 + G) times its input. The boost output drives the opposite M1 gate through Cc, and C4 joins
+each boost node to the in-phase output. A 5-bit DAC moves tail current between M3 and M1 through
+the M3 gate bias, and a successive-approximation search sets it once at reset release so that
+the output common mode sits on the 0.6 V target.
 
 Every figure below names the run that made it. "Schematic" means the hand-written netlists with
-estimated wire loads; nothing is extracted yet.
+estimated wire loads, "extracted" the drawn core from Magic with the other blocks as schematic.
 
-Operating point at typical
---------------------------
+Second circuit
+--------------
 
-The table is from ``benches/op_table.sp`` and the scratch DC runs of the same netlist at code 16
-(tt, 1.2 V, 25 C, schematic).
+The first circuit met every row at typical and failed at ss, 1.08 V, 125 C, where the boost
+nodes fell to 0.25 V and the needed code left the DAC's range at two corners. The second circuit
+changes the bias, not the technique:
+
+- The boost-node resistors rv (1 kohm) carry nearly all of I3 below 125 C. M4, diode-connected
+  for the common mode through R3 and degenerated, takes the PTAT growth of I3 at hot, so the
+  boost node sits near VDD - VSG4 there (0.62 V at slow hot against 0.25 V before).
+- A half-core replica at one eighth of a core half, held at code 16, sits in the tail mirror.
+  The vbp amplifier (``spice/vbp_amplifier.sp``) holds the replica's output at vcm_ref by setting
+  vbp through a diode, so M2's current follows M1's share of the tail over process, supply and
+  temperature. The three drifts that each moved the needed code by tens of codes (PTAT current
+  against a fixed resistor, the M1/M3 split through DIBL and the gate offset, and M2's VSD) are
+  now common to the replica and the core. The DAC only trims mismatch.
+- The tails are single devices (128/0.5 um). The cascode of the specification's tail mirror did
+  not fit at slow hot, see `Tail cascode`_.
+- The reference diode sits on the iref pin and the tails take vb through rin and a MIM to ground.
+  vbp is decoupled to vdd, the vg1 feed PMOS has no degeneration, and vg1 has no MIM to ground.
+- A 3.6 kohm resistor beside each M2 carries part of the output current, because it is quieter
+  than M2 for the same current.
+- C2 is 30 x 30 um and Cc 25 x 25 um, so the M3 gates and M1 gates take most of their drive.
+
+Operating point over the corners
+--------------------------------
+
+``benches/op_table.sp`` prints each device and the margin above each floor of the plan (tails
+50 mV above vdss, M1, M3 and M2 100 mV, the vg1 feed saturated with vg1 at most VDD - 0.15 V,
+boost nodes above 0.5 V, every replica and amplifier device saturated). All figures are in mV
+above the floor, from the sign-off tool's sim of that bench with ``--schematic`` at code 16.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value
-   * - Tail current a side
-     - 648 uA
-   * - M1 / M3 / M2 / M4 current
-     - 237 / 411 / 288 / 9 uA
-   * - Input node
-     - 0.335 V
-   * - Boost nodes
-     - 0.615 V
-   * - Outputs at code 16
-     - 0.606 V
-   * - Tail bottom VDS against Vdsat
-     - 0.169 / 0.148 V
-   * - Tail cascode VDS against Vdsat
-     - 0.167 / 0.139 V
-   * - vg1 / vbias / vbp
-     - 0.955 / 0.932 / about 0.28 V
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+     - ff, 1.32 V, -40 C
+     - ss, 1.08 V, -40 C
+   * - Tail margin
+     - 36
+     - 23
+     - 41
+     - 3.5
+   * - M1 / M3 / M2 margin
+     - 93 / 345 / 309
+     - 15 / 58 / 66
+     - 142 / 600 / 517
+     - 200 / 391 / 216
+   * - M2 degeneration / vdss
+     - 29 / 168
+     - 66 / 250
+     - 6 / 107
+     - 26 / 136
+   * - Replica and amplifier devices
+     - 86
+     - 65
+     - 92
+     - 52
+   * - vg1 feed / vg1 below VDD - 0.15 V
+     - 262 / 248
+     - 8.6 / 36
+     - 485 / 446
+     - 182 / 137
+   * - Boost node above 0.5 V
+     - 333
+     - 123
+     - 538
+     - 281
+   * - Input node (V)
+     - 0.246
+     - 0.293
+     - 0.217
+     - 0.179
+   * - Supply power, DC (mW)
+     - 1.90
+     - 2.25
+     - 1.76
+     - 1.30
 
-``benches/op_table.sp`` (sign-off tool's sim with ``--schematic``, typical) gives the margins
-above Vdsat: M1 94 mV, M3 113 mV, M2 93 mV, the tail bottom 21 mV and cascode 28 mV (49 mV for the
-stack), and the vg1 feed PMOS is 36 mV into triode. M1, M2 and the tail stack are just short of
-the plan's floors, and the feed PMOS only sets the replica current less exactly. They are on the
-pending list.
+Every device is saturated at every corner. M1 at slow hot (15 mV above its 100 mV floor) and the
+tails at slow cold (3.5 mV above their 50 mV floor) are the tightest, and the vg1 feed at slow
+hot keeps 8.6 mV.
 
-Main decisions and where they moved from the plan:
+Calibration
+-----------
 
-- A resistor from vdd to each boost node (rv, 1.5 kohm) carries almost all of I3. M4 is a long,
-  weak PMOS (2/0.5 um, about 9 uA) that only holds the common mode of the boost nodes through R3
-  (7.9 kohm). With M4 carrying 250 uA its noise was the largest term (37% of the output noise).
-- The tail is 650 uA a side rather than 550 uA, which bought about 0.6 dB of noise figure and 1 dB
-  of gain in the core runs with ideal bias, for 0.24 mW. Supply power is 1.74 mW in the sign-off
-  run.
-- The VG1 replica is M1 at M1's current density stacked on an rppd whose PTAT drop stands for the
-  tail's need. A replica tail at the edge of saturation was tried first and put the real tail deep
-  in triode (see the failures below).
-- The DAC's dump side returns to vg1, so vg1 supplies the full scale at every code. With the dump
-  to vdd, vg1 and so the input node moved by about 40 mV across the code range.
-
-Corners
--------
-
-The last sign-off run of this netlist (schematic, nominal runs) gave:
+``benches/dac_transfer.sp`` sweeps the code at DC and prints the needed code and the step. With
+the replica loop the needed code is 14 to 16 at the four corners and 15 to 16 at the crossings,
+so the systematic drift is at most 2 codes. The largest step is 9.5 mV a code at slow hot, under
+the plan's 10 mV (sign-off tool's sim, schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code
-     - Gain, rf (dB)
-     - NF (dB)
-     - S11 (dB)
-     - k min
-     - CM error (mV)
+     - Needed code
+     - Step (mV)
    * - tt, 1.20 V, 25 C
-     - 16
-     - 19.7
-     - 5.10
-     - -19.0
-     - 4.29
-     - 4.4
+     - 15
+     - 5.7 to 7.8
    * - ss, 1.08 V, 125 C
-     - 0
-     - 3.7
-     - 9.63
-     - -2.2
-     - 1.65
-     - 357
+     - 16
+     - 6.6 to 9.5
    * - ff, 1.32 V, -40 C
-     - 31
-     - 18.3
-     - 5.07
-     - -32.7
-     - 6.83
-     - 221
+     - 14
+     - 5.7 to 6.0
    * - ss, 1.08 V, -40 C
-     - 8
-     - 18.6
-     - 4.58
-     - -26.5
-     - 5.78
-     - 3.1
+     - 16
+     - 4.0 to 5.9
 
-At slow and hot the input node falls to about 0.19 V, the outputs to 0.27 V and vbp to 0.11 V, so
-the vbp leg leaves saturation, M2 no longer follows the PTAT tail, and M1 and M3 go into triode.
-The DAC then has almost no effect. At fast and cold the needed code lies above 31. Both follow
-from the output common mode being a small difference of large PTAT currents across a fixed
-resistor, which the five bits cannot cover over temperature. Closing these corners needs the M2
-current referred to the resistors (a V/R term) rather than to the PTAT reference alone, and more
-headroom in the vbp leg.
+Under mismatch the needed code spreads more. Five samples of the DAC transfer at typical (seed 1
+to 5) needed 10.2, 18.1, 7.0, 5.2 and 12.4, a sigma of about 5 codes. Switching mismatch off
+device by device shows the replica's M1r/M3r pair as the main term, and without it the sigma is
+about 2.3 codes. A larger replica would cut it but costs current that the 2.0 mW limit does not
+leave.
 
-Calibration
------------
+Replica loop
+------------
 
-``benches/dac_transfer.sp`` (sign-off tool's sim, schematic, typical) gives the output common
-mode against code. The step is 6.2 to 8.5 mV a code, smallest at the 15 to 16 carry, and the
-common mode crosses 0.6 V at code 16.7, so the needed code is 17. vg1 no longer moves with the
-code (0.1 mV), and vbias spans 45.5 mV over the range. At the corners the same bench was run once by hand on an earlier netlist (before the
-tail and DAC changes above) and the needed code was out of range at slow 125 C and fast -40 C.
-This is the main open item of the design (see Open items).
-
-The whole-circuit transient (``benches/top.sp``, sign-off run, schematic, typical) calibrated to
-code 16 in 12 cycles and ended 4.4 mV above the target, with 19.6 dB of transient gain at
-2.45 GHz and 1.74 mW. The three typical mismatch samples that finished ended 3.3 to 10.1 mV off.
-
-Timeline of the top deck
-------------------------
+The vbp amplifier is a degenerated NMOS pair with diode loads, whose output sets the current of
+the vbp diode through a degenerated NMOS. Its dominant pole is the 3.75 pF MIM on its control
+node. ``benches/replica_loop.sp`` opens the loop at the amplifier input by double injection and
+steps vcm_ref by 10 mV in a closed copy. Row ``replica_loop_stability`` holds the phase margin to
+at least 45 degrees.
 
 .. list-table::
    :header-rows: 1
 
-   * - Time
-     - Event (typical, sign-off run)
-   * - 0 to 1 us
-     - supply and iref ramp; the bias legs are within 2% 0.07 us after vdd reaches 90%
-   * - 8.06 us
-     - rst_n released, a quarter period after a clock edge
-   * - 8.25 to 8.5 us
-     - two synchronizer edges; the search starts at mid-scale
-   * - 11.0 us
-     - done rises, 12 cycles after release, code held, comparator clock off
-   * - 16.5 to 17.5 us
-     - quiet window for common mode, ripple and supply power
-   * - 17.5 to 17.6 us
-     - -50 dBm tone at 2.45 GHz; gain from the last 40 ns
+   * - Corner
+     - DC loop gain (dB)
+     - Unity gain (MHz)
+     - Phase margin (deg)
+     - Step overshoot (%)
+   * - tt, 1.20 V, 25 C
+     - 37.9
+     - 1.65
+     - 70.7
+     - 0.68
+   * - ss, 1.08 V, 125 C
+     - 35.6
+     - 1.05
+     - 79.5
+     - 0
+   * - ff, 1.32 V, -40 C
+     - 35.6
+     - 1.51
+     - 60.4
+     - 9.1
+   * - ss, 1.08 V, -40 C
+     - 39.9
+     - 1.34
+     - 73.8
+     - 0.02
 
-Small signal of the core
-------------------------
+Common-mode loop
+----------------
 
-``benches/core_ac.sp`` (sign-off tool's sim, schematic, typical, code 16) holds the core with its
-bias and looks inside it:
+With the source floating in common mode, a rising boost node lifts the M1 gates through Cc, M1
+lifts the input node and M3 conducts less, so the boost node rises further. ``benches/cm_loop_gain.tcl``
+breaks this loop in both Cc at once (the MIM plate on each boost node is moved onto a node of its
+own, found by its nodes so that the extracted core is cut the same way) and takes T by
+Middlebrook's double injection. It prints the largest ``|T|`` over 1 kHz to 30 GHz. Row
+``cm_loop_gain`` holds it to at most 0.5.
 
-- Gain 19.7 dB at 2.45 GHz, peak 30.8 dB at low frequency, 3 dB down at 0.92 GHz. The gain at
-  2.45 GHz is set by the output-node capacitance.
-- Differential input impedance 81.2 - j6.8 ohm (S11 -19.1 dB), above the 65 to 75 ohm the plan
-  aimed at, so about 1 dB of gain is left on the table (R5).
-- Boost gain 5.8 (15.2 dB) at 2.45 GHz, with the boost node 3 dB down at 3.09 GHz, above the
-  plan's 2.5 GHz (R7).
-- The M1 gate sees 0.925 of the boost swing across Cc (R6).
-- Gain with 25, 50 and 75 fF a side: 21.8, 19.7 and 18.0 dB (R5).
-- Gain from the pins does not depend on the source resistance. From the source voltage it is
-  14.3, 12.7 and 11.4 dB with 35, 50 and 65 ohm a side.
-
-Junction areas are left to the kit's sg13_lv subcircuits, which fill as, ad, ps and pd from w, l
-and ng. No device shares diffusion with another yet, so none gives its own.
+On the second circuit (sign-off tool's sim, schematic) the loop peaks at 0.29 to 0.36 between
+45 and 475 MHz, with a phase near -180 degrees, so it is positive feedback. The stage gains at
+typical and 100 MHz (Cc divider 0.894, input node per M1 gate 0.379, boost node per input node
+0.986) multiply to 0.334, within 3.5% of the bench. The last factor is set by how well C2
+bootstraps the M3 gates (to within 6.2%), so any shunt on the M3 gates raises the loop. The
+common-mode kick bench (``benches/cm_loop.sp``) agrees: kicks of 5 to 10 mV decay to 0.36% or
+less within 200 ns at every corner.
 
 Noise
 -----
 
-The rf bench writes the integrated noise of every device from ``.noise`` over 2.40 to 2.50 GHz.
-``scripts/noise_table.tcl`` turns it into shares of the output noise and F - 1 terms. The source
-resistors are held at 290 K, so the figure is the standard one at every corner.
-
-Noise figure at typical is 5.10 dB from the rf bench (schematic), against 5.5 dB at every corner
-and the 4.5 dB stretch goal. The per-device table below is from the same sign-off run (schematic,
-nominal, code held at the calibrated value). The first cut, before the boost-load and tail
-changes, gave 6.09 dB, led by M1 (0.71), M3 (0.52), M2 (0.50), R3 (0.25), the tail (0.24), M2's
-degeneration (0.24) and rv (0.22).
+The rf bench writes the integrated noise of every device from ``.noise`` over 2.40 to 2.50 GHz
+and ``scripts/noise_table.tcl`` turns it into F - 1 terms, with the source resistors held at
+290 K. Shares of F - 1 on the second circuit (sign-off tool's sim of the rf bench, schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - F - 1, typical
-     - F - 1, slow 125 C
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
    * - M3
      - 0.53
-     - 0.06
+     - 0.63
    * - M1
-     - 0.42
-     - 5.48
-   * - M2
-     - 0.32
-     - 1.16
-   * - Tail, bottom device
-     - 0.32
-     - 0.46
-   * - rv (boost-node resistors)
-     - 0.23
-     - 0.07
-   * - M2 degeneration
-     - 0.15
      - 0.51
-   * - R1
-     - 0.09
-     - 0.33
-   * - Tail cascode, R3, M4, the rest
+     - 0.57
+   * - M2
+     - 0.46
+     - 0.51
+   * - Tail
+     - 0.34
+     - 0.44
+   * - rv (boost-node resistors)
+     - 0.31
+     - 0.36
+   * - M2 degeneration
      - 0.16
-     - 0.12
+     - 0.24
+   * - Resistor beside M2
+     - 0.08
+     - 0.07
+   * - R1
+     - 0.07
+     - 0.07
+   * - M4 and its degeneration
+     - 0.04
+     - 0.17
+   * - rg1, R3 and the rest
+     - 0.04
+     - 0.05
    * - Total F - 1 (NF)
-     - 2.24 (5.10 dB)
-     - 8.18 (9.63 dB)
+     - 2.54 (5.49 dB)
+     - 3.11 (6.14 dB)
 
-Against the plan's budget, M3 and M1 are near their shares, while M2 with its degeneration (0.47
-against 0.2) and the tail (0.37 against 0.3) are over it. At slow and hot M1 is in triode, its
-gain collapses and its noise is no longer suppressed by the boost. The resistors were checked to
-make noise in ``.noise`` (rv, R1, R3 and the degeneration resistors all appear).
+The noise figure is met at three corners and missed at slow hot, where 5.5 dB needs F - 1 of
+about 2.55. The second circuit spends more current in the replica and the amplifier (about
+0.1 mW) and is 0.4 dB worse than the first at typical. Three attempts at slow hot, each run
+through the rf bench at typical and slow hot:
 
-Common-mode loop
-----------------
+1. C2 and Cc larger (30 x 30 and 25 x 25 um): about -0.1 dB.
+2. A resistor beside each M2 with M2 at 0.25 um, and a smaller C4: about -0.05 dB at typical,
+   nothing at hot.
+3. M4 degenerated: -0.07 dB at hot.
 
-With the source floating in common mode, a rising boost node lifts the M1 gates through Cc and
-can reinforce itself through the inputs. ``benches/cm_loop.sp`` holds code 16, kicks both inputs
-with 20 uA for 2 ns and watches the common mode of the boost nodes. The kick gives 6.7 to 10.4 mV
-and has decayed to 0.06 to 0.1% of it after 200 ns at all four corners (sign-off tool's sim of
-that bench, schematic). The loop gain itself is not yet computed. The resistors from vdd load the
-boost nodes with about 0.7 mS each, which is more than the review case assumed.
+Resistor tails (+0.35 dB at hot), M3 at 96 um (+0.1 dB), M1 at 32 um (+0.14 dB) and rv at 0.85 or
+1.2 kohm (flat) made it worse or did nothing. A 25% larger tail gave about -0.2 dB on a quick
+bench, and the 2.0 mW limit leaves about 0.08 mW. Closing the row needs a structural change (a
+quieter tail or a smaller replica), not sizing.
 
-The same bench shows how far the boost nodes move with the corner: 0.25 V at slow and hot,
-0.62 V at typical and 0.91 V at fast and cold, because rv carries the PTAT current of M3. At slow
-and hot this leaves M3 in triode, which is part of that corner's failure.
+Tail cascode
+------------
 
-Run times
+The specification asks for a cascoded NMOS tail mirror. At ss, 1.08 V, 125 C M1 needs 0.62 V of
+VGS and the vg1 feed PMOS about 0.15 V, so the input node cannot rise above about 0.31 V without
+pushing the feed into triode, and the kit's vdss does not fall below about 0.143 V a device at
+125 C. Three low-voltage cascodes were tried, each with its gate from a leg of its own (op_table
+at the four corners, rf at typical and slow hot, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cascode margin, slow hot (mV)
+     - M1 margin, slow hot (mV)
+     - NF typical / slow hot (dB)
+     - Gain typical / slow hot (dB)
+   * - Single device (kept)
+     - no cascode
+     - 15
+     - 5.49 / 6.14
+     - 18.44 / 19.64
+   * - 128/0.25 um bottom, 128/0.13 um cascode, gate from a narrow diode on a bottom replica
+     - -165
+     - -37
+     - 5.72 / 6.38
+     - 18.55 / 19.45
+   * - 256/0.25 um bottom, gate from a diode at the cascode's density on a PTAT-fed rppd
+     - -63
+     - -50
+     - 5.65 / 6.34
+     - 17.76 / 19.16
+   * - 512/0.25 um bottom, 256/0.13 um cascode in weak inversion
+     - -7
+     - -47
+     - 5.83 / 6.50
+     - 17.54 / 19.06
+
+Every attempt left the cascode or M1 in triode at slow hot and the vg1 feed 39 to 48 mV into
+triode, and raised the noise figure at typical above 5.5 dB, because the wider bottom device
+runs at a higher gm. The tails stay single devices, and the cascode is listed as not built.
+
+Stops of the whole-circuit transient
+------------------------------------
+
+The top deck used to stop with "timestep too small" in some mismatch runs, always at a rising
+clock edge, naming node iref. iref was only the first node in ngspice's list that no source
+holds. With ``set ngdebug`` the whole solution had become NaN. The first invalid operation is a
+square root of a negative number in PSP 103.6's junction model, in a stacked PMOS of the logic,
+fed by a Newton iterate far off the rails (drain at -2.7e8 V). Newton diverged because the step
+covered the whole 0.5 ns clock rise: when a time point lands a hair (1.7e-21 s) before the start
+of a PULSE period, ngspice misses the breakpoint at the end of the rise. After the NaN every
+retry starts from NaN, so the step shrinks until the run stops. Mismatch changes the step
+sequence, and with it which edges land early.
+
+The cure is in the bench (``benches/stimulus.inc``). ``vedge`` puts a breakpoint 50 ps into every
+clock edge, and ``vrampgrid`` a breakpoint every 2.5 ns while the logic powers up, where one
+sample stopped in the same way with ``vedge`` alone. Both drive only a 1 kohm resistor. All 24
+top-deck runs (four corners, nominal and five samples each) then finished on the first circuit
+(sign-off tool's sim with ``--samples 5``), where samples 1 to 4 at slow cold had stopped
+before. Ideal rc or iref sources, ``trtol``, ``pivrel`` and a sine clock only moved the stops.
+
+Layout of the core
+------------------
+
+``layout/cgab_core.tcl`` draws the core in Magic from the kit's generators, and ``make layout``
+writes the GDS under build/ and ``doc/cgab_core_layout.png`` (generated by
+``layout/snapshot.py``). Each transistor is two multi-finger units a side in ABBA order with
+dummies at the row ends, drains and sources join on short metal2 straps, and the rows are split at
+the MIM axis. The resistor pairs are interleaved with dummy strips, and C2, Cc and C4 are mirrored
+about the axis. The core is 110.9 x 111.9 um. ``signoff run signoff/cgab_core.toml`` on the drawn
+core gave zero DRC errors, an LVS match and the layout fault caught.
+
+Extracted wiring per net (``layout/wiring.py``, coupling included), first drawing against the
+present one: outputs 48 to 51 fF against 21 to 23 fF, boost nodes 45 to 59 against 28 fF, inputs
+60 to 71 against 33 to 34 fF. The core bench (extracted, calibrated code) gives 16.66, 18.09,
+14.67 and 15.47 dB at typical, slow hot, fast cold and slow cold, against 18.12 dB at fast cold
+on the schematic. The M1-gate nets to ground cost the most (about 0.25 dB a side at fast cold,
+8 fF of it the Cc bottom plate). The rf bench on the extracted core at typical gives 16.66 dB,
+NF 5.87 dB, S11 -18.1 dB and k 4.26.
+
+Crossings
 ---------
 
-- Top deck, typical, one core, 17.6 us: 2 min 42 s, with breakpoints every 40 ps during the tone
-  and a 10 ns step limit elsewhere. The first 17.5 us take 78 s and the 100 ns tone the rest. With
-  25 ps breakpoints an earlier netlist took 35 s more and its gain moved by 0.07 dB.
-- rf bench, typical: 59 s (calibration transient to 11.6 us, then one small-signal session with
-  eleven AC sweeps and one noise run).
-- Comparator bench: about 20 s a corner. DAC transfer, operating point and core AC benches: under
-  3 s each.
+``make crossings`` runs the block benches once at slow cold, ff at 1.08 V and 125 C, ss with bcs
+passives at 1.08 V and 125 C, and ff with wcs passives at 1.32 V and -40 C, from a configuration
+that CI does not run. On the second circuit (schematic) the needed code is 15 to 16 with steps up
+to 8.5 mV, the core gives 17.2 to 19.2 dB with S11 of -13.3 dB or better, the comparator's offset
+is under 0.6 mV, and the replica loop keeps 64.5 degrees or more. A fresh reading found the
+plan's headroom floors missed at the passive crossings (every device still saturated) and
+steps up to 10.9 mV a code in some cases (design review, R21 and R22).
 
 Design failures and fixes
 -------------------------
+
+- Replica output 30 mV off the core. M1r had 2.5 um fingers against M1's 2 um. The replica now
+  uses the core's finger widths.
+- Amplifier offset of 9 mV. Its pair's threshold moved with drain voltage at 2 um, so both pair
+  drains now sit on diodes.
+- The amplifier could not pull vbp down to 0.33 V at slow hot. It now sets a diode's current
+  through a degenerated NMOS.
+- A level shift on the boost node turned M4 on at typical (0.77 of F - 1). It was removed, rv is
+  1 kohm and M4 is narrow and degenerated.
+- A larger vbp capacitor left 29% overshoot in the replica loop. A larger compensation capacitor
+  brought it to 11% at fast cold.
+- Wiring capacitance of the first drawing cost about 4 dB of gain. Finger-level interleaving
+  needed long parallel metal2 stubs. The core was redrawn in multi-finger units with local straps.
+- LVS refuses the kit's cparasitic wire loads as ideal elements, so LVS compares against a copy of
+  the schematic without them, written by ``make layout``.
+- Magic's generator reuses a cell for equal parameters, and two devices placed at the same spot
+  left one undrawn. Each call now gets its own place.
+- The generator's via1 on every gate pad left small metal2 islands (M2.d). A metal2 bar joins them.
+- The calibration transient on the extracted core stopped at both cold corners with a 10 ns step
+  limit. The core and rf benches use 2 ns.
+- The top deck still stops during the supply ramp in one sample at ss, 1.20 V, -40 C (seed 2,
+  0.44 us, sign-off tool's sim with ``--at vdd=1.2``), a case outside the sign-off corners, with
+  the step guards in place. Its cause is not found yet (design review, R24).
 
 - Tail in triode from the replica. The first VG1 replica stacked M1's replica on a tail replica
   fed 10% below its saturated current, meant to sit at the edge of saturation. The soft triode

@@ -216,8 +216,8 @@ single-device tails), worked the cases below by hand and with small ngspice deck
    * - R24
      - The top deck stopped during the supply ramp at ss, 1.20 V, -40 C in one seed.
      - Coverage
-     - The reader's copy had no step guards. The guards in the bench's stimulus (a breakpoint
-       every 2.5 ns during the ramp) cure the same mechanism, see the design notes.
+     - Open. With the step guards in the bench's stimulus the same seed still stops at 0.44 us
+       (sign-off tool's sim at slow cold with vdd at 1.2 V, seed 2). The cause is not found.
      - Every top-deck run of the sign-off finishing
    * - R25
      - The top deck takes 143 to 182 s a run on a loaded machine, against its 3-minute budget.
