@@ -83,4 +83,5 @@ everything that failed is on the pending list.
 | benches/ | the top deck, the rf command bench and the block benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest suite, with its own cases in tests/cases/ |
-| doc/ | design notes and the design review |
+| layout/ | the Magic Tcl script of the core, its EXTBlock step, picture and wiring scripts |
+| doc/ | design notes, the design review and the generated layout picture |
