@@ -311,6 +311,14 @@ top-deck runs (four corners, nominal and five samples each) then finished on the
 (sign-off tool's sim with ``--samples 5``), where samples 1 to 4 at slow cold had stopped
 before. Ideal rc or iref sources, ``trtol``, ``pivrel`` and a sine clock only moved the stops.
 
+With the extracted core, three of the five slow -40 C samples stopped again during the supply
+ramp (0.455 to 0.538 us, vdd near 0.5 V) in the first whole sign-off of the drawn core. The
+clock and reset buffers make their first swing there, and the steps were 10 ns long. ``vrampgrid``
+had never worked. It was written with a zero pulse width, and ngspice then ignores the pulse
+count and stops making breakpoints after the first pulse. With a 2.5 ns pulse width (a
+breakpoint every 2.5 ns up to 1.2 us) all three samples ran to the end (1: cm_error 0.41 mV,
+2: 7.65 mV, 5: 1.85 mV, 12 cycles each; ngspice on each sample's deck from that sign-off).
+
 Layout of the core
 ------------------
 
