@@ -99,8 +99,14 @@ setplot noise1
 write %s inoise_spectrum onoise_spectrum
 setplot noise2
 print all > %s
+ac dec 20 1e8 1e10
+write %s v(inp) v(inn) v(outp) v(outn) i(vrf)
+noise v(outp,outn) vrf dec 20 1e9 5e9 1
+setplot noise3
+write %s inoise_spectrum onoise_spectrum
 } $root $ties $temp $source_dtemp $source_dtemp \
-    [file join $dir band.raw] [file join $dir noise.raw] [file join $dir noise_table.txt]]
+    [file join $dir band.raw] [file join $dir noise.raw] [file join $dir noise_table.txt] \
+    [file join $dir wide.raw] [file join $dir noise_wide.raw]]
 set index 0
 foreach scale $c4Scales {
     foreach name $c4Names {
@@ -178,6 +184,27 @@ for {set index 0} {$index < [llength $c4Scales]} {incr index} {
     lappend kValues [rfmeas::worst $kLeast min]
     puts [format "k_c4_%d = %.4f" $index [lindex $kValues end]]
 }
+
+# CURVES
+# gain, S11 and noise figure against frequency, for the datasheet's plots
+set wide [rawfile::plot [rawfile::read [file join $dir wide.raw]] "AC*"]
+set noiseWide [rawfile::plot [rawfile::read [file join $dir noise_wide.raw]] "*noise*"]
+set noiseFreqs [frequencies $noiseWide]
+set noiseValues [rawfile::vector $noiseWide inoise_spectrum]
+set curves [open [file join $dir curves.csv] w]
+puts $curves "frequency_hz,gain_db,s11_db,nf_db"
+foreach f [frequencies $wide] v1 [difference $wide v(inp) v(inn)] \
+        v2 [difference $wide v(outp) v(outn)] current [rawfile::vector $wide i(vrf)] {
+    set zin [rfmeas::div $v1 [rfmeas::mul -1 $current]]
+    set nfText ""
+    if {$f >= [lindex $noiseFreqs 0] && $f <= [lindex $noiseFreqs end]} {
+        set inoiseHere [rfmeas::at_frequency $noiseFreqs $noiseValues $f]
+        set nfText [format %.4f [rfmeas::nf_db [expr {[lindex $inoiseHere 0] ** 2}] 100.0 290.0]]
+    }
+    puts $curves [format "%.6g,%.4f,%.4f,%s" $f [rfmeas::db20 [rfmeas::div $v2 $v1]] \
+        [rfmeas::db20 [rfmeas::s11_from_zin $zin 100.0]] $nfText]
+}
+close $curves
 
 puts "code = $code"
 puts [format "gain_db = %.3f" $gain]

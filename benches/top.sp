@@ -55,8 +55,14 @@ meas tran vin_pp pp vin_d from=17.56u to=17.6u
 meas tran vout_pp pp vout_d from=17.56u to=17.6u
 let gain_db = 20*log10(vout_pp/vin_pp)
 
-* QUIET WINDOW
+* BEFORE CALIBRATION
+* the logic holds mid-scale from power-up until reset release
 let vocm = (v(outp)+v(outn))/2
+meas tran vocm_mid avg vocm from=7.5u to=8u
+meas tran vref_mid avg v(vcm_ref) from=7.5u to=8u
+let cm_before_mv = 1000*abs(vocm_mid - vref_mid)
+
+* QUIET WINDOW
 meas tran vocm_avg avg vocm from=16.5u to=17.5u
 meas tran vref_avg avg v(vcm_ref) from=16.5u to=17.5u
 meas tran ripple_diff pp vout_d from=16.5u to=17.5u
@@ -89,6 +95,7 @@ meas tran code0_end find v(code0) at=17.5u
 let code_final = (16*code4_end + 8*code3_end + 4*code2_end + 2*code1_end + code0_end)/vdd_final
 echo "gain_db = $&gain_db"
 echo "cm_error_mv = $&cm_error_mv"
+echo "cm_before_mv = $&cm_before_mv"
 echo "cal_cycles = $&cal_cycles"
 echo "power_mw = $&power_mw"
 echo "startup_us = $&startup_us"
