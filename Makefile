@@ -5,13 +5,14 @@ export PDK_ROOT PDK
 BUILD := build
 LOGIC := $(BUILD)/sar_cal
 LAYOUT := $(BUILD)/layout
+MODEL := $(BUILD)/model
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout tools test signoff clean
+.PHONY: all logic layout model tools test signoff clean
 
-all: logic layout
+all: logic layout model
 
 logic: $(LOGIC)/sar_cal.sp
 
@@ -20,6 +21,12 @@ $(LOGIC)/sar_cal.json: rtl/sar_cal.sv scripts/synth_sar_cal.tcl
 
 $(LOGIC)/sar_cal.sp: $(LOGIC)/sar_cal.json scripts/spice_netlist.tcl
 	tclsh scripts/spice_netlist.tcl $< $@
+
+model: $(MODEL)/katcgboost.osdi
+
+$(MODEL)/katcgboost.osdi: model/katcgboost.va
+	mkdir -p $(MODEL)
+	openvaf $< -o $@
 
 # Magic runs in the build folder, where it leaves its log; stdin is closed so that an error in
 # the script ends the run instead of waiting at Magic's prompt
