@@ -1,0 +1,183 @@
+set root [pwd]
+source [file join $root scripts rawfile.tcl]
+
+if {[info exists env(SIGNOFF_DIR)]} {
+    set dir [file normalize $env(SIGNOFF_DIR)]
+} else {
+    set dir [file join $root build cosim]
+}
+file mkdir $dir
+
+proc fail {message} {
+    puts stderr "cosim: $message"
+    exit 1
+}
+
+foreach tool {ngspice verilator openvaf make} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+    }
+}
+set vlnggen /usr/local/share/ngspice/scripts/vlnggen
+if {[info exists env(VLNGGEN)]} {
+    set vlnggen $env(VLNGGEN)
+}
+if {![file isfile $vlnggen]} {
+    fail "no vlnggen script at $vlnggen"
+}
+
+# MODEL
+set osdi [file join $dir katcgboost.osdi]
+if {[catch {exec openvaf [file join $root model katcgboost.va] -o $osdi 2>@1} message]} {
+    fail "openvaf failed\n$message"
+}
+
+# ngspice reads .spiceinit from its working folder before the deck, which is when the model
+# must be loaded
+set chan [open [file join $dir .spiceinit] w]
+puts $chan "set num_threads=1"
+puts $chan "osdi $osdi"
+close $chan
+
+# LOGIC
+# vlnggen names the library after the first Verilog file and builds it in the current folder.
+set library [file join $dir sar_cal_cosim.so]
+file delete -force $library [file join $dir sar_cal_cosim_obj_dir]
+set build [list ngspice $vlnggen -- --top-module sar_cal_cosim -Wno-fatal \
+    [file join $root benches cosim sar_cal_cosim.v] [file join $root rtl sar_cal.sv]]
+if {[catch {exec {*}[list sh -c "cd \"$dir\" && exec \"\$@\" </dev/null" sh {*}$build] \
+        >[file join $dir vlnggen.log] 2>@1}]
+        || ![file isfile $library]} {
+    fail "the Verilator build failed, see [file join $dir vlnggen.log]"
+}
+
+# CASES
+# The needed code is where the model's common mode plus the comparator offset meets vcm_ref. It
+# sits 0.4 of a code above each integer, so the search must end on that integer; a tolerance of
+# one code is allowed. Needed codes beyond either end must give exactly 0 or 31.
+set period 250e-9
+set release 2.03e-6
+set stop [expr {$release + 40 * $period}]
+set reference 0.6
+
+set cases {}
+for {set needed 0} {$needed < 32} {incr needed} {
+    lappend cases [list [expr {$needed + 0.4}] -8e-3 0]
+}
+foreach needed {-2.6 -0.6 32.4 35.4} {
+    lappend cases [list $needed -8e-3 0]
+}
+lappend cases {9.4 -8e-3 12e-3} {22.4 -8e-3 -12e-3} {5.4 -5e-3 0} {27.4 -10e-3 0}
+
+proc level {value} {
+    expr {$value > 0.6}
+}
+
+proc codeAt {vectors index} {
+    set code 0
+    foreach bit {4 3 2 1 0} {
+        set code [expr {2 * $code + [level [lindex [dict get $vectors code$bit] $index]]}]
+    }
+    return $code
+}
+
+set chan [open [file join $root benches cosim cosim.cir]]
+set template [read $chan]
+close $chan
+
+set failures 0
+set number 0
+foreach case $cases {
+    lassign $case needed step offset
+    incr number
+    set name [format case%02d $number]
+    set middle [expr {$reference - $offset - $step * ($needed - 16)}]
+    set raw [file join $dir $name.raw]
+    set deck [string map [list @CM_MID@ $middle @CM_STEP@ $step @CMP_OFFSET@ $offset \
+        @RELEASE@ $release @RELEASE_END@ [expr {$release + 1e-9}] @LIBRARY@ $library @STOP@ $stop @RAW@ $raw] $template]
+    set path [file join $dir $name.cir]
+    set chan [open $path w]
+    puts -nonewline $chan $deck
+    close $chan
+
+    # SIMULATE
+    file delete $raw
+    if {[catch {exec sh -c "cd \"$dir\" && exec ngspice -b \"$path\"" >[file join $dir $name.log] 2>@1}]
+            || ![file isfile $raw]} {
+        fail "$name: ngspice failed, see [file join $dir $name.log]"
+    }
+    set plot [rawfile::plot [rawfile::read $raw] "Transient*"]
+    set vectors [dict create time [rawfile::vector $plot time]]
+    foreach bit {4 3 2 1 0} {
+        dict set vectors code$bit [rawfile::vector $plot v(code$bit)]
+    }
+    dict set vectors done [rawfile::vector $plot v(done)]
+    dict set vectors cmp_clk [rawfile::vector $plot v(cmp_clk)]
+    set times [dict get $vectors time]
+    if {[lindex $times end] < $stop * 0.999} {
+        fail "$name: the transient ended at [lindex $times end] s"
+    }
+
+    # DONE
+    set misses {}
+    set done_index -1
+    set index 0
+    foreach time $times value [dict get $vectors done] {
+        if {$time > $release && [level $value]} {
+            set done_index $index
+            break
+        }
+        incr index
+    }
+    if {$done_index < 0} {
+        lappend misses "done never rises"
+    } else {
+        set done_at [lindex $times $done_index]
+        set cycles [expr {($done_at - $release) / $period}]
+        if {$cycles > 32} {
+            lappend misses [format "done rises %.1f cycles after release" $cycles]
+        }
+        if {[lindex $times end] - $done_at < 8 * $period} {
+            lappend misses "fewer than 8 cycles follow done"
+        }
+
+        # HELD CODE
+        # judged from 5 ns after done, once the bridges have switched
+        set found -1
+        set index 0
+        foreach time $times done [dict get $vectors done] clock [dict get $vectors cmp_clk] {
+            if {$time >= $done_at + 5e-9} {
+                set code [codeAt $vectors $index]
+                if {$found < 0} {
+                    set found $code
+                } elseif {$code != $found} {
+                    lappend misses [format "code moves from %d to %d at %.3f us after done" \
+                        $found $code [expr {$time * 1e6}]]
+                    break
+                }
+                if {![level $done]} {
+                    lappend misses [format "done falls at %.3f us" [expr {$time * 1e6}]]
+                    break
+                }
+                if {[level $clock]} {
+                    lappend misses [format "cmp_clk pulses at %.3f us after done" [expr {$time * 1e6}]]
+                    break
+                }
+            }
+            incr index
+        }
+        if {$found < 0} {
+            lappend misses "no sample after done"
+        } elseif {($needed < 0 && $found != 0) || ($needed > 31 && $found != 31)
+                || ($needed >= 0 && $needed <= 31 && abs($found - $needed) > 1)} {
+            lappend misses "code $found for a needed code of $needed"
+        }
+    }
+
+    if {[llength $misses]} {
+        incr failures
+        puts "$name needed $needed step $step offset $offset: [join $misses {; }]"
+    }
+}
+
+puts "failures = $failures"
