@@ -32,8 +32,8 @@ if {[catch {exec openvaf [file join $root model katcgboost.va] -o $osdi 2>@1} me
     fail "openvaf failed\n$message"
 }
 
-# ngspice reads .spiceinit from its working folder before the deck, which is when the model
-# must be loaded
+# ngspice reads .spiceinit from its working folder, the run folder here, before the deck, which
+# is when the model must be loaded
 set chan [open [file join $dir .spiceinit] w]
 puts $chan "set num_threads=1"
 puts $chan "osdi $osdi"
@@ -43,18 +43,18 @@ close $chan
 # vlnggen names the library after the first Verilog file and builds it in the current folder.
 set library [file join $dir sar_cal_cosim.so]
 file delete -force $library [file join $dir sar_cal_cosim_obj_dir]
-set build [list ngspice $vlnggen -- --top-module sar_cal_cosim -Wno-fatal \
-    [file join $root benches cosim sar_cal_cosim.v] [file join $root rtl sar_cal.sv]]
-if {[catch {exec {*}[list sh -c "cd \"$dir\" && exec \"\$@\" </dev/null" sh {*}$build] \
-        >[file join $dir vlnggen.log] 2>@1}]
-        || ![file isfile $library]} {
+cd $dir
+set built [catch {exec ngspice $vlnggen -- --top-module sar_cal_cosim \
+    [file join $root benches cosim sar_cal_cosim.v] [file join $root rtl sar_cal.sv] \
+    </dev/null >vlnggen.log 2>@1}]
+if {$built != 0 || ![file isfile $library]} {
     fail "the Verilator build failed, see [file join $dir vlnggen.log]"
 }
 
 # CASES
 # The needed code is where the model's common mode plus the comparator offset meets vcm_ref. It
-# sits 0.4 of a code above each integer, so the search must end on that integer; a tolerance of
-# one code is allowed. Needed codes beyond either end must give exactly 0 or 31.
+# is placed 0.4 of a code above an integer, where the search should end, and the code found must
+# lie within one code of it. Needed codes beyond either end must give exactly 0 or 31.
 set period 250e-9
 set release 2.03e-6
 set stop [expr {$release + 40 * $period}]
@@ -102,8 +102,7 @@ foreach case $cases {
 
     # SIMULATE
     file delete $raw
-    if {[catch {exec sh -c "cd \"$dir\" && exec ngspice -b \"$path\"" >[file join $dir $name.log] 2>@1}]
-            || ![file isfile $raw]} {
+    if {[catch {exec ngspice -b $path >$name.log 2>@1}] || ![file isfile $raw]} {
         fail "$name: ngspice failed, see [file join $dir $name.log]"
     }
     set plot [rawfile::plot [rawfile::read $raw] "Transient*"]

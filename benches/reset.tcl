@@ -16,8 +16,10 @@ foreach tool {iverilog vvp} {
 # COMPILE
 set sources [list rtl/sar_cal.sv benches/reset/reset_case.sv benches/reset/reset_tb.sv]
 set image [file join $dir reset_tb.vvp]
-if {[catch {exec iverilog -g2012 -Wall -s reset_tb -o $image {*}$sources 2>@1} message]} {
-    puts stderr "reset: iverilog failed\n$message"
+# sar_cal has no timescale of its own and no delays, so Icarus's warning about it is expected.
+set compile_log [file join $dir iverilog.log]
+if {[catch {exec iverilog -g2012 -Wall -s reset_tb -o $image {*}$sources >$compile_log 2>@1}]} {
+    puts stderr "reset: iverilog failed, see $compile_log"
     exit 1
 }
 

@@ -34,6 +34,7 @@ module reset_case #(
   logic in_reset = 1'b0;
   int   episode = 0;
   int   edges_since_release = 0;
+  real  released_at = 0.0;
   logic first_compare_seen = 1'b1;
   logic [2:0] failed;     // unknown, held state, first compare
 
@@ -64,9 +65,9 @@ module reset_case #(
   endtask
 
   // UNKNOWN OUTPUTS
-  // The reduction is used because Icarus 13 reports every concatenation with a one-bit part as
-  // unknown in $isunknown. Every change is judged 1 ps later, once its time step has settled, and the outputs are also
-  // sampled every nanosecond.
+  // Each change is judged 1 ps later, once its time step has settled, and the outputs are also
+  // sampled every nanosecond. The reduction stands in for $isunknown, which in Icarus 13 reports
+  // every concatenation with a one-bit part as unknown.
   always @(code or done or cmp_clk)
     if (armed) begin
       #0.001;
@@ -84,10 +85,10 @@ module reset_case #(
   // FIRST COMPARISON AFTER RELEASE
   // The synchronizer takes two rising edges and the search starts on the third, so the comparator
   // is first clocked after the third edge that follows the release. A release exactly on an edge
-  // may be sampled by that edge, which leaves two.
+  // may be sampled by that edge, which leaves two. That edge itself is never counted.
   localparam int EARLIEST = (RELEASE_PS % 250000 == 0) ? 2 : 3;
 
-  always @(posedge clk) if (!in_reset) edges_since_release++;
+  always @(posedge clk) if (!in_reset && $realtime > released_at) edges_since_release++;
 
   always @(posedge cmp_clk)
     if (!in_reset && !first_compare_seen) begin
@@ -109,6 +110,7 @@ module reset_case #(
     if (release_at <= $realtime) release_at += PERIOD;
     wait_until(release_at);
     edges_since_release = 0;
+    released_at = $realtime;
     first_compare_seen = 1'b0;
     rst_n = 1'b1;
     in_reset = 1'b0;
