@@ -17,7 +17,7 @@ transistor level with the analog blocks.
           |      boost stage M3, M4 ----+--- Cc ---> M1 gates       outn
    inn ---+      boost nodes v3p/v3n ---+--- C4 ---> outp/outn        |
           |                                 main stage M1 -----------+
-      tail_mirror (cascoded, iref)                                    |
+      tail_mirror (iref, replica)                                     |
           |  vg1 replica, vbp, DAC feed                    sense resistors
           |                                                           |
       bias_dac (5 bit, RB) <--- code[4:0] <--- sar_cal <--- cm_comparator <- vcm_ref
@@ -84,4 +84,6 @@ everything that failed is on the pending list.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest suite, with its own cases in tests/cases/ |
 | layout/ | the Magic Tcl script of the core, its EXTBlock step, picture and wiring scripts |
+| model/ | the Verilog-A model, compiled by OpenVAF in the build |
+| flow/ | the OpenROAD flow script of sar_cal on the kit's stock flow |
 | doc/ | design notes, the design review and the generated layout picture |
