@@ -71,3 +71,28 @@ CROSSING_CORNERS := slow_1p08V_m40C,fast_1p08V_125C,slow_passives_bcs_1p08V_125C
 crossings: all
 	signoff sim $(CROSSINGS) dac_transfer core_ac comparator cm_loop cm_loop_gain replica_loop --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/blocks > $(BUILD)/crossings-blocks.txt; status=$$?; cat $(BUILD)/crossings-blocks.txt; exit $$status
 	signoff sim $(CROSSINGS) op_table --schematic --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings/op_table > $(BUILD)/crossings-op_table.txt; status=$$?; cat $(BUILD)/crossings-op_table.txt; exit $$status
+
+# DATASHEET
+# tables and plots from a sign-off run (the folder of `make signoff` unless DATASHEET_RUN is given);
+# the DAC transfer is simulated once into its own folder, since no row of the sign-off run holds it
+DATASHEET_RUN ?= $(BUILD)/signoff/katcgboost
+DATASHEET_DAC ?= $(BUILD)/datasheet/dac_transfer
+DATASHEET_CORNERS := typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C,slow_1p08V_m40C
+REVISION ?= $(shell git rev-parse --short HEAD)
+VENV := $(BUILD)/venv
+comma := ,
+.PHONY: datasheet
+datasheet: $(VENV)/matplotlib.stamp
+	@missing=0; for corner in $(subst $(comma), ,$(DATASHEET_CORNERS)); do \
+		test -s $(DATASHEET_DAC)/spec/dac_transfer/$$corner/run.log || missing=1; done; \
+	if [ $$missing = 1 ]; then \
+		$(MAKE) logic $(LAYOUT)/cgab_core.gds $(LAYOUT)/cgab_core_drawn.sp && \
+		signoff sim signoff/katcgboost.toml dac_transfer --corner $(DATASHEET_CORNERS) -j 1 --out $(DATASHEET_DAC); \
+	fi
+	python3 scripts/datasheet.py $(DATASHEET_RUN) --dac $(DATASHEET_DAC) --revision $(REVISION)
+	$(VENV)/bin/python scripts/plots.py $(DATASHEET_RUN) --dac $(DATASHEET_DAC) --revision $(REVISION)
+
+$(VENV)/matplotlib.stamp:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q matplotlib
+	touch $@
