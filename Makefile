@@ -74,7 +74,8 @@ crossings: all
 
 # DATASHEET
 # tables and plots from a sign-off run (the folder of `make signoff` unless DATASHEET_RUN is given);
-# the DAC transfer is simulated once into its own folder, since no row of the sign-off run holds it
+# the DAC transfer is simulated into its own folder when that run is missing or unfinished, since
+# no row of the sign-off run holds it
 DATASHEET_RUN ?= $(BUILD)/signoff/katcgboost
 DATASHEET_DAC ?= $(BUILD)/datasheet/dac_transfer
 DATASHEET_CORNERS := typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C,slow_1p08V_m40C
@@ -83,14 +84,16 @@ VENV := $(BUILD)/venv
 comma := ,
 .PHONY: datasheet
 datasheet: $(VENV)/matplotlib.stamp
-	@missing=0; for corner in $(subst $(comma), ,$(DATASHEET_CORNERS)); do \
+	@missing=0; test -s $(DATASHEET_DAC)/spec/values.csv || missing=1; \
+	for corner in $(subst $(comma), ,$(DATASHEET_CORNERS)); do \
 		test -s $(DATASHEET_DAC)/spec/dac_transfer/$$corner/run.log || missing=1; done; \
 	if [ $$missing = 1 ]; then \
 		$(MAKE) logic $(LAYOUT)/cgab_core.gds $(LAYOUT)/cgab_core_drawn.sp && \
-		signoff sim signoff/katcgboost.toml dac_transfer --corner $(DATASHEET_CORNERS) -j 1 --out $(DATASHEET_DAC); \
+		signoff sim signoff/katcgboost.toml dac_transfer --corner $(DATASHEET_CORNERS) -j 1 --out $(DATASHEET_DAC) && \
+		git rev-parse --short HEAD >$(DATASHEET_DAC)/revision.txt; \
 	fi
-	python3 scripts/datasheet.py $(DATASHEET_RUN) --dac $(DATASHEET_DAC) --revision $(REVISION)
-	$(VENV)/bin/python scripts/plots.py $(DATASHEET_RUN) --dac $(DATASHEET_DAC) --revision $(REVISION)
+	python3 -B scripts/datasheet.py $(DATASHEET_RUN) --dac $(DATASHEET_DAC) --revision $(REVISION)
+	$(VENV)/bin/python -B scripts/plots.py $(DATASHEET_RUN) --dac $(DATASHEET_DAC) --revision $(REVISION)
 
 $(VENV)/matplotlib.stamp:
 	python3 -m venv $(VENV)

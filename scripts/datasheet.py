@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -15,7 +16,7 @@ CORNERS = {
     "slow_1p08V_m40C": "Slow, 1.08 V, -40 C",
 }
 SAMPLES = 5
-LIMITS = Path("signoff/katcgboost.limits.toml")
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "katcgboost.limits.toml"
 BENCH_WORDS = {
     "rf": "rf bench",
     "top": "top deck",
@@ -108,6 +109,12 @@ def describe_cells(path):
     return "extracted " + ", ".join(sorted(extracted)) + ", schematic " + ", ".join(sorted(own - extracted))
 
 
+def recorded_revision(folder):
+    """The revision that make datasheet writes beside a run that it simulated."""
+    path = Path(folder) / "revision.txt"
+    return f"revision {path.read_text().strip()}" if path.is_file() else "an unrecorded revision"
+
+
 def sample_where(corner, sample):
     return f"{corner} sample {sample}" if sample else corner
 
@@ -148,19 +155,21 @@ def figure(run, bench, name, corner, sample=0, row=None, label=None):
     return Figure(figures[name], netlist=netlist)
 
 
-def worst_sample(run, bench, name, corner, row, largest=True):
+def worst_sample(run, bench, name, corner, row):
+    """The largest value over the mismatch samples, with the samples that gave none."""
     found = [(sample, figure(run, bench, name, corner, sample, row)) for sample in range(1, SAMPLES + 1)]
     valued = [(sample, one) for sample, one in found if one.value is not None and not math.isnan(one.value)]
     missing = [(sample, one.text(0)) for sample, one in found if one.value is None or math.isnan(one.value)]
     if not valued:
         words = {one.words for _, one in found}
-        return Figure(words="not run" if words == {"not run"} else "no value"), []
-    sample, worst = (max if largest else min)(valued, key=lambda pair: pair[1].value)
+        return Figure(words="not run" if words == {"not run"} else "no value")
+    sample, worst = max(valued, key=lambda pair: pair[1].value)
     result = Figure(worst.value, netlist=worst.netlist)
     result.sample = sample
     result.same = len({one.value for _, one in valued}) == 1
     result.count = len(valued)
-    return result, missing
+    result.missing = missing
+    return result
 
 
 # LIMITS
@@ -199,20 +208,21 @@ def build_rows(run, dac, limits):
     rows = []
 
     def add(title, unit, digits, bench, values, limit="", note=None):
-        cells = [one.text(digits) for one in values.values()]
-        if note:
-            cells = [note(corner, one, text) for (corner, one), text in zip(values.items(), cells)]
+        cells = [(note or plain)(one, one.text(digits)) for one in values.values()]
         rows.append([title + (f" ({unit})" if unit else ""), limit, *cells, run_column(bench, values)])
 
     def each(bench, name, row=None, source=run):
         return {corner: figure(source, bench, name, corner, row=row) for corner in CORNERS}
+
+    def worst(name, row):
+        return {corner: worst_sample(run, "top", name, corner, row) for corner in CORNERS}
 
     # SMALL SIGNAL
     add("Gain at 2.45 GHz", "dB", 2, "rf", each("rf", "gain_db", "gain"), limit_words(limits, "gain"))
     add("Noise figure at 2.45 GHz", "dB", 2, "rf", each("rf", "nf_db", "noise_figure"),
         limit_words(limits, "noise_figure"))
     add("Worst S11, 2.40 to 2.50 GHz", "dB", 1, "rf", each("rf", "s11_db", "s11"), limit_words(limits, "s11"))
-    add("Least Rollett k, C4 nominal and +/-20%", "", 2, "rf", each("rf", "k_min", "rollett_k"),
+    add("Least Rollett k, C4 at nominal and plus and minus 20%", "", 2, "rf", each("rf", "k_min", "rollett_k"),
         limit_words(limits, "rollett_k"))
 
     # WHOLE CIRCUIT
@@ -221,22 +231,12 @@ def build_rows(run, dac, limits):
     add("Output common mode from target, code at mid-scale", "mV", 1, "top", each("top", "cm_before_mv"))
     add("Output common mode from target after calibration, nominal", "mV", 1, "top", each("top", "cm_error_mv"))
 
-    worst = {}
-    for corner in CORNERS:
-        one, missing = worst_sample(run, "top", "cm_error_mv", corner, "cm_error")
-        worst[corner] = one
-        one.missing = missing
     add(f"Output common mode from target after calibration, worst of {SAMPLES} mismatch samples", "mV", 1, "top",
-        worst, limit_words(limits, "cm_error"), note=sample_note)
+        worst("cm_error_mv", "cm_error"), limit_words(limits, "cm_error"), note=sample_note)
 
     add("Calibration cycles, nominal", "cycles", 0, "top", each("top", "cal_cycles"))
-    slowest = {}
-    for corner in CORNERS:
-        one, missing = worst_sample(run, "top", "cal_cycles", corner, "cal_cycles")
-        slowest[corner] = one
-        one.missing = missing
-    add(f"Calibration cycles, most of {SAMPLES} mismatch samples", "cycles", 0, "top", slowest,
-        limit_words(limits, "cal_cycles"), note=sample_note)
+    add(f"Calibration cycles, most of {SAMPLES} mismatch samples", "cycles", 0, "top",
+        worst("cal_cycles", "cal_cycles"), limit_words(limits, "cal_cycles"), note=sample_note)
 
     # CALIBRATION STEP AND MODEL
     add("Largest DAC step of the output common mode", "mV", 2, "dac_transfer",
@@ -247,7 +247,11 @@ def build_rows(run, dac, limits):
     return rows
 
 
-def sample_note(corner, one, text):
+def plain(one, text):
+    return text
+
+
+def sample_note(one, text):
     if one.value is None:
         return text
     words = f"{text} (all {one.count} samples)" if one.same else f"{text} (sample {one.sample})"
@@ -258,11 +262,12 @@ def sample_note(corner, one, text):
 
 def write_tables(path, run, dac, revision, limits):
     rows = build_rows(run, dac, limits)
-    dac_words = f"the dac_transfer run in {dac.folder}" if dac else "no dac_transfer run"
+    dac_words = "no dac_transfer run"
+    if dac:
+        dac_words = f"the dac_transfer run in {dac.folder} at {recorded_revision(dac.folder)}"
     verdict = ""
     report = run.folder / "report.json"
     if report.is_file():
-        import json
         try:
             verdict = f", whose verdict was {json.loads(report.read_text())['verdict']}"
         except (ValueError, KeyError) as error:
