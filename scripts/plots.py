@@ -6,12 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
+from matplotlib.figure import Figure
 
 from datasheet import DatasheetError, describe_cells, recorded_revision
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = {
     "typ_1p20V_25C": ("typical, 1.20 V, 25 C", "tab:blue"),
@@ -96,7 +93,8 @@ def empty(axis, words):
 
 
 def plot_gain_nf(all_curves, missing, source, revision, path):
-    figure, (gain_axis, nf_axis) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+    figure = Figure(figsize=(6.0, 5.0))
+    gain_axis, nf_axis = figure.subplots(2, 1, sharex=True)
     for corner, curves in all_curves.items():
         label, colour = CORNERS[corner]
         gain_axis.semilogx(curves["frequency_hz"], curves["gain_db"], color=colour, label=label)
@@ -115,11 +113,11 @@ def plot_gain_nf(all_curves, missing, source, revision, path):
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     footer(figure, source, revision, missing)
     figure.savefig(path, dpi=90)
-    plt.close(figure)
 
 
 def plot_s11(all_curves, missing, source, revision, path):
-    figure, axis = plt.subplots(figsize=(6.0, 3.4))
+    figure = Figure(figsize=(6.0, 3.4))
+    axis = figure.subplots()
     for corner, curves in all_curves.items():
         label, colour = CORNERS[corner]
         axis.semilogx(curves["frequency_hz"], curves["s11_db"], color=colour, label=label)
@@ -134,11 +132,11 @@ def plot_s11(all_curves, missing, source, revision, path):
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     footer(figure, source, revision, missing)
     figure.savefig(path, dpi=90)
-    plt.close(figure)
 
 
 def plot_codes(all_codes, missing, source, revision, path):
-    figure, axis = plt.subplots(figsize=(6.0, 3.6))
+    figure = Figure(figsize=(6.0, 3.6))
+    axis = figure.subplots()
     for corner, values in all_codes.items():
         label, colour = CORNERS[corner]
         axis.plot(range(CODES), values, marker=".", markersize=3, color=colour, label=label)
@@ -154,7 +152,6 @@ def plot_codes(all_codes, missing, source, revision, path):
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     footer(figure, source, revision, missing)
     figure.savefig(path, dpi=90)
-    plt.close(figure)
 
 
 def main():
@@ -193,6 +190,7 @@ def main():
                     code_missing.append(f"{corner} (no value)")
                 else:
                     all_codes[corner] = values
+
         curve_words = f"the rf bench's curves.csv in {run}"
         if all_curves:
             curve_words += " (" + netlists({corner: run / "spec" / "rf" / corner for corner in all_curves}) + ")"
