@@ -4,10 +4,10 @@
 # cover the percentage of each finger under contacts, segments the strips in series that draw
 # one resistor (short ones stay whole, since each segment adds two heads).
 set sizes {
-    m1   {w 40.0 l 0.13 ng 16 unit 8 cover 40}
-    m3   {w 64.0 l 0.13 ng 32 unit 16 cover 50}
-    m2   {w 60.0 l 0.25 ng 24 unit 12 cover 40}
-    m4   {w 16.0 l 0.13 ng 8  unit 4  cover 50}
+    m1   {w 40.0 l 0.13 ng 16 unit 8 cover 20}
+    m3   {w 64.0 l 0.13 ng 32 unit 16 cover 20}
+    m2   {w 60.0 l 0.25 ng 24 unit 12 cover 20}
+    m4   {w 16.0 l 0.13 ng 8  unit 4  cover 20}
     r3   {w 0.5 l 38.0 segments 2}
     rv   {w 2.0 l 7.7  segments 1}
     rd   {w 4.0 l 2.1  segments 1}
@@ -31,10 +31,11 @@ set resistorGap 0.6    ;# between resistor strips
 set groupGap 2.0       ;# between resistor groups
 set capGap 3.0         ;# between MIM bottom plates
 set trackWidth 0.2     ;# metal3 tracks
-set trackPitch 1.2
+set trackPitch 0.9
 set laneWidth 0.3      ;# metal4 lanes
 set lanePitch 2.0
 set stubWidth 0.2      ;# metal2 from a pin to its track
+set strapOffset 0.55    ;# drain and source straps from the strips' middle
 set tapHeight 0.6
 set channelMargin 0.3  ;# from a row to the first track
 
@@ -150,9 +151,8 @@ set transistors {
 }
 foreach {device generator} $transistors {
     set finger [expr {[size $device w] / [size $device ng]}]
-    # Contacts and metal1 cover only about 0.95 um in the middle of each finger, which keeps
-    # down the metal1 that faces the neighbouring strip, the largest coupling from drain to
-    # source, and still leaves room for the two straps' vias.
+    # One contact row in the middle of each finger keeps the metal1 that faces the
+    # neighbouring strip short, since that is the largest coupling from drain to source.
     generate $device $generator [list w $finger l [size $device l] nf [size $device unit] \
         guard 0 botc 0 topc 1 viasrc 0 viadrn 0 diffcov [size $device cover] full_metal 0]
     generate ${device}dummy $generator [list w $finger l [size $device l] nf 1 \
@@ -196,16 +196,23 @@ proc transistorRow {units x0 y strips gates flip} {
         placeCorner $key $name $x $bottom $flip
 
         # Drains join on a metal2 strap on the channel side of the strips' middle and sources on
-        # a second strap behind it. One stub a net leaves the cell, the source's from the end
-        # strip, clear of the drain strap, so no parallel stubs run along the fingers.
+        # a second strap behind it. Each strip is lengthened in metal1 towards its own strap
+        # only, so the two straps sit 0.9 um apart and neither crosses a strip of the other net.
+        # One stub a net leaves the cell, the source's from the end strip, clear of the drain
+        # strap, so no parallel stubs run along the fingers.
         set stripList [cell $key strips]
         set middle [lindex $stripList 0 1]
-        set straps [list $source [expr {$middle + 0.25}] {} $drain [expr {$middle - 0.25}] {}]
+        set straps [list $source [expr {$middle + $::strapOffset}] {} \
+            $drain [expr {$middle - $::strapOffset}] {}]
         set index 0
         foreach strip $stripList {
             lassign $strip sx sy
             set slot [expr {$index % 2 == 0 ? 2 : 5}]
             lset straps $slot [concat [lindex $straps $slot] [list $sx]]
+            set end [expr {$middle + ($index % 2 == 0 ? 1 : -1) * ($::strapOffset + 0.15)}]
+            lassign [mapPoint $key $x $bottom $flip [expr {$sx - 0.13}] $middle] ex1 ey1
+            lassign [mapPoint $key $x $bottom $flip [expr {$sx + 0.13}] $end] ex2 ey2
+            rect metal1 $ex1 [expr {min($ey1, $ey2)}] $ex2 [expr {max($ey1, $ey2)}]
             incr index
         }
         foreach {net height xs} $straps {
@@ -221,7 +228,7 @@ proc transistorRow {units x0 y strips gates flip} {
                 [expr {max($px1, $px2) + 0.15}] [expr {$py + 0.1}]
             set exit [expr {$net eq $source ? 0 : [llength $points] / 2}]
             set side $stripSide
-            if {$flip && ($net ne $source || [string match *dummy $key])} {
+            if {$flip} {
                 lappend ::blockedStubs [lindex $points $exit 0]
             } elseif {!$flip && $net eq $drain && ![string match *dummy $key]} {
                 set side below
@@ -251,7 +258,8 @@ proc transistorRow {units x0 y strips gates flip} {
 }
 
 # The PMOS drains share the NMOS drains' tracks, so their stubs cross the channel. Each takes
-# the drain strip nearest its cell's middle that clears every NMOS stub below.
+# the drain strip nearest its cell's middle that clears every NMOS stub below, sources
+# included, since the input tracks lie among the drain tracks.
 proc clearExit {points preferred} {
     set order [lsort -integer -command [list apply {{middle a b} {
         expr {abs($a - $middle) - abs($b - $middle)}
@@ -752,11 +760,14 @@ proc assignLanes {} {
 # The drains of both rows meet on the levels of channel G nearest the taps, where the lanes to
 # the MIMs start, and the RF heads of the bank take the levels nearest it. Each group of nets
 # starts on a new level, and nets of one group share a level where they do not overlap.
+# Tracks of the two halves in antiphase (outp and outn, v3p and v3n, g1p and g1n, and each
+# against the other half's gate or output) never lie on neighbouring levels, because their
+# coupling costs gain at twice the rate of a load to ground. An input or a rail lies between.
 set trackOrder {
-    {G below} {{vss} {inp} {inn} {v3p outp} {v3n outn}}
+    {G below} {{vss} {inp} {v3p} {outp} {inn} {v3n} {outn}}
     {G above} {{vdd} {s4p s2p} {s4n s2n}}
-    {B above} {{v3p outp} {v3n outn} {g1p g1n}}
-    {A above} {{g1p} {g1n}}
+    {B above} {{v3p outp} {g1n} {vss} {v3n outn} {g1p}}
+    {A above} {{g1p} {g3p} {vss} {g3n} {g1n}}
 }
 
 # Left-edge packing of the tracks of each channel side. Returns the levels of every
