@@ -154,9 +154,9 @@ foreach {device generator} $transistors {
     # One contact row in the middle of each finger keeps the metal1 that faces the
     # neighbouring strip short, since that is the largest coupling from drain to source.
     generate $device $generator [list w $finger l [size $device l] nf [size $device unit] \
-        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 diffcov [size $device cover] full_metal 0]
+        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 viagate 0 diffcov [size $device cover] full_metal 0]
     generate ${device}dummy $generator [list w $finger l [size $device l] nf 1 \
-        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 diffcov [size $device cover] full_metal 0]
+        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 viagate 0 diffcov [size $device cover] full_metal 0]
 }
 foreach device {r3 rv rd rd4 rl r1 rcm rg1 rg3 rs} {
     set length [expr {[size $device l] / [size $device segments]}]
@@ -240,17 +240,17 @@ proc transistorRow {units x0 y strips gates flip} {
         lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads [expr {[llength $pads] / 2}]]] \
             px py
         pin $gate $gates $gateSide $px $py
+        rect metal1 [expr {$px - 0.24}] [expr {$py - 0.13}] [expr {$px + 0.24}] [expr {$py + 0.13}]
+        via via1 $px $py 0.1
 
         # The generator leaves the metal1 pads of neighbouring gates closer than M1.b, so they
-        # are joined in one bar. Its via1 on every pad would leave metal2 islands under M2.d
-        # away from the one stub, so a metal2 bar joins them too.
+        # are joined in one metal1 bar. Only the stub's pad gets a via, which keeps metal2 off
+        # the gates next to the source strap.
         if {[llength $pads] > 1} {
             lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads 0]] first gateY
             lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads end]] last gateY
             rect metal1 [expr {$first - 0.1}] [expr {$gateY - 0.105}] [expr {$last + 0.1}] \
                 [expr {$gateY + 0.105}]
-            rect metal2 [expr {$first - 0.1}] [expr {$gateY - 0.145}] [expr {$last + 0.1}] \
-                [expr {$gateY + 0.145}]
         }
         set x [expr {$x + ($x2 - $x1) + [gap $key]}]
     }
