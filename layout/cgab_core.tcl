@@ -650,6 +650,13 @@ proc landingCap {net} {
     return $best
 }
 
+# The bottom plate of C4 hangs from its net's track in channel B on a short metal4 hook, so
+# the output lanes can sit among the output pins instead of beside the axis.
+proc hooked {plate} {
+    lassign $plate net kind cap
+    return [expr {$kind eq "bottom" && [lindex $cap 0] eq "c4"}]
+}
+
 proc assignLanes {} {
     global pins
     set ::lanes {}
@@ -661,6 +668,10 @@ proc assignLanes {} {
     }
     set plated {}
     foreach plate [capPlates] {
+        if {[hooked $plate]} {
+            lappend taken [lindex $plate 2 4]
+            continue
+        }
         dict lappend plated [lindex $plate 0] $plate
     }
 
@@ -791,6 +802,14 @@ proc packTracks {} {
             set lane [dict get $::lanes $net]
             lassign $span low high
             dict set spans $key [list [expr {min($low, $lane)}] [expr {max($high, $lane)}]]
+        }
+    }
+    foreach plate [capPlates] {
+        if {[hooked $plate]} {
+            set key [list B above [lindex $plate 0]]
+            set cx [lindex $plate 2 4]
+            lassign [dict get $spans $key] low high
+            dict set spans $key [list [expr {min($low, $cx)}] [expr {max($high, $cx)}]]
         }
     }
     set ::spans $spans
@@ -933,6 +952,15 @@ proc drawRouting {} {
         lassign $plate net kind cap
         lassign $cap key name top bottom cx cy
         lassign [capSpan $cap] x1 y1 x2 y2
+        if {[hooked $plate]} {
+            set ty [snap [trackY [list B above $net]]]
+            set by [expr {$y1 + 1.0}]
+            via via3 $cx $ty 0.1
+            via via4 $cx $by 0.1
+            rect metal4 [expr {$cx - $::laneWidth / 2.0}] [expr {$ty - 0.3}] \
+                [expr {$cx + $::laneWidth / 2.0}] [expr {$by + 0.3}]
+            continue
+        }
         set x [dict get $::lanes $net]
         # a bottom plate takes its lane just inside its edge that faces the channels, so the
         # lane stops there instead of running on to the plate's middle
