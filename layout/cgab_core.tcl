@@ -33,11 +33,11 @@ set capGap 3.0         ;# between MIM bottom plates
 set trackWidth 0.2     ;# metal3 tracks
 set trackPitch 0.9
 set laneWidth 0.3      ;# metal4 lanes
-set lanePitch 2.0
+set lanePitch 3.0
 set stubWidth 0.2      ;# metal2 from a pin to its track
 set strapOffset 0.55    ;# drain and source straps from the strips' middle
 set tapHeight 0.6
-set channelMargin 0.3  ;# from a row to the first track
+set channelMargin 0.2  ;# from a row to the first track
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -593,7 +593,7 @@ proc placeAll {} {
     transistorRow $pmosRow $x $y G B 0
 
     set ptapY [dict get $::rows tap]
-    set ntapY [expr {$ptapY + $::tapHeight + 1.4}]
+    set ntapY [expr {$ptapY + $::tapHeight + 0.8}]
     set left [expr {$::axis - max($::nmosLeft, $::pmosLeft)}]
     set right [expr {$::axis + max($nmosWidth - $::nmosLeft, $pmosWidth - $::pmosLeft)}]
     set ::taps [list [list psd psc [expr {$left - 1.2}] $ptapY [expr {$right + 1.2}]] \
@@ -773,7 +773,8 @@ proc assignLanes {} {
 # starts on a new level, and nets of one group share a level where they do not overlap.
 # Tracks of the two halves in antiphase (outp and outn, v3p and v3n, g1p and g1n, and each
 # against the other half's gate or output) never lie on neighbouring levels, because their
-# coupling costs gain at twice the rate of a load to ground. An input or a rail lies between.
+# coupling costs several times the gain of the same load to ground. An input or a rail lies
+# between.
 set trackOrder {
     {G below} {{vss} {inp} {v3p} {outp} {inn} {v3n} {outn}}
     {G above} {{vdd} {s4p s2p} {s4n s2n}}
@@ -896,9 +897,9 @@ proc channelHeights {counts} {
         if {$channel eq "G"} {
             # room for the two tap strips between the two rows' gate tracks
             dict set heights G,tap [expr {$::channelMargin + $below * $::trackPitch + 0.3}]
-            set height [expr {$height + 2 * $::tapHeight + 2.0}]
+            set height [expr {$height + 2 * $::tapHeight + 0.8}]
         } elseif {$below > 0 && $above > 0} {
-            set height [expr {$height + $::trackPitch}]
+            set height [expr {$height + 0.3}]
         }
         dict set heights $channel $height
     }
