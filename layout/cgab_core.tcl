@@ -215,17 +215,30 @@ proc transistorRow {units x0 y strips gates flip} {
             rect metal1 $ex1 [expr {min($ey1, $ey2)}] $ex2 [expr {max($ey1, $ey2)}]
             incr index
         }
+        # The source strap of a device is drawn in metal3 over a metal2 pad on each strip, a
+        # layer away from the drain strap. The pads reach towards the middle, clear of the
+        # gate stub.
         foreach {net height xs} $straps {
+            set raised [expr {$net eq $source && ![string match *dummy $key]}]
             set points {}
             foreach sx $xs {
                 set point [mapPoint $key $x $bottom $flip $sx $height]
                 via via1 {*}$point 0.1
+                if {$raised} {
+                    lassign $point px py
+                    set away [expr {$flip ? -1 : 1}]
+                    set near [expr {$py + $away * 0.15}]
+                    set far [expr {$py - $away * 0.41}]
+                    rect metal2 [expr {$px - 0.13}] [expr {min($near, $far)}] [expr {$px + 0.13}] \
+                        [expr {max($near, $far)}]
+                    via via2 $px $py 0.1
+                }
                 lappend points $point
             }
             lassign [lindex $points 0] px1 py
             lassign [lindex $points end] px2
-            rect metal2 [expr {min($px1, $px2) - 0.15}] [expr {$py - 0.1}] \
-                [expr {max($px1, $px2) + 0.15}] [expr {$py + 0.1}]
+            rect [expr {$raised ? "metal3" : "metal2"}] [expr {min($px1, $px2) - 0.15}] \
+                [expr {$py - 0.1}] [expr {max($px1, $px2) + 0.15}] [expr {$py + 0.1}]
             set exit [expr {$net eq $source ? 0 : [llength $points] / 2}]
             set side $stripSide
             if {$flip} {
