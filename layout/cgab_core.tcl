@@ -791,7 +791,7 @@ proc assignLanes {} {
 set trackOrder {
     {G below} {{vss} {inp} {v3p} {outp} {inn} {v3n} {outn}}
     {G above} {{vdd} {s4p s2p} {s4n s2n}}
-    {B above} {{v3p outp} {g1n} {vss} {v3n outn} {g1p}}
+    {B above} {{v3p outp} {g1n} {vss} {g1p} {v3n outn}}
     {A above} {{g1p} {g3p} {vss} {g3n} {g1n}}
 }
 
