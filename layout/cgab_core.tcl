@@ -29,7 +29,7 @@ set unitGap 0.25        ;# between transistor cells of a row
 set pmosGap -0.3       ;# PMOS cells overlap in their own n-well margins
 set resistorGap 0.6    ;# between resistor strips
 set groupGap 2.0       ;# between resistor groups
-set capGap 3.0         ;# between MIM bottom plates
+set capGap 2.0         ;# between MIM bottom plates
 set trackWidth 0.2     ;# metal3 tracks
 set trackPitch 0.9
 set laneWidth 0.3      ;# metal4 lanes
