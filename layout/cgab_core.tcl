@@ -4,10 +4,10 @@
 # cover the percentage of each finger under contacts, segments the strips in series that draw
 # one resistor (short ones stay whole, since each segment adds two heads).
 set sizes {
-    m1   {w 40.0 l 0.13 ng 16 unit 8 cover 40}
-    m3   {w 64.0 l 0.13 ng 32 unit 16 cover 50}
-    m2   {w 60.0 l 0.25 ng 24 unit 12 cover 40}
-    m4   {w 16.0 l 0.13 ng 8  unit 4  cover 50}
+    m1   {w 40.0 l 0.13 ng 16 unit 8 cover 20}
+    m3   {w 64.0 l 0.13 ng 32 unit 16 cover 20}
+    m2   {w 60.0 l 0.25 ng 24 unit 12 cover 20}
+    m4   {w 16.0 l 0.13 ng 8  unit 4  cover 20}
     r3   {w 0.5 l 38.0 segments 2}
     rv   {w 2.0 l 7.7  segments 1}
     rd   {w 4.0 l 2.1  segments 1}
@@ -29,14 +29,15 @@ set unitGap 0.25        ;# between transistor cells of a row
 set pmosGap -0.3       ;# PMOS cells overlap in their own n-well margins
 set resistorGap 0.6    ;# between resistor strips
 set groupGap 2.0       ;# between resistor groups
-set capGap 3.0         ;# between MIM bottom plates
+set capGap 2.0         ;# between MIM bottom plates
 set trackWidth 0.2     ;# metal3 tracks
-set trackPitch 1.2
+set trackPitch 0.9
 set laneWidth 0.3      ;# metal4 lanes
-set lanePitch 2.0
+set lanePitch 3.0
 set stubWidth 0.2      ;# metal2 from a pin to its track
+set strapOffset 0.55    ;# drain and source straps from the strips' middle
 set tapHeight 0.6
-set channelMargin 0.3  ;# from a row to the first track
+set channelMargin 0.2  ;# from a row to the first track
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -150,13 +151,12 @@ set transistors {
 }
 foreach {device generator} $transistors {
     set finger [expr {[size $device w] / [size $device ng]}]
-    # Contacts and metal1 cover only about 0.95 um in the middle of each finger, which keeps
-    # down the metal1 that faces the neighbouring strip, the largest coupling from drain to
-    # source, and still leaves room for the two straps' vias.
+    # One contact row in the middle of each finger keeps the metal1 that faces the
+    # neighbouring strip short, since that is the largest coupling from drain to source.
     generate $device $generator [list w $finger l [size $device l] nf [size $device unit] \
-        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 diffcov [size $device cover] full_metal 0]
+        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 viagate 0 diffcov [size $device cover] full_metal 0]
     generate ${device}dummy $generator [list w $finger l [size $device l] nf 1 \
-        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 diffcov [size $device cover] full_metal 0]
+        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 viagate 0 diffcov [size $device cover] full_metal 0]
 }
 foreach device {r3 rv rd rd4 rl r1 rcm rg1 rg3 rs} {
     set length [expr {[size $device l] / [size $device segments]}]
@@ -196,32 +196,52 @@ proc transistorRow {units x0 y strips gates flip} {
         placeCorner $key $name $x $bottom $flip
 
         # Drains join on a metal2 strap on the channel side of the strips' middle and sources on
-        # a second strap behind it. One stub a net leaves the cell, the source's from the end
-        # strip, clear of the drain strap, so no parallel stubs run along the fingers.
+        # a second strap behind it. Each strip is lengthened in metal1 towards its own strap
+        # only, so the two straps sit 0.9 um apart and neither crosses a strip of the other net.
+        # One stub a net leaves the cell, the source's from the end strip, clear of the drain
+        # strap, so no parallel stubs run along the fingers.
         set stripList [cell $key strips]
         set middle [lindex $stripList 0 1]
-        set straps [list $source [expr {$middle + 0.25}] {} $drain [expr {$middle - 0.25}] {}]
+        set straps [list $source [expr {$middle + $::strapOffset}] {} \
+            $drain [expr {$middle - $::strapOffset}] {}]
         set index 0
         foreach strip $stripList {
             lassign $strip sx sy
             set slot [expr {$index % 2 == 0 ? 2 : 5}]
             lset straps $slot [concat [lindex $straps $slot] [list $sx]]
+            set end [expr {$middle + ($index % 2 == 0 ? 1 : -1) * ($::strapOffset + 0.15)}]
+            lassign [mapPoint $key $x $bottom $flip [expr {$sx - 0.13}] $middle] ex1 ey1
+            lassign [mapPoint $key $x $bottom $flip [expr {$sx + 0.13}] $end] ex2 ey2
+            rect metal1 $ex1 [expr {min($ey1, $ey2)}] $ex2 [expr {max($ey1, $ey2)}]
             incr index
         }
+        # The source strap of a device is drawn in metal3 over a metal2 pad on each strip, a
+        # layer away from the drain strap. The pads reach towards the middle, clear of the
+        # gate stub.
         foreach {net height xs} $straps {
+            set raised [expr {$net eq $source && ![string match *dummy $key]}]
             set points {}
             foreach sx $xs {
                 set point [mapPoint $key $x $bottom $flip $sx $height]
                 via via1 {*}$point 0.1
+                if {$raised} {
+                    lassign $point px py
+                    set away [expr {$flip ? -1 : 1}]
+                    set near [expr {$py + $away * 0.15}]
+                    set far [expr {$py - $away * 0.41}]
+                    rect metal2 [expr {$px - 0.13}] [expr {min($near, $far)}] [expr {$px + 0.13}] \
+                        [expr {max($near, $far)}]
+                    via via2 $px $py 0.1
+                }
                 lappend points $point
             }
             lassign [lindex $points 0] px1 py
             lassign [lindex $points end] px2
-            rect metal2 [expr {min($px1, $px2) - 0.15}] [expr {$py - 0.1}] \
-                [expr {max($px1, $px2) + 0.15}] [expr {$py + 0.1}]
+            rect [expr {$raised ? "metal3" : "metal2"}] [expr {min($px1, $px2) - 0.15}] \
+                [expr {$py - 0.1}] [expr {max($px1, $px2) + 0.15}] [expr {$py + 0.1}]
             set exit [expr {$net eq $source ? 0 : [llength $points] / 2}]
             set side $stripSide
-            if {$flip && ($net ne $source || [string match *dummy $key])} {
+            if {$flip} {
                 lappend ::blockedStubs [lindex $points $exit 0]
             } elseif {!$flip && $net eq $drain && ![string match *dummy $key]} {
                 set side below
@@ -233,17 +253,17 @@ proc transistorRow {units x0 y strips gates flip} {
         lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads [expr {[llength $pads] / 2}]]] \
             px py
         pin $gate $gates $gateSide $px $py
+        rect metal1 [expr {$px - 0.24}] [expr {$py - 0.13}] [expr {$px + 0.24}] [expr {$py + 0.13}]
+        via via1 $px $py 0.1
 
         # The generator leaves the metal1 pads of neighbouring gates closer than M1.b, so they
-        # are joined in one bar. Its via1 on every pad would leave metal2 islands under M2.d
-        # away from the one stub, so a metal2 bar joins them too.
+        # are joined in one metal1 bar. Only the stub's pad gets a via, which keeps metal2 off
+        # the gates next to the source strap.
         if {[llength $pads] > 1} {
             lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads 0]] first gateY
             lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads end]] last gateY
             rect metal1 [expr {$first - 0.1}] [expr {$gateY - 0.105}] [expr {$last + 0.1}] \
                 [expr {$gateY + 0.105}]
-            rect metal2 [expr {$first - 0.1}] [expr {$gateY - 0.145}] [expr {$last + 0.1}] \
-                [expr {$gateY + 0.145}]
         }
         set x [expr {$x + ($x2 - $x1) + [gap $key]}]
     }
@@ -251,7 +271,8 @@ proc transistorRow {units x0 y strips gates flip} {
 }
 
 # The PMOS drains share the NMOS drains' tracks, so their stubs cross the channel. Each takes
-# the drain strip nearest its cell's middle that clears every NMOS stub below.
+# the drain strip nearest its cell's middle that clears every NMOS stub below, sources
+# included, since the input tracks lie among the drain tracks.
 proc clearExit {points preferred} {
     set order [lsort -integer -command [list apply {{middle a b} {
         expr {abs($a - $middle) - abs($b - $middle)}
@@ -585,7 +606,7 @@ proc placeAll {} {
     transistorRow $pmosRow $x $y G B 0
 
     set ptapY [dict get $::rows tap]
-    set ntapY [expr {$ptapY + $::tapHeight + 1.4}]
+    set ntapY [expr {$ptapY + $::tapHeight + 0.8}]
     set left [expr {$::axis - max($::nmosLeft, $::pmosLeft)}]
     set right [expr {$::axis + max($nmosWidth - $::nmosLeft, $pmosWidth - $::pmosLeft)}]
     set ::taps [list [list psd psc [expr {$left - 1.2}] $ptapY [expr {$right + 1.2}]] \
@@ -642,6 +663,13 @@ proc landingCap {net} {
     return $best
 }
 
+# The bottom plate of C4 hangs from its net's track in channel B on a short metal4 hook, so
+# the output lanes can sit among the output pins instead of beside the axis.
+proc hooked {plate} {
+    lassign $plate net kind cap
+    return [expr {$kind eq "bottom" && [lindex $cap 0] eq "c4"}]
+}
+
 proc assignLanes {} {
     global pins
     set ::lanes {}
@@ -653,6 +681,10 @@ proc assignLanes {} {
     }
     set plated {}
     foreach plate [capPlates] {
+        if {[hooked $plate]} {
+            lappend taken [lindex $plate 2 4]
+            continue
+        }
         dict lappend plated [lindex $plate 0] $plate
     }
 
@@ -752,11 +784,15 @@ proc assignLanes {} {
 # The drains of both rows meet on the levels of channel G nearest the taps, where the lanes to
 # the MIMs start, and the RF heads of the bank take the levels nearest it. Each group of nets
 # starts on a new level, and nets of one group share a level where they do not overlap.
+# Tracks of the two halves in antiphase (outp and outn, v3p and v3n, g1p and g1n, and each
+# against the other half's gate or output) never lie on neighbouring levels, because their
+# coupling costs several times the gain of the same load to ground. An input or a rail lies
+# between.
 set trackOrder {
-    {G below} {{vss} {inp} {inn} {v3p outp} {v3n outn}}
+    {G below} {{vss} {inp} {v3p} {outp} {inn} {v3n} {outn}}
     {G above} {{vdd} {s4p s2p} {s4n s2n}}
-    {B above} {{v3p outp} {v3n outn} {g1p g1n}}
-    {A above} {{g1p} {g1n}}
+    {B above} {{v3p outp} {g1n} {vss} {g1p} {v3n outn}}
+    {A above} {{g1p} {g3p} {vss} {g3n} {g1n}}
 }
 
 # Left-edge packing of the tracks of each channel side. Returns the levels of every
@@ -780,6 +816,14 @@ proc packTracks {} {
             set lane [dict get $::lanes $net]
             lassign $span low high
             dict set spans $key [list [expr {min($low, $lane)}] [expr {max($high, $lane)}]]
+        }
+    }
+    foreach plate [capPlates] {
+        if {[hooked $plate]} {
+            set key [list B above [lindex $plate 0]]
+            set cx [lindex $plate 2 4]
+            lassign [dict get $spans $key] low high
+            dict set spans $key [list [expr {min($low, $cx)}] [expr {max($high, $cx)}]]
         }
     }
     set ::spans $spans
@@ -866,9 +910,9 @@ proc channelHeights {counts} {
         if {$channel eq "G"} {
             # room for the two tap strips between the two rows' gate tracks
             dict set heights G,tap [expr {$::channelMargin + $below * $::trackPitch + 0.3}]
-            set height [expr {$height + 2 * $::tapHeight + 2.0}]
+            set height [expr {$height + 2 * $::tapHeight + 0.8}]
         } elseif {$below > 0 && $above > 0} {
-            set height [expr {$height + $::trackPitch}]
+            set height [expr {$height + 0.3}]
         }
         dict set heights $channel $height
     }
@@ -922,6 +966,15 @@ proc drawRouting {} {
         lassign $plate net kind cap
         lassign $cap key name top bottom cx cy
         lassign [capSpan $cap] x1 y1 x2 y2
+        if {[hooked $plate]} {
+            set ty [snap [trackY [list B above $net]]]
+            set by [expr {$y1 + 1.0}]
+            via via3 $cx $ty 0.1
+            via via4 $cx $by 0.1
+            rect metal4 [expr {$cx - $::laneWidth / 2.0}] [expr {$ty - 0.3}] \
+                [expr {$cx + $::laneWidth / 2.0}] [expr {$by + 0.3}]
+            continue
+        }
         set x [dict get $::lanes $net]
         # a bottom plate takes its lane just inside its edge that faces the channels, so the
         # lane stops there instead of running on to the plate's middle
