@@ -2,6 +2,11 @@ katcgboost replica loop: loop gain of the vbp amplifier around the half-core rep
 
 .include spice/katcgboost.sp
 
+* The extracted core leaves small floating poly pieces at the resistor heads, which sign-off ties
+* down with 1e15 ohm. With two analog parts in one deck the operating point then failed at slow
+* -40 C. A 1e12 ohm shunt on every node (1 pA a volt) lets it converge.
+.option rshunt=1e12
+
 * SUPPLY AND REFERENCES
 * vcm_ref steps by 10 mV at 2 us through 1 kohm, for the overshoot of the closed loop
 vsup vdd 0 {vdd}
