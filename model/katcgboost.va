@@ -4,35 +4,35 @@
 module katcgboost_model(vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, code2, code1, code0, \above );
     inout vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, code2, code1, code0, \above ;
     electrical vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, code2, code1, code0, \above ;
-    electrical shaped, pole1, pole2, noise_node;
+    electrical lagged, shaped, pole1, pole2, noise_node;
 
     // INPUT
-    parameter real gin = 14.3m from (0:inf);        // differential input conductance, 70 ohm
-    parameter real cin = 0.2p from [0:inf);         // differential input capacitance
-    parameter real vin_cm = 0.28;                   // input node bias
-    parameter real rin_cm = 100 from (0:inf);       // common-mode input resistance per pin
+    (* type="instance" *) parameter real gin = 12.8m from (0:inf);        // differential input conductance, 78 ohm
+    (* type="instance" *) parameter real fin = 158G from [0:inf);         // roll-off of gin, 0 for none
+    (* type="instance" *) parameter real cin = 0 from [0:inf);            // differential input capacitance
+    (* type="instance" *) parameter real vin_cm = 0.248;                  // input node bias
+    (* type="instance" *) parameter real rin_cm = 128 from (0:inf);       // common-mode input resistance per pin
 
     // SIGNAL PATH
-    parameter real gain = 6.8;                      // mid-band differential gain, V/V
-    parameter real fp1 = 4G from (0:inf);
-    parameter real fp2 = 12G from (0:inf);
-    parameter real fz = 0 from (-inf:inf);          // 0 for no zero, negative for a right-half-plane zero
-    parameter real a3 = -2.0;                       // cubic term of the input, 1/V^2
-    parameter real vn_out = 7n from [0:inf);        // differential output noise, V/sqrt(Hz)
-    parameter real rout = 10 from (0:inf);          // per output pin
+    (* type="instance" *) parameter real gain = 31.8;                     // differential gain below the poles, V/V
+    (* type="instance" *) parameter real fp1 = 822M from (0:inf);
+    (* type="instance" *) parameter real fp2 = 2.18G from (0:inf);
+    (* type="instance" *) parameter real fz = 18.7G from (-inf:inf);      // 0 for no zero, negative for a right-half-plane zero
+    (* type="instance" *) parameter real a3 = -236;                       // cubic term of the input, 1/V^2
+    (* type="instance" *) parameter real vn_out = 6.4n from [0:inf);      // differential output noise, V/sqrt(Hz)
+    (* type="instance" *) parameter real rout = 10 from (0:inf);          // per output pin
 
     // COMMON MODE AND DAC
-    parameter real cm_mid = 0.6;                    // output common mode at code 16
-    parameter real cm_step = -8m;                   // per code
-    parameter real cm_bend = 0;                     // per code squared
-    parameter real code_soft = 20m from (0:inf);    // width of the code pin threshold
-    parameter real idd = 1.6m from [0:inf);         // supply current
+    (* type="instance" *) parameter real cm_mid = 0.589;                  // output common mode at code 16
+    (* type="instance" *) parameter real cm_step = -7.63m;                // per code
+    (* type="instance" *) parameter real code_soft = 20m from (0:inf);    // width of the code pin threshold
+    (* type="instance" *) parameter real idd = 1.60m from [0:inf);        // supply current
 
     // COMPARATOR
-    parameter real cmp_offset = 0;
-    parameter real v_soft = 1m from (0:inf);
+    (* type="instance" *) parameter real cmp_offset = 0;
+    (* type="instance" *) parameter real v_soft = 1m from (0:inf);
 
-    real supply, vid, vicm, code, vocm, vod, tau1, tau2, tauz;
+    real supply, vid, vicm, code, vocm, vod, tauin, tau1, tau2, tauz;
 
     analog begin
         supply = V(vdd, vss);
@@ -40,7 +40,10 @@ module katcgboost_model(vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, c
         vicm = (V(inp, vss) + V(inn, vss)) / 2;
 
         // INPUT
-        I(inp, inn) <+ gin * vid + cin * ddt(vid);
+        // gin lags the input voltage above fin, which is the slightly inductive input of the boosted stage
+        tauin = (fin == 0) ? 0 : 1 / (`M_TWO_PI * fin);
+        I(lagged) <+ V(lagged) - vid + tauin * ddt(V(lagged));
+        I(inp, inn) <+ gin * V(lagged) + cin * ddt(vid);
         I(inp, vss) <+ (vicm - vin_cm) / rin_cm;
         I(inn, vss) <+ (vicm - vin_cm) / rin_cm;
 
@@ -63,7 +66,7 @@ module katcgboost_model(vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, c
             + 4 * (1 + tanh((V(code2, vss) - supply / 2) / code_soft)) / 2
             + 2 * (1 + tanh((V(code1, vss) - supply / 2) / code_soft)) / 2
             + (1 + tanh((V(code0, vss) - supply / 2) / code_soft)) / 2;
-        vocm = cm_mid + cm_step * (code - 16) + cm_bend * (code - 16) * (code - 16);
+        vocm = cm_mid + cm_step * (code - 16);
         vod = gain * V(pole2) + V(noise_node);
         I(outp, vss) <+ (V(outp, vss) - vocm - vod / 2) / rout;
         I(outn, vss) <+ (V(outn, vss) - vocm + vod / 2) / rout;

@@ -1,0 +1,179 @@
+package require tcltest 2.5
+namespace import tcltest::test tcltest::cleanupTests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts rawfile.tcl]
+source [file join $root scripts modelfit.tcl]
+set cases [file join $root tests cases]
+
+# HELPERS
+proc relative {found expected} {
+    expr {abs($found - $expected) / abs($expected)}
+}
+
+proc within {tolerance args} {
+    foreach {found expected} $args {
+        if {[relative $found $expected] > $tolerance} {
+            return "$found is not within $tolerance of $expected"
+        }
+    }
+    return ok
+}
+
+proc sweep {gain fp1 fp2 fz} {
+    set freqs {}
+    set values {}
+    for {set index 0} {$index <= 40} {incr index} {
+        set f [expr {3e8 * (10e9 / 3e8) ** ($index / 40.0)}]
+        lappend freqs $f
+        lappend values [modelfit::response $gain $fp1 $fp2 $fz $f]
+    }
+    list $freqs $values
+}
+
+proc fitted {gain fp1 fp2 fz} {
+    modelfit::poles {*}[sweep $gain $fp1 $fp2 $fz]
+}
+
+# CUBIC TERM
+test model_fit-1.1 {known cubic with an offset and a fifth-order term} -body {
+    set xs {}
+    set ys {}
+    for {set index -30} {$index <= 30} {incr index} {
+        set x [expr {$index * 4e-3}]
+        lappend xs $x
+        lappend ys [expr {0.013 + 3.7 * ($x - 2.4 * $x ** 3) + 40.0 * $x ** 5}]
+    }
+    set fit [modelfit::cubic $xs $ys]
+    within 1e-6 [dict get $fit gain] 3.7 [dict get $fit a3] -2.4 [dict get $fit offset] 0.013
+} -result ok
+
+test model_fit-1.2 {expansive cubic keeps its sign} -body {
+    set xs {}
+    set ys {}
+    for {set index -10} {$index <= 10} {incr index} {
+        set x [expr {$index * 0.01}]
+        lappend xs $x
+        lappend ys [expr {2.0 * ($x + 0.8 * $x ** 3)}]
+    }
+    within 1e-6 [dict get [modelfit::cubic $xs $ys] a3] 0.8
+} -result ok
+
+test model_fit-1.3 {too few points} -body {
+    modelfit::cubic {0 0.1 0.2} {0 1 2}
+} -returnCodes error -result {modelfit: polynomial needs at least 6 points, got 3}
+
+# POLES AND ZERO
+test model_fit-2.1 {known poles and zero} -body {
+    set fit [fitted 6.8 3.1e9 11e9 24e9]
+    within 1e-4 [dict get $fit gain] 6.8 [dict get $fit fp1] 3.1e9 [dict get $fit fp2] 11e9 \
+        [dict get $fit fz] 24e9
+} -result ok
+
+test model_fit-2.2 {lower pole first in the data} -body {
+    set fit [fitted 5.0 2e9 9e9 0]
+    list [within 1e-4 [dict get $fit fp1] 2e9 [dict get $fit fp2] 9e9] \
+        [expr {abs(1e9 / [dict get $fit fz]) < 1e-3 || [dict get $fit fz] == 0}]
+} -result {ok 1}
+
+test model_fit-2.3 {lower pole second in the data} -body {
+    set fit [fitted 5.0 9e9 2e9 0]
+    within 1e-4 [dict get $fit fp1] 2e9 [dict get $fit fp2] 9e9
+} -result ok
+
+test model_fit-2.4 {right-half-plane zero} -body {
+    set fit [fitted 4.0 3e9 7e9 -15e9]
+    within 1e-4 [dict get $fit fp1] 3e9 [dict get $fit fp2] 7e9 [dict get $fit fz] -15e9
+} -result ok
+
+test model_fit-2.5 {response of zero} -body {
+    modelfit::poles {1e9 2e9 3e9 4e9} {{1 0} {0 0} {1 0} {1 0}}
+} -returnCodes error -result {modelfit: response of zero or at a frequency of 2e9 Hz}
+
+# DAC TRANSFER
+test model_fit-3.1 {mid-scale level, step and bend} -body {
+    set codes {}
+    set levels {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes $code
+        lappend levels [expr {0.61 - 7.5e-3 * ($code - 16) + 4e-5 * ($code - 16) ** 2}]
+    }
+    set fit [modelfit::dac $codes $levels]
+    list [within 1e-6 [dict get $fit mid] 0.61 [dict get $fit step] -7.5e-3 [dict get $fit bend] 4e-5] \
+        [expr {[dict get $fit residual] < 1e-9}]
+} -result {ok 1}
+
+# The line through codes 8, 16 and 24 keeps the slope, and its worst miss is 128 bend / 3 at code 16.
+test model_fit-3.2 {straight line leaves the bend as its residual} -body {
+    set codes {8 16 24}
+    set levels [lmap code $codes {expr {0.6 - 8e-3 * ($code - 16) + 1e-4 * ($code - 16) ** 2}}]
+    format %.4f [expr {1e3 * [dict get [modelfit::dac $codes $levels 0] residual]}]
+} -result 4.2667
+
+# TONES
+test model_fit-4.1 {amplitudes of two tones and their third-order products} -body {
+    set times {}
+    set values {}
+    set step 4e-12
+    for {set index 0} {$index < 50000} {incr index} {
+        set t [expr {20e-9 + $index * $step}]
+        lappend times $t
+        lappend values [expr {0.3 * cos(2 * $modelfit::pi * 2.45e9 * $t) \
+            + 0.3 * sin(2 * $modelfit::pi * 2.455e9 * $t) \
+            + 3e-4 * cos(2 * $modelfit::pi * 2.445e9 * $t + 1.0)}]
+    }
+    lmap amplitude [modelfit::tones $times $values 20e-9 200e-9 {2.445e9 2.45e9 2.455e9 2.46e9}] {
+        format %.6f $amplitude
+    }
+} -result {0.000300 0.300000 0.300000 0.000000}
+
+test model_fit-4.2 {cubic term from the third harmonic behind a known filter} -body {
+    # vid = 0.02 cos(wt + 0.4) through x + a3 x^3 with a3 = -150, then H(3w) = 2 - 3j
+    set a3 -150.0
+    set amplitude 0.02
+    set phase 0.4
+    set input [list [expr {$amplitude * cos($phase)}] [expr {$amplitude * sin($phase)}]]
+    set third [expr {$a3 * $amplitude ** 3 / 4}]
+    set shaped [list [expr {$third * cos(3 * $phase)}] [expr {$third * sin(3 * $phase)}]]
+    set output3 [list [expr {2 * [lindex $shaped 0] + 3 * [lindex $shaped 1]}] \
+        [expr {2 * [lindex $shaped 1] - 3 * [lindex $shaped 0]}]]
+    within 1e-9 [modelfit::thirdHarmonic $input {0 0} $output3 {2 -3}] $a3
+} -result ok
+
+# INPUT ADMITTANCE
+test model_fit-4.3 {capacitive input} -body {
+    set fit [modelfit::admittance {0.0125 0.003} 2.45e9]
+    within 1e-9 [dict get $fit gin] 0.0125 [dict get $fit cin] [expr {0.003 / (2 * $modelfit::pi * 2.45e9)}]
+} -result ok
+
+test model_fit-4.4 {inductive input is a conductance that rolls off} -body {
+    # gin = 0.013 rolling off at 60 GHz, seen at 2.45 GHz
+    set ratio [expr {2.45e9 / 60e9}]
+    set y [list [expr {0.013 / (1 + $ratio ** 2)}] [expr {-0.013 * $ratio / (1 + $ratio ** 2)}]]
+    set fit [modelfit::admittance $y 2.45e9]
+    list [within 1e-9 [dict get $fit gin] 0.013 [dict get $fit fin] 60e9] [dict get $fit cin]
+} -result {ok 0.0}
+
+# BLOCK RUNS THAT FAIL
+test model_fit-5.1 {garbled transfer sweep} -body {
+    modelfit::vectors [file join $cases model_transfer_garbled.raw] "DC*" {v(inp) v(inn) v(outp) v(outn)}
+} -returnCodes error -match glob -result {modelfit: rawfile: *model_transfer_garbled.raw: value "6.OOO*" of v(outn) at point 1 is not a number}
+
+test model_fit-5.2 {missing noise run} -body {
+    modelfit::vectors [file join $cases model_noise_absent.raw] "*noise*" {frequency onoise_spectrum}
+} -returnCodes error -match glob -result {modelfit: rawfile: *model_noise_absent.raw: no such file}
+
+test model_fit-5.3 {vector missing from a run} -body {
+    modelfit::vectors [file join $cases two_plots_ascii.raw] "AC*" {frequency v(outn)}
+} -returnCodes error -match glob -result {modelfit: rawfile: *has no vector "v(outn)"*}
+
+test model_fit-5.4 {DAC sweep cut short or unparsed} -body {
+    set channel [open [file join $cases model_blocks_cut.log]]
+    set log [read $channel]
+    close $channel
+    list [modelfit::figure $log vocm_3] \
+        [catch {modelfit::figure $log vocm_4} message] $message \
+        [catch {modelfit::figure $log vocm_6} message] $message
+} -result {0.724 1 {modelfit: no number for vocm_4} 1 {modelfit: no number for vocm_6}}
+
+cleanupTests
