@@ -106,6 +106,8 @@ linearize v(inp) v(inn) v(outp) v(outn)
 write %s v(inp) v(inn) v(outp) v(outn)
 setplot const
 let vsupply = %s
+let codes = vector(32)
+let vocm = vector(32)
 let code = 0
 while code lt 32
   alter vcode4 dc = vsupply*(floor(code/16) - 2*floor(code/32))
@@ -116,18 +118,19 @@ while code lt 32
   op
   set point = $curplot
   setplot const
-  let level = ({$point}.v(outp) + {$point}.v(outn))/2
+  let vocm[code] = ({$point}.v(outp) + {$point}.v(outn))/2
   destroy $point
-  echo "vocm_$&code = $&level"
   let code = code + 1
 end
+write %s codes vocm
 .endc
 .end
 } $root $iref $harmonic {*}$levels \
     [file join $dir op.raw] $tone $tone [file join $dir tone.raw] [file join $dir sweep.raw] \
     $harmonic [expr {3 * $harmonic}] [file join $dir harmonic_ac.raw] \
     [file join $dir noise.raw] [file join $dir common_mode.raw] [file join $dir transfer.raw] \
-    $harmonic [expr {$settle + $window}] $settle [file join $dir harmonic.raw] $vdd]
+    $harmonic [expr {$settle + $window}] $settle [file join $dir harmonic.raw] $vdd \
+    [file join $dir dac.raw]]
 calibrate::writeFile [file join $dir blocks.sp] $deck
 set log [calibrate::ngspice model [file join $dir blocks.sp]]
 
@@ -196,20 +199,48 @@ lassign [attempt {modelfit::phasors $times [realDifference $outp $outn] $settle 
     [list $harmonic [expr {3 * $harmonic}]]}] vodTone vodThird
 set a3 [attempt {modelfit::thirdHarmonic $vidTone $vidThird $vodThird $response3}]
 
-set codes {}
-set vocms {}
-for {set index 0} {$index < 32} {incr index} {
-    lappend codes $index
-    lappend vocms [attempt {modelfit::figure $log vocm_$index}]
-}
-# A straight line. At typical a quadratic term came out at 2.4 uV per code squared and lowered
-# the worst residual only from 1.1 to 0.9 mV, against a step of 7.6 mV.
+lassign [attempt {modelfit::vectors [file join $dir dac.raw] "*" {codes vocm}}] codes vocms
+# A straight line. A quadratic term lowered the worst residual from 1.1 to 0.9 mV at typical and
+# from 2.7 to 1.3 mV at slow hot, where the major carry into code 16 (6.7 mV against steps of
+# 9.1 mV) leads, so either stays under a third of a step.
 set dac [attempt {modelfit::dac $codes $vocms 0}]
 
 # COMPARATOR OFFSET
-# not simulated here: the comparator is symmetric, so its offset at the corner is set to zero and
-# only mismatch, which the model leaves out, moves it
-set cmpOffset 0.0
+# The sensed common mode ramps through vcm_ref by 0.5 mV a decision, through the core's sense
+# network, and the first decision that reads "above" gives the threshold to within 0.25 mV.
+set deck "* model comparator offset\n$common"
+append deck {vsup vdd 0 {vdd}
+vtarget target 0 0.6
+rtarget target vref 1k
+vramp ramp 0 pwl(0 0.596 450n 0.596 4.45u 0.604)
+xsense_p ramp vsense 0 rppd w=0.5u l=96u
+xsense_n ramp vsense 0 rppd w=0.5u l=96u
+xsense_cap 0 vsense cap_cmim w=25.8u l=25.8u
+xsense_bottom vsense 0 cparasitic c=6f
+vpulse clk_pulse 0 pulse({vdd} 0 200n 0.2n 0.2n 124.8n 250n)
+rdrive clk_pulse clk_in 100
+xclock clk clk_in vdd 0 sg13g2_inv_1
+xcmp vdd 0 vsense vref clk above cm_comparator
+cabove above 0 5f
+.control
+save v(above) v(vsense) v(vdd)
+tran 1n 4.6u
+let half = 0.5*v(vdd)[0]
+meas tran t_flip when v(above)=$&half rise=1 from=450n
+echo "t_flip = $&t_flip"
+.endc
+.end
+}
+calibrate::writeFile [file join $dir comparator.sp] $deck
+set comparatorLog [calibrate::ngspice model [file join $dir comparator.sp]]
+set flip [attempt {modelfit::figure $comparatorLog t_flip}]
+# decisions on the rising clock edges at 200 ns + k 250 ns
+set edge [expr {200e-9 + 250e-9 * floor(($flip - 200e-9) / 250e-9)}]
+set threshold [expr {0.596 + 2e3 * ($edge - 450e-9) - 0.25e-3}]
+set cmpOffset [expr {0.6 - $threshold}]
+if {$edge < 451e-9} {
+    fail "the comparator read above at the start of the ramp, an offset beyond 4 mV"
+}
 
 # MODEL
 set parameters [list \
@@ -307,6 +338,7 @@ puts [format "fit_rms = %.4g" [dict get $poles rms]]
 puts [format "a3_dc = %.4g" [dict get $transfer a3]]
 puts [format "gain_dc = %.4g" [dict get $transfer gain]]
 puts [format "dac_residual_mv = %.3f" [expr {1e3 * [dict get $dac residual]}]]
+puts [format "cmp_offset_mv = %.3f" [expr {1e3 * $cmpOffset}]]
 puts [format "model_vocm = %.4f" $modelVocm]
 puts [format "transistor_gain_db = %.3f" $transistorGain]
 puts [format "model_gain_db = %.3f" $modelGain]

@@ -167,13 +167,17 @@ test model_fit-5.3 {vector missing from a run} -body {
     modelfit::vectors [file join $cases two_plots_ascii.raw] "AC*" {frequency v(outn)}
 } -returnCodes error -match glob -result {modelfit: rawfile: *has no vector "v(outn)"*}
 
-test model_fit-5.4 {DAC sweep cut short or unparsed} -body {
-    set channel [open [file join $cases model_blocks_cut.log]]
+test model_fit-5.4 {model run cut short or unparsed} -body {
+    set channel [open [file join $cases model_ac_cut.log]]
     set log [read $channel]
     close $channel
-    list [modelfit::figure $log vocm_3] \
-        [catch {modelfit::figure $log vocm_4} message] $message \
-        [catch {modelfit::figure $log vocm_6} message] $message
-} -result {0.724 1 {modelfit: no number for vocm_4} 1 {modelfit: no number for vocm_6}}
+    list [modelfit::figure $log model_vocm] \
+        [catch {modelfit::figure $log model_gain_db} message] $message \
+        [catch {modelfit::figure $log model_divider} message] $message
+} -result {0.6039 1 {modelfit: no number for model_gain_db} 1 {modelfit: no number for model_divider}}
+
+test model_fit-5.5 {figure run into a note on the same line} -body {
+    modelfit::figure "vocm_2Note: Starting dynamic gmin stepping\n4 = 0.522351\n" vocm_24
+} -returnCodes error -result {modelfit: no number for vocm_24}
 
 cleanupTests
