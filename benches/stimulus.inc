@@ -23,7 +23,7 @@ xck clk ck_src vdd 0 sg13g2_buf_1
 * and a wild iterate drives the kit's junction model to NaN, which stops the run at any step size.
 * vedge puts a breakpoint 50 ps into every edge, and vrampgrid puts one every 2.5 ns while the
 * logic powers up, up to 1.2 us. A 10 ns step across the buffers' first switching near 0.5 V
-* stopped slow -40 C mismatch runs. ngspice ignores the pulse count when the pulse width is zero.
+* stopped slow -40 C mismatch runs. With a zero pulse width ngspice made breakpoints for the first pulse only.
 vedge edge 0 pulse(0 1 50p 450p 450p {tclk/2-450p} {tclk})
 redge edge 0 1k
 vrampgrid rampgrid 0 pulse(0 1 0 2.5n 2.5n 2.5n 10n 120)

@@ -216,11 +216,90 @@ single-device tails), worked the cases below by hand and with small ngspice deck
    * - R24
      - The top deck stopped during the supply ramp at ss, 1.20 V, -40 C in one seed.
      - Coverage
-     - Open. With the step guards in the bench's stimulus the same seed still stops at 0.44 us
-       (sign-off tool's sim at slow cold with vdd at 1.2 V, seed 2). The cause is not found.
+     - Partly. The ramp guard in the bench's stimulus had never made its breakpoints (zero pulse
+       width). Fixed, the three slow -40 C samples that stopped at 0.455 to 0.538 us with the
+       extracted core ran to the end. The 1.20 V seed was not rerun.
      - Every top-deck run of the sign-off finishing
    * - R25
      - The top deck takes 143 to 182 s a run on a loaded machine, against its 3-minute budget.
      - Erodes the run-time margin
      - None yet. The run times of the sign-off are kept in the design notes.
      - The sign-off run's time
+
+A fourth reading, by one fresh reader of the model, the logic benches, the third drawing of the
+core and the datasheet scripts, read the change and ran the tcltest suite (96 passed). It ran no
+simulation, so its circuit figures are hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The pending list still said that the model and its bench were not built, and kept a
+       replica-loop row after the bench was mended.
+     - Hides a failure
+     - Fixed. The rows follow the last runs (model bench at each corner, replica loop at slow
+       -40 C, 73.9 degrees).
+     - The sign-off run's pending check
+   * - R27
+     - The planted fault with the replica's M2 at core size was aimed at the replica loop's phase
+       margin without a recorded run. The core's M2 would then carry about an eighth of its
+       current, and the margin might not fall below 45 degrees.
+     - Fault not caught
+     - None needed. A patched copy gave a replica-loop phase margin of 36.9 degrees at typical,
+       with 33% overshoot (sign-off tool's sim of the replica loop bench), against 70.7 degrees
+       at typical in an earlier run and 73.9 degrees at slow -40 C on this revision without it,
+       so the row catches it.
+     - The sign-off's fault check
+   * - R28
+     - The cubic term is taken from a 100 MHz tone of about 17 mV at the pins, where the output
+       swings about 0.27 V a side, so clipping and fifth-order terms may enter a3. The IIP3 could
+       be off by up to 13 dB if the nonlinearity sits at the output.
+     - IIP3 estimate
+     - Open.
+     - Model bench at 10 and 20 mV (a3 within 10%), one transistor two-tone at typical
+   * - R29
+     - The pole fit returns only real poles, its residual is printed and never checked, and its
+       tests cover only well-separated poles, while C4 is sized near critical damping.
+     - Model agreement away from 2.45 GHz
+     - Open. The gain error at 2.45 GHz is judged by model_agreement.
+     - Fit tests with equal poles and a Q of 0.7 pair; a bound on fit_rms
+   * - R30
+     - The committed datasheet tables came from a development run before the third drawing.
+     - Stale figures
+     - Regenerated from the last sign-off run (datasheet, first line of its tables).
+     - ``make datasheet``
+   * - R31
+     - One contact row a finger adds source and drain resistance on M1 to M4 that a
+       capacitance-only extraction does not see, and outp now runs beside inn.
+     - NF, k and S11
+     - Open. rf on the third drawing: NF 5.75 dB at typical (5.87 dB before), k 3.29 or more,
+       S11 -14.0 dB or better.
+     - rf bench with resistance extracted
+   * - R32
+     - Four cosim cases repeat a base case's decisions, because the soft comparator only sees the
+       sign of the error.
+     - Coverage
+     - Open.
+     - Cases where the offset moves the needed code by 1.5 steps
+   * - R33
+     - The model-fit tests garble only the DC transfer file, which feeds no model parameter.
+     - Coverage
+     - Open.
+     - A truncated harmonic transient and a 31-code DAC vector that must fail
+   * - R34
+     - The stimulus comment and the design notes described the zero-width pulse differently.
+     - Documentation
+     - Fixed, both now say what the ten-line deck showed.
+     - None needed
+   * - R35
+     - A file-summary header in the flow's corner script, figure-laden comments in the model
+       bench, and cmp_clk's untimed path not stated in the constraints.
+     - Style
+     - The header and the constraint comment are fixed. The model bench's comments are not.
+     - None needed

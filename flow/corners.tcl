@@ -1,5 +1,5 @@
-# Worst setup and hold slack of each corner on the extracted parasitics. Every path end counts,
-# so recovery and removal are in as well.
+# WORST SLACK PER CORNER
+# every path end counts, so recovery and removal are in as well
 set report [file join $::env(REPORTS_DIR) 6_corners.rpt]
 sta::redirect_file_begin $report
 foreach corner $::env(CORNERS) {

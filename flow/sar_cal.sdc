@@ -25,4 +25,5 @@ set_false_path -hold -from [get_ports rst_n]
 set_output_delay -clock clk -max 50 [get_ports {code[*] done}]
 set_output_delay -clock clk -min 0 [get_ports {code[*] done}]
 
-# cmp_clk is the comparator's clock, gated from clk inside the block, and carries no output delay.
+# cmp_clk is the comparator's clock, gated from clk inside the block, and carries no output delay,
+# so its path to the comparator is not timed here.

@@ -11,8 +11,7 @@ cloadp outp 0 50f
 cloadn outn 0 50f
 
 * MODEL
-* OpenVAF makes every parameter without an instance attribute a model parameter, so the case's
-* values go on the model line.
+* each case's values go on the model line, which serves instance and model parameters alike
 ndut vdd 0 inp inn outp outn vcm_ref code4 code3 code2 code1 code0 above katcgboost
 .model katcgboost katcgboost_model cm_mid=@CM_MID@ cm_step=@CM_STEP@ cmp_offset=@CMP_OFFSET@
 
