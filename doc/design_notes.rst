@@ -364,6 +364,29 @@ down with 1e15 ohm. With two analog parts in one deck (the replica loop bench) t
 failed at slow -40 C, and a 1e12 ohm node shunt in that bench lets it converge (73.9 degrees of
 phase margin there). The pieces themselves are not yet removed from the drawing.
 
+Model
+-----
+
+``model/katcgboost.va`` is a behavioural view for system work and for the co-simulation of the
+calibration logic. Its gain is a DC gain with two real poles and a zero, fitted above 0.3 GHz to
+an .ac sweep of the core at the calibrated code. The input is a conductance that rolls off at a
+fitted corner, since the input is slightly inductive at the tone and a negative capacitance would
+make a transient unstable. Output noise is white, from .noise. The output common mode is a straight
+line in the code (a quadratic term lowered the worst residual only from 2.7 to 1.3 mV at slow hot
+against steps of 7.6 to 9.1 mV), and the comparator decision is a tanh of the common-mode error
+plus the fitted offset.
+
+The cubic term does not come from a DC transfer sweep. At DC, Cc and C2 leave the M1 and M3 gates
+on their bias resistors, so the boost is absent: the DC gain is 5.4 against 31.8 in band at
+typical, and a3 from the sweep is -5.9 per V2 against -236 per V2 from the third harmonic of a
+100 MHz tone, which sits above the Cc and C2 corners and below the first pole. The bench prints
+both and uses the tone's. The IIP3 it prints is a model estimate that no transistor two-tone has
+checked yet (design review, R28).
+
+Model bench (sign-off tool's sim, extracted core, third drawing): gain error 0.013 dB at fast
+-40 C and 0.001 to 0.01 dB at typical and slow hot, IIP3 -14.4 dBm at typical, -18.4 dBm at slow
+hot and -14.6 dBm at fast -40 C. On the second drawing slow -40 C gave 0.053 dB and -16.4 dBm.
+
 Crossings
 ---------
 
@@ -377,6 +400,20 @@ steps up to 10.9 mV a code in some cases (design review, R21 and R22).
 
 Design failures and fixes
 -------------------------
+
+- Model port name. ``above`` is a Verilog-AMS keyword, so the model's port is the escaped
+  identifier ``\above``. Ports connect by position, so the benches are unaffected.
+- Garbled DAC figures at slow hot in the model bench. ngspice's gmin-stepping notes on stderr
+  landed inside echoed figures. The bench writes the DAC sweep as a raw vector instead.
+- Model fit overflow. The pole search's exp() overflowed on wild steps, which are now refused.
+- Icarus's ``$isunknown`` flagged any concatenation with a one-bit part as unknown. The reset test
+  uses a reduction XOR compared with x.
+- The flow's power grid failed (PDN-0185) on a core narrower than the TopMetal1 straps need, so
+  the flow sets a 60 x 60 um core for about 660 um2 of cells.
+- ``pre_osdi`` inside ``.control`` did not load the model under ``ngspice -b``. The co-simulation
+  writes a ``.spiceinit`` in its run folder.
+- The replica loop bench's operating point failed at slow -40 C on the extracted core (see Layout
+  of the core). A 1e12 ohm node shunt in that bench fixed it.
 
 - Replica output 30 mV off the core. M1r had 2.5 um fingers against M1's 2 um. The replica now
   uses the core's finger widths.
