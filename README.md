@@ -27,24 +27,33 @@ transistor level with the analog blocks.
 ## Results
 
 The CGAB core is drawn and every row below is judged on the extracted core, with the other blocks
-on transistors. The figures are from the sign-off tool's sim of each bench at the four corners on
-this revision (core bench and rf bench extracted, top deck on the schematic core); the sign-off run
-of CI prints the same rows. Rows not met stand in `signoff/pending`.
+on transistors. The figures are from the sign-off run of CI on a clean clone of revision 2309ea3
+(`signoff run signoff/katcgboost.toml`, whose last line was SIGNOFF FAIL only because one planted
+fault was no longer caught, see below); `signoff run signoff/cgab_core.toml` ended SIGNOFF PASS in
+the same run. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | Typical | Worst corner | Run |
 |---|---|---|---|---|
-| Differential gain at 2.45 GHz | at least 15 dB | 16.66 dB | 14.67 dB, fast -40 C | core bench, extracted |
-| Noise figure against 100 ohm at 290 K | at most 5.5 dB | 5.87 dB | 6.14 dB, slow 125 C (schematic) | rf bench |
-| Worst S11, 2.40 to 2.50 GHz | at most -8 dB | -18.1 dB | -12.8 dB, slow 125 C (schematic) | rf bench |
-| Least Rollett k, five C4 values | above 1 | 4.26 | 3.35, slow 125 C (schematic) | rf bench |
-| Output common mode after calibration, 5 samples | at most 25 mV | 7.3 mV | 6.3 mV over typical and slow cold samples | top deck, schematic |
-| Cycles from reset release to done | at most 32 | 12 | 12 | top deck, schematic |
-| Supply power | at most 2.0 mW | 1.92 mW | (typical only) | top deck, schematic |
-| Common-mode loop gain through Cc | at most 0.5 | 0.35 | 0.36, slow -40 C | loop-gain bench, schematic |
-| Replica loop phase margin | at least 45 deg | 70.7 deg | 60.4 deg, fast -40 C | replica loop bench, schematic |
+| Whole circuit, transient gain after calibration | at least 15 dB | 17.14 dB | 15.20 dB, fast -40 C | top deck |
+| Differential gain at 2.45 GHz | at least 15 dB | 17.21 dB | 15.26 dB, fast -40 C | rf bench |
+| Noise figure against 100 ohm at 290 K | at most 5.5 dB | 5.75 dB | 6.36 dB, slow 125 C | rf bench (not met) |
+| Worst S11, 2.40 to 2.50 GHz | at most -8 dB | -17.0 dB | -14.0 dB, slow 125 C | rf bench |
+| Least Rollett k, five C4 values | at least 1 | 4.30 | 3.29, slow 125 C | rf bench |
+| Output common mode after calibration, 5 samples a corner | at most 25 mV | 10.0 mV | 10.0 mV, typical sample 2 | top deck |
+| Cycles from reset release to done | at most 32 | 12 | 12 | top deck |
+| Supply power | at most 2.0 mW | 1.91 mW | (typical only) | top deck |
+| Start-up of the bias | at most 5 us | 0.40 us | 1.28 us, slow -40 C | top deck |
+| Gain spread over the corners (goal) | at most 3 dB | | 3.33 dB | rf bench (not met) |
+| Model against transistors at 2.45 GHz | at most 1 dB | 0.001 dB | 0.021 dB, slow -40 C | model bench |
+| IIP3, model estimate | (printed) | -14.4 dBm | -18.4 dBm, slow 125 C | model bench |
+| Common-mode loop gain through Cc | at most 0.5 | 0.33 | 0.36, slow -40 C | loop-gain bench |
+| Replica loop phase margin | at least 45 deg | 70.8 deg | 60.6 deg, fast -40 C | replica loop bench |
+| Reset test, co-simulation, routing violations | 0 each | 0, 0, 0 | | reset, cosim, flow |
+| Slack of sar_cal, slow and fast, 5% derate | at least 0 ns | 0.265 and 0.050 ns | | flow |
 
-The noise figure and the gain at fast, cold corner are not yet met on the extracted core, and the
-tail mirror is not cascoded (see `signoff/pending` and `doc/design_notes.rst`).
+The noise figure at the typical and slow hot corners and the gain spread are not met, and the
+tail mirror is not cascoded (see `signoff/pending` and `doc/design_notes.rst`). The datasheet is
+`doc/datasheet.md`.
 
 ## Ports
 
@@ -64,7 +73,9 @@ tail mirror is not cascoded (see `signoff/pending` and `doc/design_notes.rst`).
 
 The project needs, on PATH: `signoff` (the sign-off command of this machine, which judges every
 row of the specification and prints the verdict as its last line), ngspice 45 with the kit's OSDI
-models, Yosys with `read_slang`, and `tclsh` 8.6 with tcllib, Magic and KLayout for the layout of the core. The kit is found under `PDK_ROOT`
+models, Yosys with `read_slang`, `tclsh` 8.6 with tcllib, Magic and KLayout for the layout of the
+core, OpenVAF for the model, Icarus Verilog and Verilator for the logic benches, and OpenROAD with
+its flow scripts under `FLOW_HOME` for the flow of sar_cal. The kit is found under `PDK_ROOT`
 (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
