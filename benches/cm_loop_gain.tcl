@@ -21,11 +21,14 @@ foreach line [split [calibrate::readFile $env(SIGNOFF_NETLIST)] \n] {
     } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
         set inside 0
     } elseif {$inside && [regexp -nocase {^(\s*x\S+)\s+(\S+)\s+(\S+)\s+(cap_cmim\s.*)$} $line -> name a b rest]} {
+        # with resistance extracted a net's pieces are NET__*, which count as the net
+        regsub {__.*$} $a {} netA
+        regsub {__.*$} $b {} netB
         foreach {boost gate side} {v3p g1n p v3n g1p n} {
-            if {$a eq $boost && $b eq $gate} {
+            if {$netA eq $boost && $netB eq $gate} {
                 set line "$name ccbreak$side $b $rest"
                 incr cuts
-            } elseif {$a eq $gate && $b eq $boost} {
+            } elseif {$netA eq $gate && $netB eq $boost} {
                 set line "$name $a ccbreak$side $rest"
                 incr cuts
             }

@@ -90,19 +90,36 @@ let loop_deg = 180/pi*cph(loop)
 let loop_real = real(loop)
 meas ac replica_dc_gain_db find loop_db at=10
 meas ac replica_dc_real find loop_real at=10
-meas ac replica_ugf_hz when loop_db=0 fall=1
-meas ac ugf_deg find loop_deg at=replica_ugf_hz
-let replica_pm_deg = 180 + ugf_deg
-echo "replica_dc_gain_db = $&replica_dc_gain_db"
-echo "replica_ugf_hz = $&replica_ugf_hz"
-echo "replica_pm_deg = $&replica_pm_deg"
+meas ac dc_deg find loop_deg at=10
 
-* SIGN
-* A loop that is positive at DC has no phase margin to speak of, so the run fails instead.
-if replica_dc_real le 0
-  echo "Error: the replica loop is positive at DC"
-  quit 1
+* PHASE MARGIN
+* A loop of negative feedback starts at 0 degrees, and its margin is 180 degrees plus its phase
+* where its gain falls through one. A loop that is positive at DC (real part below zero at 10 Hz)
+* starts at 180 degrees, ahead or behind as the phase unwraps: its phase is taken from there, and
+* its margin is what is left after those 180 degrees, zero or less. Such a loop has latched at the
+* operating point; if its gain there never reaches one, it has no crossing and its margin is
+* printed as 0, for it has none.
+echo "replica_dc_gain_db = $&replica_dc_gain_db"
+if replica_dc_real gt 0
+  meas ac replica_ugf_hz when loop_db=0 fall=1
+  meas ac ugf_deg find loop_deg at=replica_ugf_hz
+  let replica_pm_deg = 180 + ugf_deg
+  echo "replica_ugf_hz = $&replica_ugf_hz"
+else
+  echo "note: the replica loop is positive at DC"
+  let replica_pm_deg = 0
+  if replica_dc_gain_db gt 0
+    meas ac replica_ugf_hz when loop_db=0 fall=1
+    meas ac ugf_deg find loop_deg at=replica_ugf_hz
+    let ref_deg = -180
+    if dc_deg ge 0
+      let ref_deg = 180
+    end
+    let replica_pm_deg = ugf_deg - ref_deg
+    echo "replica_ugf_hz = $&replica_ugf_hz"
+  end
 end
+echo "replica_pm_deg = $&replica_pm_deg"
 
 * STEP
 tran 2n 6u
@@ -110,8 +127,13 @@ meas tran outr_before avg v(xdut.outr) from=1.5u to=2u
 meas tran outr_after avg v(xdut.outr) from=5.5u to=6u
 meas tran outr_peak max v(xdut.outr) from=2u to=5.5u
 let replica_step_mv = 1000*(outr_after - outr_before)
-let replica_overshoot_pct = 100*(outr_peak - outr_after)/(outr_after - outr_before)
 echo "replica_step_mv = $&replica_step_mv"
-echo "replica_overshoot_pct = $&replica_overshoot_pct"
+* the overshoot is of a step that the loop follows; a latched loop moves less than 1 mV of 10
+if abs(replica_step_mv) gt 1
+  let replica_overshoot_pct = 100*(outr_peak - outr_after)/(outr_after - outr_before)
+  echo "replica_overshoot_pct = $&replica_overshoot_pct"
+else
+  echo "note: the replica output did not follow the vcm_ref step"
+end
 .endc
 .end

@@ -32,7 +32,8 @@ set common [format {.include "%s"
 
 # C4 BY ITS NODES
 # Extracted devices are renumbered, so the two MIMs are found by their nodes (boost node and the
-# in-phase output) inside cgab_core, in the schematic and the extracted netlist alike.
+# in-phase output) inside cgab_core, in the schematic and the extracted netlist alike. With
+# resistance extracted a net's pieces are NET__*, which count as the net.
 proc c4Instances {netlist} {
     set found {}
     set inside 0
@@ -43,7 +44,12 @@ proc c4Instances {netlist} {
         } elseif {[string match ".ends*" $fields]} {
             set inside 0
         } elseif {$inside && [llength $fields] >= 4 && [lindex $fields 3] eq "cap_cmim"} {
-            set nodes [lsort [lrange $fields 1 2]]
+            set nodes {}
+            foreach node [lrange $fields 1 2] {
+                regsub {__.*$} $node {} node
+                lappend nodes $node
+            }
+            set nodes [lsort $nodes]
             if {$nodes eq {outp v3p} || $nodes eq {outn v3n}} {
                 lappend found [lindex $fields 0]
             }
