@@ -52,22 +52,70 @@ if {$built != 0 || ![file isfile $library]} {
 }
 
 # CASES
-# The needed code is where the model's common mode plus the comparator offset meets vcm_ref. It
-# is placed 0.4 of a code above an integer, where the search should end, and the code found must
-# lie within one code of it. Needed codes beyond either end must give exactly 0 or 31.
+# The needed code is where the model's common mode plus the comparator offset meets vcm_ref, and
+# the code found must lie within one code of it. Needed codes beyond either end must give exactly
+# 0 or 31.
 set period 250e-9
 set release 2.03e-6
 set stop [expr {$release + 40 * $period}]
 set reference 0.6
 
+set table [file join $root tests cases cosim_cases.txt]
+if {[catch {open $table} chan]} {
+    fail "cannot read $table"
+}
 set cases {}
-for {set needed 0} {$needed < 32} {incr needed} {
-    lappend cases [list [expr {$needed + 0.4}] -8e-3 0]
+set line_number 0
+foreach line [split [read $chan] \n] {
+    incr line_number
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} {
+        continue
+    }
+    if {[llength $line] != 3 || ![string is double -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]] || ![string is double -strict [lindex $line 2]]
+            || [lindex $line 1] >= 0} {
+        fail "$table line $line_number is not a needed code, a negative step and an offset"
+    }
+    lappend cases $line
 }
-foreach needed {-2.6 -0.6 32.4 35.4} {
-    lappend cases [list $needed -8e-3 0]
+close $chan
+if {![llength $cases]} {
+    fail "$table holds no case"
 }
-lappend cases {9.4 -8e-3 12e-3} {22.4 -8e-3 -12e-3} {5.4 -5e-3 0} {27.4 -10e-3 0}
+
+# PLANNED DECISIONS
+# The comparator sees only the sign of the error, and the code lowers the common mode, so the
+# five decisions are the bits of the needed code rounded down. Only cases beyond the ends may
+# repeat a sequence (that of code 0 or 31). Any other repeat adds nothing the logic can see, so
+# the table is refused.
+proc bits {code} {
+    set text ""
+    foreach bit {4 3 2 1 0} {
+        append text [expr {($code >> $bit) & 1}]
+    }
+    return $text
+}
+
+set planned {}
+set owner {}
+set number 0
+foreach case $cases {
+    incr number
+    set needed [lindex $case 0]
+    set code [expr {int(floor($needed))}]
+    set clamped [expr {$code < 0 || $code > 31}]
+    set code [expr {min(max($code, 0), 31)}]
+    set sequence [bits $code]
+    lappend planned $sequence
+    if {!$clamped} {
+        if {[dict exists $owner $sequence]} {
+            fail [format "case%02d repeats the decisions %s of case%02d" $number $sequence \
+                [dict get $owner $sequence]]
+        }
+        dict set owner $sequence $number
+    }
+}
 
 proc level {value} {
     expr {$value > 0.6}
@@ -86,6 +134,7 @@ set template [read $chan]
 close $chan
 
 set failures 0
+set decisions {}
 set number 0
 foreach case $cases {
     lassign $case needed step offset
@@ -119,6 +168,7 @@ foreach case $cases {
 
     # DONE
     set misses {}
+    set observed none
     set done_index -1
     set index 0
     foreach time $times value [dict get $vectors done] {
@@ -165,6 +215,34 @@ foreach case $cases {
             }
             incr index
         }
+
+        # DECISIONS
+        # The code at each rising edge of cmp_clk is the one being tried, and whether its trial bit
+        # (the lowest set bit) survives into the next code is the decision.
+        set tried {}
+        set previous 0
+        set index 0
+        foreach time $times clock [dict get $vectors cmp_clk] {
+            set high [level $clock]
+            if {$time > $release && $time < $done_at && $high && !$previous} {
+                lappend tried [codeAt $vectors $index]
+            }
+            set previous $high
+            incr index
+        }
+        if {$found >= 0} {
+            set sequence ""
+            foreach code $tried next [concat [lrange $tried 1 end] $found] {
+                set trial [expr {$code & -$code}]
+                if {$trial == 0} {
+                    append sequence ?
+                } else {
+                    append sequence [expr {($next & $trial) != 0}]
+                }
+            }
+            set observed $sequence
+        }
+
         if {$found < 0} {
             lappend misses "no sample after done"
         } elseif {($needed < 0 && $found != 0) || ($needed > 31 && $found != 31)
@@ -177,6 +255,31 @@ foreach case $cases {
         incr failures
         puts "$name needed $needed step $step offset $offset: [join $misses {; }]"
     }
+    lappend decisions [list $name $needed $step $offset [lindex $planned $number-1] $observed]
+}
+
+# DECISION TABLE
+# Kept beside the runs. A sequence other than the planned one is no failure by itself, since a
+# code one step away is allowed, but a repeat of another case's sequence is printed.
+set chan [open [file join $dir decisions.txt] w]
+puts $chan [format "%-7s %7s %8s %8s %8s %8s" case needed step offset planned observed]
+set seen {}
+set repeats {}
+foreach row $decisions {
+    lassign $row name needed step offset plan observed
+    puts $chan [format "%-7s %7s %8s %8s %8s %8s" $name $needed $step $offset $plan $observed]
+    if {$needed < 0 || $needed >= 32 || $observed eq "none"} {
+        continue
+    }
+    if {[dict exists $seen $observed]} {
+        lappend repeats "$name repeats [dict get $seen $observed] ($observed)"
+    } else {
+        dict set seen $observed $name
+    }
+}
+close $chan
+if {[llength $repeats]} {
+    puts "decisions repeated within codes 0 to 31: [join $repeats {, }]"
 }
 
 puts "failures = $failures"
