@@ -364,6 +364,15 @@ down with 1e15 ohm. With two analog parts in one deck (the replica loop bench) t
 failed at slow -40 C, and a 1e12 ohm node shunt in that bench lets it converge (73.9 degrees of
 phase margin there). The pieces themselves are not yet removed from the drawing.
 
+We extract capacitance only. One run with the sign-off tool's resistance extraction as well
+(``parasitics = "rc"`` on the core, rf bench at typical) gave 14.68 dB of gain, 6.65 dB NF,
+-25.5 dB S11 and k of 5.31, with the needed code at 0. A transient at mid-scale put the output
+common mode at 0.44 V against 0.59 V with capacitance only, so most of the gain lost is the
+operating point moving, since the replica in the tail mirror stays schematic. In that netlist
+every device terminal sits 55 to 95 ohm from its net's port, mostly in contacts and vias (the
+kit's Magic rules give 17 ohm a diffusion contact and 9 ohm a via1). Whether Magic applies those
+figures per cut, and how much of it is real, is not settled (design review, R31).
+
 Model
 -----
 
@@ -414,6 +423,13 @@ Design failures and fixes
   writes a ``.spiceinit`` in its run folder.
 - The replica loop bench's operating point failed at slow -40 C on the extracted core (see Layout
   of the core). A 1e12 ohm node shunt in that bench fixed it.
+- A planted fault went uncaught. With the vbp amplifier's inputs swapped, the whole circuit still
+  gave 15.64 dB at typical and met function_typical, while its common mode sat 220 mV off (CI run
+  of 2309ea3). The replica loop bench stopped on a loop positive at DC, which counts as a crash,
+  not a catch. It now prints a phase margin of 0 for such a loop (0 degrees with the fault and
+  70.8 degrees without, at typical, sign-off tool's sim of the replica loop bench), and the fault
+  is aimed at replica_loop_stability. The sign-off's fault check, run on a copy holding only that
+  fault, caught it.
 
 - Replica output 30 mV off the core. M1r had 2.5 um fingers against M1's 2 um. The replica now
   uses the core's finger widths.

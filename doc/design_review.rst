@@ -279,13 +279,22 @@ simulation, so its circuit figures are hand estimates.
        capacitance-only extraction does not see, and outp now runs beside inn.
      - NF, k and S11
      - Open. rf on the third drawing: NF 5.75 dB at typical (5.87 dB before), k 3.29 or more,
-       S11 -14.0 dB or better.
-     - rf bench with resistance extracted
+       S11 -14.0 dB or better. With the sign-off tool's resistance extraction (one rf run at
+       typical) the gain fell to 14.68 dB and the NF rose to 6.65 dB, with the mid-scale common
+       mode 150 mV low and the needed code at 0. Each device terminal sits 55 to 95 ohm from its
+       net's port there. The sign-off extracts capacitance only, and the figures are kept in the
+       design notes (Layout of the core).
+     - rf bench with resistance extracted, run once at typical
    * - R32
      - Four cosim cases repeat a base case's decisions, because the soft comparator only sees the
        sign of the error.
      - Coverage
-     - Open.
+     - Fixed. Five decisions allow only 32 sequences, so each code from 0 to 31 is needed once,
+       at 0.1, 0.4 or 0.9 of a code, and each offset case shares its DAC middle with a zero-offset
+       case 1.5 codes away, so the offset alone changes the decisions. The bench refuses a case
+       table in which two in-range cases plan the same decisions and writes the planned and
+       observed decisions of each case (cosim bench, 36 cases, 0 failures; 36 failures with the
+       inverted-decision fault, sign-off tool's sim).
      - Cases where the offset moves the needed code by 1.5 steps
    * - R33
      - The model-fit tests garble only the DC transfer file, which feeds no model parameter.
