@@ -167,7 +167,9 @@ foreach f $freqs vi [differential $inp $inn] vo [differential $outp $outn] {
         lappend responses [attempt {rfmeas::div $vo $vi}]
     }
 }
-set poles [attempt {modelfit::poles $band $responses}]
+# The pair and zero must follow the sweep to within 3% rms, or the model is not fit for use away
+# from the tone, whatever its gain at 2.45 GHz.
+set poles [attempt {modelfit::poles $band $responses 0.03}]
 
 lassign [attempt {modelfit::vectors [file join $dir noise.raw] "*noise*" \
     {frequency onoise_spectrum}}] noiseFreqs onoise
@@ -200,6 +202,7 @@ lassign [attempt {modelfit::phasors $times [realDifference $outp $outn] $settle 
 set a3 [attempt {modelfit::thirdHarmonic $vidTone $vidThird $vodThird $response3}]
 
 lassign [attempt {modelfit::vectors [file join $dir dac.raw] "*" {codes vocm}}] codes vocms
+attempt {modelfit::fullSweep $codes $vocms}
 # A straight line. A quadratic term lowered the worst residual from 1.1 to 0.9 mV at typical and
 # from 2.7 to 1.3 mV at slow hot, where the major carry into code 16 (6.7 mV against steps of
 # 9.1 mV) leads, so either stays under a third of a step.
@@ -246,7 +249,7 @@ if {$edge < 451e-9} {
 set parameters [list \
     gin [dict get $input gin] fin [dict get $input fin] cin [dict get $input cin] \
     vin_cm $vinCm rin_cm $rinCm \
-    gain [dict get $poles gain] fp1 [dict get $poles fp1] fp2 [dict get $poles fp2] \
+    gain [dict get $poles gain] f0 [dict get $poles f0] q [dict get $poles q] \
     fz [dict get $poles fz] a3 $a3 vn_out $vnOut \
     cm_mid [dict get $dac mid] cm_step [dict get $dac step] \
     idd $idd cmp_offset $cmpOffset]

@@ -4,7 +4,7 @@
 module katcgboost_model(vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, code2, code1, code0, \above );
     inout vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, code2, code1, code0, \above ;
     electrical vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, code2, code1, code0, \above ;
-    electrical lagged, shaped, pole1, pole2, noise_node;
+    electrical lagged, shaped, pair, rate, noise_node;
 
     // INPUT
     (* type="instance" *) parameter real gin = 12.8m from (0:inf);        // differential input conductance, 78 ohm
@@ -15,8 +15,8 @@ module katcgboost_model(vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, c
 
     // SIGNAL PATH
     (* type="instance" *) parameter real gain = 31.8;                     // differential gain below the poles, V/V
-    (* type="instance" *) parameter real fp1 = 822M from (0:inf);
-    (* type="instance" *) parameter real fp2 = 2.18G from (0:inf);
+    (* type="instance" *) parameter real f0 = 1.34G from (0:inf);       // natural frequency of the pole pair
+    (* type="instance" *) parameter real q = 0.446 from (0:inf);          // 0.5 or less for two real poles
     (* type="instance" *) parameter real fz = 18.7G from (-inf:inf);      // 0 for no zero, negative for a right-half-plane zero
     (* type="instance" *) parameter real a3 = -236;                       // cubic term of the input, 1/V^2
     (* type="instance" *) parameter real vn_out = 6.4n from [0:inf);      // differential output noise, V/sqrt(Hz)
@@ -32,7 +32,7 @@ module katcgboost_model(vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, c
     (* type="instance" *) parameter real cmp_offset = 0;
     (* type="instance" *) parameter real v_soft = 1m from (0:inf);
 
-    real supply, vid, vicm, code, vocm, vod, tauin, tau1, tau2, tauz;
+    real supply, vid, vicm, code, vocm, vod, tauin, tau0, tauz;
 
     analog begin
         supply = V(vdd, vss);
@@ -47,14 +47,14 @@ module katcgboost_model(vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, c
         I(inp, vss) <+ (vicm - vin_cm) / rin_cm;
         I(inn, vss) <+ (vicm - vin_cm) / rin_cm;
 
-        // CUBIC TERM, ZERO AND POLES
-        // each internal node is a unit conductance with a capacitance of tau farads
-        tau1 = 1 / (`M_TWO_PI * fp1);
-        tau2 = 1 / (`M_TWO_PI * fp2);
+        // CUBIC TERM, POLE PAIR AND ZERO
+        // pair = shaped / (1 + s tau0 / q + (s tau0)^2) and rate = s tau0 pair, so the pair may be
+        // real or complex; the output adds s tauz pair for the zero
+        tau0 = 1 / (`M_TWO_PI * f0);
         tauz = (fz == 0) ? 0 : 1 / (`M_TWO_PI * fz);
         I(shaped) <+ V(shaped) - (vid + a3 * vid * vid * vid);
-        I(pole1) <+ V(pole1) - V(shaped) + tau1 * ddt(V(pole1));
-        I(pole2) <+ V(pole2) - V(pole1) - tauz * ddt(V(pole1)) + tau2 * ddt(V(pole2));
+        I(pair) <+ V(pair) + V(rate) / q + tau0 * ddt(V(rate)) - V(shaped);
+        I(rate) <+ V(rate) - tau0 * ddt(V(pair));
 
         // OUTPUT NOISE
         I(noise_node) <+ V(noise_node);
@@ -67,7 +67,7 @@ module katcgboost_model(vdd, vss, inp, inn, outp, outn, vcm_ref, code4, code3, c
             + 2 * (1 + tanh((V(code1, vss) - supply / 2) / code_soft)) / 2
             + (1 + tanh((V(code0, vss) - supply / 2) / code_soft)) / 2;
         vocm = cm_mid + cm_step * (code - 16);
-        vod = gain * V(pole2) + V(noise_node);
+        vod = gain * (V(pair) + tauz / tau0 * V(rate)) + V(noise_node);
         I(outp, vss) <+ (V(outp, vss) - vocm - vod / 2) / rout;
         I(outn, vss) <+ (V(outn, vss) - vocm + vod / 2) / rout;
         I(vdd, vss) <+ idd;

@@ -111,6 +111,19 @@ proc modelfit::cubic {xs ys {order 5}} {
 }
 
 # DAC
+# the sweep must hold every code of the five bits, 0 to 31 in order
+proc modelfit::fullSweep {codes levels} {
+    Check $codes $levels 1 "DAC sweep"
+    if {[llength $codes] != 32} {
+        return -code error "modelfit: DAC sweep holds [llength $codes] codes, not 32"
+    }
+    foreach code $codes expected [lsearch -all [lrepeat 32 x] x] {
+        if {$code != $expected} {
+            return -code error "modelfit: DAC sweep has code $code where $expected belongs"
+        }
+    }
+}
+
 # vocm = mid + step (code - 16) + bend (code - 16)^2, and the worst residual in volts
 proc modelfit::dac {codes levels {bend 1}} {
     set xs [lmap code $codes {expr {$code - 16.0}}]
@@ -127,23 +140,40 @@ proc modelfit::dac {codes levels {bend 1}} {
 }
 
 # RESPONSE
-# H(f) = gain (1 + j f/fz) / ((1 + j f/fp1) (1 + j f/fp2)), with fz = 0 for no zero and a
-# negative fz for a right-half-plane zero
-proc modelfit::response {gain fp1 fp2 fz f} {
+# H(f) = gain (1 + j f/fz) / (1 - (f/f0)^2 + j f/(q f0)), with fz = 0 for no zero and a negative
+# fz for a right-half-plane zero. A q of 0.5 or less is a pair of real poles, above it a complex
+# pair.
+proc modelfit::response {gain f0 q fz f} {
     set zero [expr {$fz == 0 ? 0.0 : $f / $fz}]
-    set x1 [expr {$f / $fp1}]
-    set x2 [expr {$f / $fp2}]
-    set denRe [expr {1.0 - $x1 * $x2}]
-    set denIm [expr {$x1 + $x2}]
+    set x [expr {$f / $f0}]
+    set denRe [expr {1.0 - $x * $x}]
+    set denIm [expr {$x / $q}]
     set norm [expr {$denRe * $denRe + $denIm * $denIm}]
     list [expr {$gain * ($denRe + $zero * $denIm) / $norm}] \
         [expr {$gain * ($zero * $denRe - $denIm) / $norm}]
 }
 
-# Levenberg-Marquardt on gain, ln fp1, ln fp2 and 1/fz (per GHz), with every point's error
-# relative to its own magnitude. Several starts, so a pole pair that is nearly equal or a zero
-# of either sign is not missed. The lower pole comes back as fp1.
-proc modelfit::poles {freqs values} {
+# f0 and q of two real poles
+proc modelfit::pair {fp1 fp2} {
+    set f0 [expr {sqrt($fp1 * $fp2)}]
+    list $f0 [expr {$f0 / ($fp1 + $fp2)}]
+}
+
+# the two real poles of a pair, lower first; a complex pair has none
+proc modelfit::realPoles {f0 q} {
+    set discriminant [expr {1.0 - 4.0 * $q * $q}]
+    if {$discriminant < 0} {
+        return -code error "modelfit: a pair with q = $q > 0.5 is complex"
+    }
+    set root [expr {sqrt($discriminant)}]
+    list [expr {$f0 * 2.0 * $q / (1.0 + $root)}] [expr {$f0 * (1.0 + $root) / (2.0 * $q)}]
+}
+
+# Levenberg-Marquardt on gain, ln f0, ln q and 1/fz (per GHz), with every point's error relative
+# to its own magnitude. The pair is fitted through f0 and q, not through two poles, so equal poles
+# and a complex pair lie inside the search rather than on its edge. Several starts, so a zero of
+# either sign is not missed. A fit whose relative rms error exceeds limit is an error.
+proc modelfit::poles {freqs values limit} {
     Check $freqs $values 4 poles
     set data {}
     foreach f $freqs value $values {
@@ -170,11 +200,10 @@ proc modelfit::poles {freqs values} {
     }
 
     set best {}
-    foreach ratio {1.5 4 20} zeroStart {0.0 0.2 -0.2} {
-        foreach secondZero {0 1} {
-            set zeroGuess [expr {$secondZero ? -$zeroStart : $zeroStart}]
-            set start [list $gain [expr {log($corner)}] [expr {log($corner * $ratio)}] \
-                [expr {$zeroGuess * 1e9 / $corner}]]
+    foreach {ratio q} {1.0 0.7 1.6 0.45 4.0 0.2} {
+        foreach zeroStart {0.0 0.2 -0.2} {
+            set start [list $gain [expr {log($corner * $ratio)}] [expr {log($q)}] \
+                [expr {$zeroStart * 1e9 / $corner}]]
             set result [Marquardt $data $start]
             if {![llength $best] || [lindex $result 1] < [lindex $best 1]} {
                 set best $result
@@ -182,20 +211,25 @@ proc modelfit::poles {freqs values} {
         }
     }
     lassign $best parameters cost
-    lassign $parameters gain ln1 ln2 inverseZero
-    set fp1 [expr {exp(min($ln1, $ln2))}]
-    set fp2 [expr {exp(max($ln1, $ln2))}]
+    lassign $parameters gain lnF0 lnQ inverseZero
     set fz [expr {abs($inverseZero) < 1e-9 ? 0.0 : 1e9 / $inverseZero}]
-    dict create gain $gain fp1 $fp1 fp2 $fp2 fz $fz rms [expr {sqrt($cost / [llength $data])}]
+    set rms [expr {sqrt($cost / [llength $data])}]
+    if {!($rms <= $limit)} {
+        return -code error [format "modelfit: pole fit misses the response by %.4g rms, over\
+            the limit of %.4g" $rms $limit]
+    }
+    dict create gain $gain f0 [expr {exp($lnF0)}] q [expr {exp($lnQ)}] fz $fz rms $rms
 }
 
 proc modelfit::Residuals {data parameters} {
-    lassign $parameters gain ln1 ln2 inverseZero
+    lassign $parameters gain lnF0 lnQ inverseZero
     set fz [expr {$inverseZero == 0.0 ? 0.0 : 1e9 / $inverseZero}]
+    set f0 [expr {exp($lnF0)}]
+    set q [expr {exp($lnQ)}]
     set result {}
     foreach point $data {
         lassign $point f re im magnitude
-        lassign [response $gain [expr {exp($ln1)}] [expr {exp($ln2)}] $fz $f] modelRe modelIm
+        lassign [response $gain $f0 $q $fz $f] modelRe modelIm
         lappend result [expr {($modelRe - $re) / $magnitude}] [expr {($modelIm - $im) / $magnitude}]
     }
     return $result
@@ -319,6 +353,7 @@ proc modelfit::phasors {times values start window freqs} {
     foreach t $times value $values {
         if {$t >= $start - 1e-15 && $t < $start + $window - 1e-15} {
             lappend samples $value
+            set last $t
         }
         if {$t >= $start - 1e-15 && ![info exists first]} {
             set first $t
@@ -331,6 +366,10 @@ proc modelfit::phasors {times values start window freqs} {
     set spacing [expr {$window / $count}]
     if {abs($first - $start) > 0.01 * $spacing} {
         return -code error "modelfit: record does not start at $start s (first sample at $first s)"
+    }
+    if {abs($last + $spacing - $start - $window) > 0.01 * $spacing} {
+        return -code error "modelfit: $count samples up to $last s do not fill the window to\
+            [expr {$start + $window}] s evenly"
     }
     set result {}
     foreach f $freqs {

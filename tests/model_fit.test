@@ -20,19 +20,36 @@ proc within {tolerance args} {
     return ok
 }
 
-proc sweep {gain fp1 fp2 fz} {
+proc sweep {gain f0 q fz} {
     set freqs {}
     set values {}
     for {set index 0} {$index <= 40} {incr index} {
         set f [expr {3e8 * (10e9 / 3e8) ** ($index / 40.0)}]
         lappend freqs $f
-        lappend values [modelfit::response $gain $fp1 $fp2 $fz $f]
+        lappend values [modelfit::response $gain $f0 $q $fz $f]
     }
     list $freqs $values
 }
 
 proc fitted {gain fp1 fp2 fz} {
-    modelfit::poles {*}[sweep $gain $fp1 $fp2 $fz]
+    modelfit::poles {*}[sweep $gain {*}[modelfit::pair $fp1 $fp2] $fz] 1e-6
+}
+
+proc realFit {fit} {
+    modelfit::realPoles [dict get $fit f0] [dict get $fit q]
+}
+
+# worst relative error of a fit against the response it was fitted to
+proc worstError {fit freqs values} {
+    set worst 0.0
+    foreach f $freqs value $values {
+        lassign [modelfit::response [dict get $fit gain] [dict get $fit f0] [dict get $fit q] \
+            [dict get $fit fz] $f] re im
+        lassign $value expectedRe expectedIm
+        set worst [expr {max($worst, hypot($re - $expectedRe, $im - $expectedIm) \
+            / hypot($expectedRe, $expectedIm))}]
+    }
+    return $worst
 }
 
 # CUBIC TERM
@@ -66,29 +83,67 @@ test model_fit-1.3 {too few points} -body {
 # POLES AND ZERO
 test model_fit-2.1 {known poles and zero} -body {
     set fit [fitted 6.8 3.1e9 11e9 24e9]
-    within 1e-4 [dict get $fit gain] 6.8 [dict get $fit fp1] 3.1e9 [dict get $fit fp2] 11e9 \
-        [dict get $fit fz] 24e9
+    lassign [realFit $fit] fp1 fp2
+    within 1e-4 [dict get $fit gain] 6.8 $fp1 3.1e9 $fp2 11e9 [dict get $fit fz] 24e9
 } -result ok
 
 test model_fit-2.2 {lower pole first in the data} -body {
     set fit [fitted 5.0 2e9 9e9 0]
-    list [within 1e-4 [dict get $fit fp1] 2e9 [dict get $fit fp2] 9e9] \
+    lassign [realFit $fit] fp1 fp2
+    list [within 1e-4 $fp1 2e9 $fp2 9e9] \
         [expr {abs(1e9 / [dict get $fit fz]) < 1e-3 || [dict get $fit fz] == 0}]
 } -result {ok 1}
 
 test model_fit-2.3 {lower pole second in the data} -body {
-    set fit [fitted 5.0 9e9 2e9 0]
-    within 1e-4 [dict get $fit fp1] 2e9 [dict get $fit fp2] 9e9
+    lassign [realFit [fitted 5.0 9e9 2e9 0]] fp1 fp2
+    within 1e-4 $fp1 2e9 $fp2 9e9
 } -result ok
 
 test model_fit-2.4 {right-half-plane zero} -body {
     set fit [fitted 4.0 3e9 7e9 -15e9]
-    within 1e-4 [dict get $fit fp1] 3e9 [dict get $fit fp2] 7e9 [dict get $fit fz] -15e9
+    lassign [realFit $fit] fp1 fp2
+    within 1e-4 $fp1 3e9 $fp2 7e9 [dict get $fit fz] -15e9
 } -result ok
 
 test model_fit-2.5 {response of zero} -body {
-    modelfit::poles {1e9 2e9 3e9 4e9} {{1 0} {0 0} {1 0} {1 0}}
+    modelfit::poles {1e9 2e9 3e9 4e9} {{1 0} {0 0} {1 0} {1 0}} 0.03
 } -returnCodes error -result {modelfit: response of zero or at a frequency of 2e9 Hz}
+
+# Equal poles sit at q = 0.5 exactly, where a fit through two real poles has its edge.
+test model_fit-2.6 {two equal poles} -body {
+    lassign [sweep 31.8 1.3e9 0.5 20e9] freqs values
+    set fit [modelfit::poles $freqs $values 1e-6]
+    list [within 1e-5 [dict get $fit gain] 31.8 [dict get $fit f0] 1.3e9 [dict get $fit q] 0.5 \
+        [dict get $fit fz] 20e9] [expr {[worstError $fit $freqs $values] < 1e-6}]
+} -result {ok 1}
+
+test model_fit-2.7 {complex pair of q 0.7} -body {
+    lassign [sweep 31.8 1.4e9 0.7 20e9] freqs values
+    set fit [modelfit::poles $freqs $values 1e-6]
+    list [within 1e-5 [dict get $fit gain] 31.8 [dict get $fit f0] 1.4e9 [dict get $fit q] 0.7 \
+        [dict get $fit fz] 20e9] [expr {[worstError $fit $freqs $values] < 1e-6}]
+} -result {ok 1}
+
+test model_fit-2.8 {complex pair with a right-half-plane zero} -body {
+    lassign [sweep 12.0 2.2e9 0.9 -12e9] freqs values
+    set fit [modelfit::poles $freqs $values 1e-6]
+    within 1e-5 [dict get $fit f0] 2.2e9 [dict get $fit q] 0.9 [dict get $fit fz] -12e9
+} -result ok
+
+test model_fit-2.9 {a complex pair has no real poles} -body {
+    modelfit::realPoles 1.4e9 0.7
+} -returnCodes error -result {modelfit: a pair with q = 0.7 > 0.5 is complex}
+
+# A third pole at 3 GHz is beyond a pair and a zero, and the fit must say so.
+test model_fit-2.10 {fit over its limit} -body {
+    lassign [sweep 31.8 1.4e9 0.7 0] freqs values
+    set values [lmap f $freqs value $values {
+        lassign $value re im
+        set x [expr {$f / 3e9}]
+        list [expr {($re + $im * $x) / (1 + $x * $x)}] [expr {($im - $re * $x) / (1 + $x * $x)}]
+    }]
+    modelfit::poles $freqs $values 0.03
+} -returnCodes error -match glob -result {modelfit: pole fit misses the response by * rms, over the limit of 0.03}
 
 # DAC TRANSFER
 test model_fit-3.1 {mid-scale level, step and bend} -body {
@@ -179,5 +234,69 @@ test model_fit-5.4 {model run cut short or unparsed} -body {
 test model_fit-5.5 {figure run into a note on the same line} -body {
     modelfit::figure "vocm_2Note: Starting dynamic gmin stepping\n4 = 0.522351\n" vocm_24
 } -returnCodes error -result {modelfit: no number for vocm_24}
+
+# The cases are written by tests/cases/model_cases.tcl.
+test model_fit-5.6 {harmonic run that ended early} -body {
+    lassign [modelfit::vectors [file join $cases model_harmonic_short.raw] "Transient*" \
+        {time v(inp) v(inn)}] times inp inn
+    modelfit::phasors $times [lmap a $inp b $inn {expr {$a - $b}}] 200e-9 50e-9 {100e6 300e6}
+} -returnCodes error -result {modelfit: 61 samples up to 2.3e-7 s do not fill the window to 2.5e-7 s evenly}
+
+test model_fit-5.7 {harmonic file cut short} -body {
+    modelfit::vectors [file join $cases model_harmonic_cut.raw] "Transient*" {time v(inp) v(inn)}
+} -returnCodes error -match glob -result {modelfit: rawfile: *model_harmonic_cut.raw: values of plot "Transient Analysis (linearized)" are truncated at point 40 of 101}
+
+test model_fit-5.8 {DAC sweep one code short} -body {
+    lassign [modelfit::vectors [file join $cases model_dac_31.raw] "*" {codes vocm}] codes levels
+    modelfit::fullSweep $codes $levels
+} -returnCodes error -result {modelfit: DAC sweep holds 31 codes, not 32}
+
+test model_fit-5.9 {DAC sweep with a code out of order} -body {
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes [expr {$code == 20 ? 21.0 : double($code)}]
+    }
+    modelfit::fullSweep $codes [lrepeat 32 0.6]
+} -returnCodes error -result {modelfit: DAC sweep has code 21.0 where 20 belongs}
+
+test model_fit-5.10 {whole DAC sweep} -body {
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes [expr {double($code)}]
+    }
+    modelfit::fullSweep $codes [lrepeat 32 0.6]
+} -result {}
+
+# The cases are written by tests/cases/model_cases.tcl.
+test model_fit-5.6 {harmonic run that ended early} -body {
+    lassign [modelfit::vectors [file join $cases model_harmonic_short.raw] "Transient*" \
+        {time v(inp) v(inn)}] times inp inn
+    modelfit::phasors $times [lmap a $inp b $inn {expr {$a - $b}}] 200e-9 50e-9 {100e6 300e6}
+} -returnCodes error -result {modelfit: 61 samples up to 2.3e-7 s do not fill the window to 2.5e-7 s evenly}
+
+test model_fit-5.7 {harmonic file cut short} -body {
+    modelfit::vectors [file join $cases model_harmonic_cut.raw] "Transient*" {time v(inp) v(inn)}
+} -returnCodes error -match glob -result {modelfit: rawfile: *model_harmonic_cut.raw: values of plot "Transient Analysis (linearized)" are truncated at point 40 of 101}
+
+test model_fit-5.8 {DAC sweep one code short} -body {
+    lassign [modelfit::vectors [file join $cases model_dac_31.raw] "*" {codes vocm}] codes levels
+    modelfit::fullSweep $codes $levels
+} -returnCodes error -result {modelfit: DAC sweep holds 31 codes, not 32}
+
+test model_fit-5.9 {DAC sweep with a code out of order} -body {
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes [expr {$code == 20 ? 21.0 : double($code)}]
+    }
+    modelfit::fullSweep $codes [lrepeat 32 0.6]
+} -returnCodes error -result {modelfit: DAC sweep has code 21.0 where 20 belongs}
+
+test model_fit-5.10 {whole DAC sweep} -body {
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes [expr {double($code)}]
+    }
+    modelfit::fullSweep $codes [lrepeat 32 0.6]
+} -result {}
 
 cleanupTests
