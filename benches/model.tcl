@@ -49,6 +49,9 @@ set code [calibrate::code $bits]
 # in one session. The source resistors are noiseless, so .noise gives the circuit's own output noise.
 set levels [lmap bit $bits {expr {$bit ? $vdd : 0}}]
 set harmonic 100e6
+# A 12 mV tone (about 2.4 mV across the pins) keeps a3 in its cubic region. Larger drives read it
+# high, from fifth-order terms.
+set harmonicDrive 12e-3
 set settle 200e-9
 set window [expr {5 / $harmonic}]
 set deck "* model block runs\n$common"
@@ -100,7 +103,7 @@ ac lin 1 1e3 1e3
 write %s v(inp) v(inn)
 dc idif -300u 300u 10u
 write %s v(inp) v(inn) v(outp) v(outn)
-alter @vhd[sin] = [ 0 40m %s ]
+alter @vhd[sin] = [ 0 %s %s ]
 tran 50p %s %s 50p
 linearize v(inp) v(inn) v(outp) v(outn)
 write %s v(inp) v(inn) v(outp) v(outn)
@@ -129,7 +132,7 @@ write %s codes vocm
     [file join $dir op.raw] $tone $tone [file join $dir tone.raw] [file join $dir sweep.raw] \
     $harmonic [expr {3 * $harmonic}] [file join $dir harmonic_ac.raw] \
     [file join $dir noise.raw] [file join $dir common_mode.raw] [file join $dir transfer.raw] \
-    $harmonic [expr {$settle + $window}] $settle [file join $dir harmonic.raw] $vdd \
+    $harmonicDrive $harmonic [expr {$settle + $window}] $settle [file join $dir harmonic.raw] $vdd \
     [file join $dir dac.raw]]
 calibrate::writeFile [file join $dir blocks.sp] $deck
 set log [calibrate::ngspice model [file join $dir blocks.sp]]
@@ -338,6 +341,7 @@ dict for {name value} $parameters {
     puts [format "%s = %.6g" $name $value]
 }
 puts [format "fit_rms = %.4g" [dict get $poles rms]]
+puts [format "a3_drive_mv = %.2f" [expr {1e3 * hypot([lindex $vidTone 0], [lindex $vidTone 1])}]]
 puts [format "a3_dc = %.4g" [dict get $transfer a3]]
 puts [format "gain_dc = %.4g" [dict get $transfer gain]]
 puts [format "dac_residual_mv = %.3f" [expr {1e3 * [dict get $dac residual]}]]

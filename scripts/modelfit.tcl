@@ -117,10 +117,12 @@ proc modelfit::fullSweep {codes levels} {
     if {[llength $codes] != 32} {
         return -code error "modelfit: DAC sweep holds [llength $codes] codes, not 32"
     }
-    foreach code $codes expected [lsearch -all [lrepeat 32 x] x] {
+    set expected 0
+    foreach code $codes {
         if {$code != $expected} {
             return -code error "modelfit: DAC sweep has code $code where $expected belongs"
         }
+        incr expected
     }
 }
 
