@@ -267,36 +267,4 @@ test model_fit-5.10 {whole DAC sweep} -body {
     modelfit::fullSweep $codes [lrepeat 32 0.6]
 } -result {}
 
-# The cases are written by tests/cases/model_cases.tcl.
-test model_fit-5.6 {harmonic run that ended early} -body {
-    lassign [modelfit::vectors [file join $cases model_harmonic_short.raw] "Transient*" \
-        {time v(inp) v(inn)}] times inp inn
-    modelfit::phasors $times [lmap a $inp b $inn {expr {$a - $b}}] 200e-9 50e-9 {100e6 300e6}
-} -returnCodes error -result {modelfit: 61 samples up to 2.3e-7 s do not fill the window to 2.5e-7 s evenly}
-
-test model_fit-5.7 {harmonic file cut short} -body {
-    modelfit::vectors [file join $cases model_harmonic_cut.raw] "Transient*" {time v(inp) v(inn)}
-} -returnCodes error -match glob -result {modelfit: rawfile: *model_harmonic_cut.raw: values of plot "Transient Analysis (linearized)" are truncated at point 40 of 101}
-
-test model_fit-5.8 {DAC sweep one code short} -body {
-    lassign [modelfit::vectors [file join $cases model_dac_31.raw] "*" {codes vocm}] codes levels
-    modelfit::fullSweep $codes $levels
-} -returnCodes error -result {modelfit: DAC sweep holds 31 codes, not 32}
-
-test model_fit-5.9 {DAC sweep with a code out of order} -body {
-    set codes {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend codes [expr {$code == 20 ? 21.0 : double($code)}]
-    }
-    modelfit::fullSweep $codes [lrepeat 32 0.6]
-} -returnCodes error -result {modelfit: DAC sweep has code 21.0 where 20 belongs}
-
-test model_fit-5.10 {whole DAC sweep} -body {
-    set codes {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend codes [expr {double($code)}]
-    }
-    modelfit::fullSweep $codes [lrepeat 32 0.6]
-} -result {}
-
 cleanupTests
