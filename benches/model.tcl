@@ -49,6 +49,9 @@ set code [calibrate::code $bits]
 # in one session. The source resistors are noiseless, so .noise gives the circuit's own output noise.
 set levels [lmap bit $bits {expr {$bit ? $vdd : 0}}]
 set harmonic 100e6
+# A 12 mV tone (about 2.4 mV across the pins) keeps a3 in its cubic region. Larger drives read it
+# high, from fifth-order terms.
+set harmonicDrive 12e-3
 set settle 200e-9
 set window [expr {5 / $harmonic}]
 set deck "* model block runs\n$common"
@@ -100,7 +103,7 @@ ac lin 1 1e3 1e3
 write %s v(inp) v(inn)
 dc idif -300u 300u 10u
 write %s v(inp) v(inn) v(outp) v(outn)
-alter @vhd[sin] = [ 0 40m %s ]
+alter @vhd[sin] = [ 0 %s %s ]
 tran 50p %s %s 50p
 linearize v(inp) v(inn) v(outp) v(outn)
 write %s v(inp) v(inn) v(outp) v(outn)
@@ -129,7 +132,7 @@ write %s codes vocm
     [file join $dir op.raw] $tone $tone [file join $dir tone.raw] [file join $dir sweep.raw] \
     $harmonic [expr {3 * $harmonic}] [file join $dir harmonic_ac.raw] \
     [file join $dir noise.raw] [file join $dir common_mode.raw] [file join $dir transfer.raw] \
-    $harmonic [expr {$settle + $window}] $settle [file join $dir harmonic.raw] $vdd \
+    $harmonicDrive $harmonic [expr {$settle + $window}] $settle [file join $dir harmonic.raw] $vdd \
     [file join $dir dac.raw]]
 calibrate::writeFile [file join $dir blocks.sp] $deck
 set log [calibrate::ngspice model [file join $dir blocks.sp]]
@@ -167,7 +170,9 @@ foreach f $freqs vi [differential $inp $inn] vo [differential $outp $outn] {
         lappend responses [attempt {rfmeas::div $vo $vi}]
     }
 }
-set poles [attempt {modelfit::poles $band $responses}]
+# The pair and zero must follow the sweep to within 3% rms, or the model is not fit for use away
+# from the tone, whatever its gain at 2.45 GHz.
+set poles [attempt {modelfit::poles $band $responses 0.03}]
 
 lassign [attempt {modelfit::vectors [file join $dir noise.raw] "*noise*" \
     {frequency onoise_spectrum}}] noiseFreqs onoise
@@ -200,6 +205,7 @@ lassign [attempt {modelfit::phasors $times [realDifference $outp $outn] $settle 
 set a3 [attempt {modelfit::thirdHarmonic $vidTone $vidThird $vodThird $response3}]
 
 lassign [attempt {modelfit::vectors [file join $dir dac.raw] "*" {codes vocm}}] codes vocms
+attempt {modelfit::fullSweep $codes $vocms}
 # A straight line. A quadratic term lowered the worst residual from 1.1 to 0.9 mV at typical and
 # from 2.7 to 1.3 mV at slow hot, where the major carry into code 16 (6.7 mV against steps of
 # 9.1 mV) leads, so either stays under a third of a step.
@@ -246,7 +252,7 @@ if {$edge < 451e-9} {
 set parameters [list \
     gin [dict get $input gin] fin [dict get $input fin] cin [dict get $input cin] \
     vin_cm $vinCm rin_cm $rinCm \
-    gain [dict get $poles gain] fp1 [dict get $poles fp1] fp2 [dict get $poles fp2] \
+    gain [dict get $poles gain] f0 [dict get $poles f0] q [dict get $poles q] \
     fz [dict get $poles fz] a3 $a3 vn_out $vnOut \
     cm_mid [dict get $dac mid] cm_step [dict get $dac step] \
     idd $idd cmp_offset $cmpOffset]
@@ -335,6 +341,7 @@ dict for {name value} $parameters {
     puts [format "%s = %.6g" $name $value]
 }
 puts [format "fit_rms = %.4g" [dict get $poles rms]]
+puts [format "a3_drive_mv = %.2f" [expr {1e3 * hypot([lindex $vidTone 0], [lindex $vidTone 1])}]]
 puts [format "a3_dc = %.4g" [dict get $transfer a3]]
 puts [format "gain_dc = %.4g" [dict get $transfer gain]]
 puts [format "dac_residual_mv = %.3f" [expr {1e3 * [dict get $dac residual]}]]
