@@ -377,24 +377,74 @@ Model
 -----
 
 ``model/katcgboost.va`` is a behavioural view for system work and for the co-simulation of the
-calibration logic. Its gain is a DC gain with two real poles and a zero, fitted above 0.3 GHz to
-an .ac sweep of the core at the calibrated code. The input is a conductance that rolls off at a
-fitted corner, since the input is slightly inductive at the tone and a negative capacitance would
-make a transient unstable. Output noise is white, from .noise. The output common mode is a straight
-line in the code (a quadratic term lowered the worst residual only from 2.7 to 1.3 mV at slow hot
-against steps of 7.6 to 9.1 mV), and the comparator decision is a tanh of the common-mode error
-plus the fitted offset.
+calibration logic. Its gain is a DC gain with a pole pair and a zero, fitted above 0.3 GHz to an
+.ac sweep of the core at the calibrated code. The pair is fitted as its f0 and q, so it may come
+out real or complex, and a fit that misses the sweep by more than 3% rms fails the bench. The
+input is a conductance that rolls off at a fitted corner, since the input is slightly inductive
+at the tone and a negative capacitance would make a transient unstable. Output noise is white,
+from .noise. The output common mode is a straight line in the code (a quadratic term lowered the
+worst residual only from 2.7 to 1.3 mV at slow hot against steps of 7.6 to 9.1 mV), and the
+comparator decision is a tanh of the common-mode error plus the fitted offset.
 
 The cubic term does not come from a DC transfer sweep. At DC, Cc and C2 leave the M1 and M3 gates
 on their bias resistors, so the boost is absent: the DC gain is 5.4 against 31.8 in band at
-typical, and a3 from the sweep is -5.9 per V2 against -236 per V2 from the third harmonic of a
-100 MHz tone, which sits above the Cc and C2 corners and below the first pole. The bench prints
-both and uses the tone's. The IIP3 it prints is a model estimate that no transistor two-tone has
-checked yet (design review, R28).
+typical, and a3 from the sweep is -5.9 per V2 against about -210 per V2 from the third harmonic
+of a 100 MHz tone, which sits above the Cc and C2 corners and below the first pole. The bench
+prints both and uses the tone's. The tone is 12 mV at the source, 2.4 mV across the pins, where
+a3 no longer depends on the drive (within 1.5% of its value at half the drive at typical and at
+slow hot). The former 40 mV tone (8.1 mV across the pins) read a3 16% high at typical, and 21 mV
+across the pins read it twice as high.
 
-Model bench (sign-off tool's sim, extracted core, third drawing): gain error 0.013 dB at fast
--40 C and 0.001 to 0.01 dB at typical and slow hot, IIP3 -14.4 dBm at typical, -18.4 dBm at slow
-hot and -14.6 dBm at fast -40 C. On the second drawing slow -40 C gave 0.053 dB and -16.4 dBm.
+The IIP3 that the model prints is pessimistic. Transistor two-tones of the analog part at 2.45
+and 2.455 GHz, with the extracted core at the calibrated code and the model's tone power, gave
+IIP3 3.4 to 10 dB above the model's, and their IM3 fell 12.1 dB for 6 dB less drive at typical and
+slow hot, as a cubic term should. The model puts the whole cubic term ahead of the poles, while
+part of the nonlinearity sits after the first pole, where the gain at 2.45 GHz is about 13 dB
+below its 100 MHz value. The model's figure stays a conservative estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pole pair q
+     - fit_rms
+     - a3 (1/V2)
+     - Gain error (dB)
+     - IIP3, model (dBm)
+     - IIP3, transistors (dBm)
+   * - tt, 1.20 V, 25 C
+     - 0.440
+     - 0.0103
+     - -209.5
+     - 0.001
+     - -13.80
+     - -9.44
+   * - ss, 1.08 V, 125 C
+     - 0.440
+     - 0.0076
+     - -589.7
+     - 0.010
+     - -17.67
+     - -7.64
+   * - ff, 1.32 V, -40 C
+     - 0.444
+     - 0.0144
+     - -211.3
+     - 0.013
+     - -14.52
+     - -11.14
+   * - ss, 1.08 V, -40 C
+     - 0.438
+     - 0.0109
+     - -316.7
+     - 0.021
+     - -16.25
+     - -11.64
+
+The model figures are from the model bench (sign-off tool's sim, one corner a run, revision
+09c0b5a, extracted third drawing). The transistor two-tones are plain ngspice runs of each
+corner's block deck with the logic left out, 200 ns windows (reltol 1e-4 and 1e-5 gave IM3 within
+0.01 dB at typical). The fitted poles are real at every corner (q below 0.5).
 
 Crossings
 ---------

@@ -261,14 +261,24 @@ simulation, so its circuit figures are hand estimates.
        swings about 0.27 V a side, so clipping and fifth-order terms may enter a3. The IIP3 could
        be off by up to 13 dB if the nonlinearity sits at the output.
      - IIP3 estimate
-     - Open.
-     - Model bench at 10 and 20 mV (a3 within 10%), one transistor two-tone at typical
+     - Partly. The 40 mV tone put 8.1 mV across the pins, not 17 mV, and read a3 16% high at
+       typical. At 10 and 21 mV across the pins a3 read 1.27 and 2.08 times its small-signal value,
+       so those drives do not agree within 10%. The bench now drives 2.4 mV across the pins, where
+       a3 is within 1.5% of its value at half the drive. Transistor two-tones of the analog part
+       at 2.45 GHz gave IIP3 of -9.4, -7.6, -11.1 and -11.6 dBm at typical, slow hot, fast cold
+       and slow cold, against -13.8, -17.7, -14.5 and -16.3 dBm from the model, which puts the
+       whole cubic term ahead of the poles. The model's IIP3 stays a pessimistic estimate.
+     - Model bench at every corner, transistor two-tones at every corner (design notes, Model)
    * - R29
      - The pole fit returns only real poles, its residual is printed and never checked, and its
        tests cover only well-separated poles, while C4 is sized near critical damping.
      - Model agreement away from 2.45 GHz
-     - Open. The gain error at 2.45 GHz is judged by model_agreement.
-     - Fit tests with equal poles and a Q of 0.7 pair; a bound on fit_rms
+     - Fixed. The fit and the Verilog-A view use the pole pair's f0 and q, so equal poles and a
+       complex pair are reachable, and the bench fails when fit_rms exceeds 0.03. The model bench
+       gives q of 0.438 to 0.444 (real poles) and fit_rms of 0.0076 to 0.0144 at the four corners.
+       The DAC line's residual is printed and has no bound.
+     - Fit tests with two equal poles, a q 0.7 pair and a q 0.9 pair with a right-half-plane
+       zero, each recovered to 1e-5; a third pole that must fail the bound
    * - R30
      - The committed datasheet tables came from a development run before the third drawing.
      - Stale figures
@@ -299,8 +309,9 @@ simulation, so its circuit figures are hand estimates.
    * - R33
      - The model-fit tests garble only the DC transfer file, which feeds no model parameter.
      - Coverage
-     - Open.
-     - A truncated harmonic transient and a 31-code DAC vector that must fail
+     - Fixed. A harmonic record that stopped inside its window used to give wrong phasors with no
+       error, and now fails, as does a DAC sweep without codes 0 to 31 in order.
+     - Tests of a run that ended early, a file cut short, a 31-code sweep and a code out of order
    * - R34
      - The stimulus comment and the design notes described the zero-width pulse differently.
      - Documentation
