@@ -206,9 +206,8 @@ set a3 [attempt {modelfit::thirdHarmonic $vidTone $vidThird $vodThird $response3
 
 lassign [attempt {modelfit::vectors [file join $dir dac.raw] "*" {codes vocm}}] codes vocms
 attempt {modelfit::fullSweep $codes $vocms}
-# A straight line. A quadratic term lowered the worst residual from 1.1 to 0.9 mV at typical and
-# from 2.7 to 1.3 mV at slow hot, where the major carry into code 16 (6.7 mV against steps of
-# 9.1 mV) leads, so either stays under a third of a step.
+# A straight line. The major carry into code 16 leads the residual, and it stays under a third of
+# a step with or without a quadratic term.
 set dac [attempt {modelfit::dac $codes $vocms 0}]
 
 # COMPARATOR OFFSET

@@ -321,5 +321,5 @@ simulation, so its circuit figures are hand estimates.
      - A file-summary header in the flow's corner script, figure-laden comments in the model
        bench, and cmp_clk's untimed path not stated in the constraints.
      - Style
-     - The header and the constraint comment are fixed. The model bench's comments are not.
+     - Fixed. The model bench's figures moved to the design notes.
      - None needed
