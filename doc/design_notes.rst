@@ -500,9 +500,10 @@ Design failures and fixes
 - The generator's via1 on every gate pad left small metal2 islands (M2.d). A metal2 bar joins them.
 - The calibration transient on the extracted core stopped at both cold corners with a 10 ns step
   limit. The core and rf benches use 2 ns.
-- The top deck still stops during the supply ramp in one sample at ss, 1.20 V, -40 C (seed 2,
-  0.44 us, sign-off tool's sim with ``--at vdd=1.2``), a case outside the sign-off corners, with
-  the step guards in place. Its cause is not found yet (design review, R24).
+- The top deck stopped during the supply ramp in one sample at ss, 1.20 V, -40 C (seed 2,
+  0.44 us, sign-off tool's sim with ``--at vdd=1.2``), a case outside the sign-off corners. The
+  ramp guard had never made its breakpoints. With that fixed, the nominal run and three samples
+  each of seeds 1 and 2 there ran to the end on the third drawing (design review, R24).
 
 - Tail in triode from the replica. The first VG1 replica stacked M1's replica on a tail replica
   fed 10% below its saturated current, meant to sit at the edge of saturation. The soft triode

@@ -218,7 +218,9 @@ single-device tails), worked the cases below by hand and with small ngspice deck
      - Coverage
      - Partly. The ramp guard in the bench's stimulus had never made its breakpoints (zero pulse
        width). Fixed, the three slow -40 C samples that stopped at 0.455 to 0.538 us with the
-       extracted core ran to the end. The 1.20 V seed was not rerun.
+       extracted core ran to the end. At ss, 1.20 V, -40 C the nominal run and six samples
+       (sign-off tool's sim with seeds 1 and 2, three samples each, on the extracted third
+       drawing) all ran to the end, with cm_error of 0.6 to 3.2 mV.
      - Every top-deck run of the sign-off finishing
    * - R25
      - The top deck takes 143 to 182 s a run on a loaded machine, against its 3-minute budget.
