@@ -216,7 +216,7 @@ single-device tails), worked the cases below by hand and with small ngspice deck
    * - R24
      - The top deck stopped during the supply ramp at ss, 1.20 V, -40 C in one seed.
      - Coverage
-     - Partly. The ramp guard in the bench's stimulus had never made its breakpoints (zero pulse
+     - Fixed. The ramp guard in the bench's stimulus had never made its breakpoints (zero pulse
        width). Fixed, the three slow -40 C samples that stopped at 0.455 to 0.538 us with the
        extracted core ran to the end. At ss, 1.20 V, -40 C the nominal run and six samples
        (sign-off tool's sim with seeds 1 and 2, three samples each, on the extracted third
