@@ -158,6 +158,9 @@ foreach {device generator} $transistors {
     generate ${device}dummy $generator [list w $finger l [size $device l] nf 1 \
         guard 0 botc 0 topc 1 viasrc 0 viadrn 0 viagate 0 diffcov [size $device cover] full_metal 0]
 }
+# Magic extracts the body of every strip, dummies included, as a node of its own that holds the
+# body's capacitance and joins no device. Each strip therefore leaves one floating net in the
+# extracted core, whatever the heads or the generator's options.
 foreach device {r3 rv rd rd4 rl r1 rcm rg1 rg3 rs} {
     set length [expr {[size $device l] / [size $device segments]}]
     generate $device rppd [list w [size $device w] l $length bar 0 guard 0]
