@@ -2,9 +2,9 @@ katcgboost replica loop: loop gain of the vbp amplifier around the half-core rep
 
 .include spice/katcgboost.sp
 
-* The extracted core leaves small floating poly pieces at the resistor heads, which sign-off ties
-* down with 1e15 ohm. With two analog parts in one deck the operating point then failed at slow
-* -40 C. A 1e12 ohm shunt on every node (1 pA a volt) lets it converge.
+* With two analog parts in one deck the operating point failed at slow -40 C on the extracted core,
+* in the gate-bias chains of M1 and M3, whose far ends see only a gate and a MIM plate. A 1e12 ohm
+* shunt on every node (1 pA a volt) lets it converge.
 .option rshunt=1e12
 
 * SUPPLY AND REFERENCES

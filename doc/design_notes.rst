@@ -359,10 +359,17 @@ The spread between slow hot and fast cold is 3.33 dB, against the 3 dB goal (3.4
 drawing). It follows temperature more than process: slow -40 C gives 16.07 dB and slow 125 C
 18.59 dB.
 
-The extraction leaves 50 small floating poly pieces at the resistor heads, which sign-off ties
-down with 1e15 ohm. With two analog parts in one deck (the replica loop bench) the operating point
-failed at slow -40 C, and a 1e12 ohm node shunt in that bench lets it converge (73.9 degrees of
-phase margin there). The pieces themselves are not yet removed from the drawing.
+Magic extracts the body of every rppd strip as a node of its own, which holds the body's
+capacitance and belongs to no device, so the extracted core has one floating net a strip (50 with
+the dummies), which sign-off ties down with 1e15 ohm. No drawing choice removes them. With two
+analog parts in one deck (the replica loop bench) the operating point failed at slow -40 C. Tying
+those nets with 1e9 ohm did not help. The failure lies in the gate-bias chains vbias to rg3 to the
+M3 gates and vg1 to rg1 to the M1 gates, whose far ends see only a gate and a MIM plate, and the
+midpoints of the two-strip resistors make it worse (plain ngspice operating points on copies of
+the sign-off's deck: a 1e12 ohm path on the M1 and M3 gates alone converges, as does the schematic
+core). Drawing rg1 and rg3 as single 40 um strips converged without help (73.9 degrees of phase
+margin) but cost about 0.4 dB of core gain, 14.84 dB at fast cold against 15 dB, and 12% more
+area, so the drawing stays and the bench keeps a 1e12 ohm node shunt.
 
 We extract capacitance only. One run with the sign-off tool's resistance extraction as well
 (``parasitics = "rc"`` on the core, rf bench at typical) gave 14.68 dB of gain, 6.65 dB NF,
@@ -471,8 +478,9 @@ Design failures and fixes
   the flow sets a 60 x 60 um core for about 660 um2 of cells.
 - ``pre_osdi`` inside ``.control`` did not load the model under ``ngspice -b``. The co-simulation
   writes a ``.spiceinit`` in its run folder.
-- The replica loop bench's operating point failed at slow -40 C on the extracted core (see Layout
-  of the core). A 1e12 ohm node shunt in that bench fixed it.
+- The replica loop bench's operating point failed at slow -40 C on the extracted core, in the
+  gate-bias chains of M1 and M3 (see Layout of the core). A 1e12 ohm node shunt in that bench
+  fixed it.
 - A planted fault went uncaught. With the vbp amplifier's inputs swapped, the whole circuit still
   gave 15.64 dB at typical and met function_typical, while its common mode sat 220 mV off (CI run
   of 2309ea3). The replica loop bench stopped on a loop positive at DC, which counts as a crash,
