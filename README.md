@@ -27,10 +27,10 @@ transistor level with the analog blocks.
 ## Results
 
 The CGAB core is drawn and every row below is judged on the extracted core, with the other blocks
-on transistors. The figures are from the sign-off run of CI on a clean clone of revision 2309ea3
-(`signoff run signoff/katcgboost.toml`, whose last line was SIGNOFF FAIL only because one planted
-fault was no longer caught, see below); `signoff run signoff/cgab_core.toml` ended SIGNOFF PASS in
-the same run. Rows not met stand in `signoff/pending`.
+on transistors. The figures are from the sign-off run of CI on a clean clone of revision 0942bb4
+(`signoff run signoff/katcgboost.toml`, whose last line was SIGNOFF OPEN, with only the rows on
+the pending list failing); `signoff run signoff/cgab_core.toml` ended SIGNOFF PASS in the same run.
+Rows not met stand in `signoff/pending`.
 
 | Row | Limit | Typical | Worst corner | Run |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ the same run. Rows not met stand in `signoff/pending`.
 | Start-up of the bias | at most 5 us | 0.40 us | 1.28 us, slow -40 C | top deck |
 | Gain spread over the corners (goal) | at most 3 dB | | 3.33 dB | rf bench (not met) |
 | Model against transistors at 2.45 GHz | at most 1 dB | 0.001 dB | 0.021 dB, slow -40 C | model bench |
-| IIP3, model estimate | (printed) | -14.4 dBm | -18.4 dBm, slow 125 C | model bench |
+| IIP3, model estimate (pessimistic, see the design notes) | (printed) | -13.8 dBm | -17.7 dBm, slow 125 C | model bench |
 | Common-mode loop gain through Cc | at most 0.5 | 0.33 | 0.36, slow -40 C | loop-gain bench |
 | Replica loop phase margin | at least 45 deg | 70.8 deg | 60.6 deg, fast -40 C | replica loop bench |
 | Reset test, co-simulation, routing violations | 0 each | 0, 0, 0 | | reset, cosim, flow |
