@@ -12,6 +12,9 @@ the output common mode sits on the 0.6 V target.
 
 Every figure below names the run that made it. "Schematic" means the hand-written netlists with
 estimated wire loads, "extracted" the drawn core from Magic with the other blocks as schematic.
+Since the core was drawn, the sign-off tool's sim with ``--schematic`` takes the core from the
+copy that LVS compares, without its wire loads and MIM bottom plates, and such runs are called
+"schematic, unloaded".
 
 Second circuit
 --------------
@@ -379,6 +382,65 @@ operating point moving, since the replica in the tail mirror stays schematic. In
 every device terminal sits 55 to 95 ohm from its net's port, mostly in contacts and vias (the
 kit's Magic rules give 17 ohm a diffusion contact and 9 ohm a via1). Whether Magic applies those
 figures per cut, and how much of it is real, is not settled (design review, R31).
+
+Gain spread
+-----------
+
+The gain spread follows the PTAT tail. M1's current grows 2.2 times from fast -40 C (208 uA) to
+slow 125 C (463 uA), against 1.71 times for the whole tail, because M3 loses its share at hot
+through DIBL as its drain falls from 1.03 to 0.62 V. A 5% change of iref moves the gain by 0.37 dB
+at slow hot and 0.49 dB at fast cold. We tried three changes, each through the rf bench at slow
+hot, fast cold and typical (sign-off tool's sim, revision e7ee73d plus the change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gain slow hot / fast cold / typical (dB)
+     - Spread (dB)
+     - NF typical / slow hot (dB)
+     - Worst S11 (dB) / least k
+   * - None (schematic, unloaded)
+     - 21.27 / 18.12 / 20.01
+     - 3.14
+     - 5.20 / 5.86
+     - -11.6 / 3.23
+   * - C4 at 3 fF (schematic, unloaded)
+     - 21.15 / 18.13 / 19.96
+     - 3.02
+     - 5.19 / 5.85
+     - -11.9 / 3.11
+   * - rv at 1.2 kohm, each M4 gate on its own R3 node (schematic, unloaded)
+     - 21.40 / 18.55 / 20.32
+     - 2.85
+     - 5.16 / 5.88
+     - -11.5 / 3.19
+   * - 650 kohm rppd from vdd into the reference diode, diode 2.18 um wide (schematic, unloaded)
+     - 21.02 / 19.07 / 20.19
+     - 1.95
+     - 5.18 / 5.90
+     - -12.0 / 3.30
+   * - None (extracted)
+     - 18.59 / 15.26 / 17.21
+     - 3.33
+     - 5.75 / 6.36
+     - -14.0 / 3.29
+   * - The same reference share (extracted)
+     - 18.30 / 16.30 / 17.41
+     - 2.24 over the four corners (slow -40 C 16.06)
+     - 5.72 / 6.42
+     - -14.5 or better / above 3.29
+
+C4 works as positive feedback from the output to the boost node, and rv with M4 sets the boost
+gain, so both act on the boost node alone and leave the spread near 3 dB. The reference share adds
+(VDD - VGS)/R to the PTAT current, so the tails carry about 12% more at fast cold and 5% less at
+slow hot, with the same calibrated code at every corner and 1.94 mW at typical (op_table,
+schematic, code 16). A milder share (780 kohm, diode 2.15 um) gave 2.28 dB over the corners and
+6.41 dB NF at slow hot, extracted. The share is not taken yet. It raises the NF at slow hot, which
+is already above its limit, it makes the tail current depend on the supply by about 14% a volt,
+it needs 0.5 x 1250 um of rppd, and it turns the tail mirror from one fed by iref alone into one
+fed also from the supply. The top deck, the replica and common-mode loops and the DAC transfer
+have not been run with it. The goal stays on the pending list.
 
 Model
 -----
