@@ -90,16 +90,13 @@ let loop_deg = 180/pi*cph(loop)
 let loop_real = real(loop)
 meas ac replica_dc_gain_db find loop_db at=10
 meas ac replica_dc_real find loop_real at=10
-meas ac dc_deg find loop_deg at=10
 
 * PHASE MARGIN
 * A loop of negative feedback starts at 0 degrees, and its margin is 180 degrees plus its phase
 * where its gain falls through one. A loop that is positive at DC (real part below zero at 10 Hz)
-* starts at 180 degrees, ahead or behind as the phase unwraps: its phase is taken from there, and
-* its margin is what is left after those 180 degrees, zero or less. Such a loop has latched at the
-* operating point; if its gain there never reaches one, it has no crossing and its margin is
-* printed as 0, for it has none.
+* latches instead of settling, so its margin is printed as 0.
 echo "replica_dc_gain_db = $&replica_dc_gain_db"
+let replica_pm_deg = 0
 if replica_dc_real gt 0
   meas ac replica_ugf_hz when loop_db=0 fall=1
   meas ac ugf_deg find loop_deg at=replica_ugf_hz
@@ -107,17 +104,6 @@ if replica_dc_real gt 0
   echo "replica_ugf_hz = $&replica_ugf_hz"
 else
   echo "note: the replica loop is positive at DC"
-  let replica_pm_deg = 0
-  if replica_dc_gain_db gt 0
-    meas ac replica_ugf_hz when loop_db=0 fall=1
-    meas ac ugf_deg find loop_deg at=replica_ugf_hz
-    let ref_deg = -180
-    if dc_deg ge 0
-      let ref_deg = 180
-    end
-    let replica_pm_deg = ugf_deg - ref_deg
-    echo "replica_ugf_hz = $&replica_ugf_hz"
-  end
 end
 echo "replica_pm_deg = $&replica_pm_deg"
 

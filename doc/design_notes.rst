@@ -375,7 +375,8 @@ margin) but cost about 0.4 dB of core gain, 14.84 dB at fast cold against 15 dB,
 area, so the drawing stays and the bench keeps a 1e12 ohm node shunt.
 
 We extract capacitance only. One run with the sign-off tool's resistance extraction as well
-(``parasitics = "rc"`` on the core, rf bench at typical) gave 14.68 dB of gain, 6.65 dB NF,
+(``parasitics = "rc"`` on the core, rf bench at typical, sign-off tool's sim on revision e592ae5
+with the rf bench's net matching of 9b9a191) gave 14.68 dB of gain, 6.65 dB NF,
 -25.5 dB S11 and k of 5.31, with the needed code at 0. A transient at mid-scale put the output
 common mode at 0.44 V against 0.59 V with capacitance only, so most of the gain lost is the
 operating point moving, since the replica in the tail mirror stays schematic. In that netlist
@@ -543,6 +544,11 @@ Design failures and fixes
 - The replica loop bench's operating point failed at slow -40 C on the extracted core, in the
   gate-bias chains of M1 and M3 (see Layout of the core). A 1e12 ohm node shunt in that bench
   fixed it.
+- The rf bench found no C4 with resistance extracted, since a net's pieces are then named
+  NET__*. C4 and Cc are now matched by the net name before the double underscore, in the rf and
+  loop-gain benches alike.
+- The replica loop bench divided by a zero step when the loop latched, and the run was void. It
+  computes the overshoot only for a step that the loop follows.
 - A planted fault went uncaught. With the vbp amplifier's inputs swapped, the whole circuit still
   gave 15.64 dB at typical and met function_typical, while its common mode sat 220 mV off (CI run
   of 2309ea3). The replica loop bench stopped on a loop positive at DC, which counts as a crash,

@@ -60,9 +60,9 @@ while "schematic" means the hand-written netlists alone. The rf bench calibrates
 then runs `.ac` and `.noise` with the code held. The top deck is the whole circuit in transient,
 with the logic acting, and its mismatch samples use fixed seeds. The DAC step comes from the
 dac_transfer deck, which sweeps the code at DC, and the IIP3 is an estimate from the Verilog-A
-model. That estimate is pessimistic: transistor two-tones of the analog part gave -9.4 dBm at
-typical and -7.6 dBm at slow 125 C, 3.4 to 10 dB above the model at the four corners (design
-notes, Model). A figure that the run does not hold is written as "not run" or "no value", never as a
+model. That estimate is pessimistic. Transistor two-tones of the analog part (plain ngspice runs
+of the model bench's block decks at revision 09c0b5a, extracted core) gave -9.4 dBm at typical and
+-7.6 dBm at slow 125 C, 3.4 to 10 dB above the model at the four corners (design notes, Model). A figure that the run does not hold is written as "not run" or "no value", never as a
 number.
 
 The common mode before calibration is that of the top deck with the code at mid-scale, just
