@@ -8,7 +8,7 @@ from pathlib import Path
 
 from matplotlib.figure import Figure
 
-from datasheet import DatasheetError, describe_cells, recorded_revision
+from datasheet import DatasheetError, describe_cells, project_name, recorded_revision
 
 CORNERS = {
     "typ_1p20V_25C": ("typical, 1.20 V, 25 C", "tab:blue"),
@@ -191,10 +191,10 @@ def main():
                 else:
                     all_codes[corner] = values
 
-        curve_words = f"the rf bench's curves.csv in {run}"
+        curve_words = f"the rf bench's curves.csv in {project_name(run)}"
         if all_curves:
             curve_words += " (" + netlists({corner: run / "spec" / "rf" / corner for corner in all_curves}) + ")"
-        code_words = f"the dac_transfer run in {dac}"
+        code_words = f"the dac_transfer run in {project_name(dac)}"
         if all_codes:
             code_words += " (" + netlists({corner: dac / "spec" / "dac_transfer" / corner for corner in all_codes}) + ")"
     except (PlotError, DatasheetError, OSError) as error:
