@@ -6,6 +6,13 @@ katcgboost core: small-signal gain, input impedance and boost path at code 16
 
 xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk above katcgboost_analog
 
+* NODE PROBES
+* differential test currents, off but for the node capacitance runs
+iprobeop 0 outp dc 0 ac 0
+iprobeon outn 0 dc 0 ac 0
+iprobe3p 0 xdut.xcore.v3p dc 0 ac 0
+iprobe3n xdut.xcore.v3n 0 dc 0 ac 0
+
 .control
 save v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) i(vrf)
 + v(xdut.xcore.v3p) v(xdut.xcore.v3n) v(xdut.xcore.g1p) v(xdut.xcore.g1n)
@@ -24,6 +31,18 @@ echo "gain_peak_db = $&gain_peak_db"
 echo "boost_peak_db = $&boost_peak_db"
 meas ac f_gain_3db_hz when gain=gain_3db fall=last
 meas ac f_boost_3db_hz when boost=boost_3db fall=last
+meas ac gain_0g1 find gain at=0.1g
+meas ac gain_0g8 find gain at=0.8g
+meas ac gain_5g find gain at=5g
+meas ac boost_gain_0g1 find boost at=0.1g
+meas ac boost_gain_0g8 find boost at=0.8g
+meas ac boost_gain_5g find boost at=5g
+let gain_db_0g1 = db(gain_0g1)
+let gain_db_0g8 = db(gain_0g8)
+let gain_db_5g = db(gain_5g)
+echo "gain_db_0g1 = $&gain_db_0g1"
+echo "gain_db_0g8 = $&gain_db_0g8"
+echo "gain_db_5g = $&gain_db_5g"
 
 * AT THE TONE
 ac lin 1 2.45g 2.45g
@@ -45,6 +64,32 @@ echo "boost_gain = $&boost_gain"
 echo "boost_gain_db = $&boost_gain_db"
 echo "cc_gain = $&cc_gain"
 echo "cc_gain_phase_deg = $&cc_gain_phase_deg"
+
+* NODE CAPACITANCE
+* Im Y/omega of one side under a differential test current, with the source quiet but in place.
+* It holds every Miller term of the live circuit, C4 and Cc included.
+alter vrf acmag = 0
+alter iprobeop acmag = 1
+alter iprobeon acmag = 1
+ac lin 1 2.45g 2.45g
+let y_out = 2/(v(outp) - v(outn))
+let c_out_ff = 1e15*imag(y_out)/(2*pi*2.45e9)
+let g_out_us = 1e6*real(y_out)
+echo "c_out_ff = $&c_out_ff"
+echo "g_out_us = $&g_out_us"
+alter iprobeop acmag = 0
+alter iprobeon acmag = 0
+alter iprobe3p acmag = 1
+alter iprobe3n acmag = 1
+ac lin 1 2.45g 2.45g
+let y_boost = 2/(v(xdut.xcore.v3p) - v(xdut.xcore.v3n))
+let c_boost_ff = 1e15*imag(y_boost)/(2*pi*2.45e9)
+let g_boost_us = 1e6*real(y_boost)
+echo "c_boost_ff = $&c_boost_ff"
+echo "g_boost_us = $&g_boost_us"
+alter iprobe3p acmag = 0
+alter iprobe3n acmag = 0
+alter vrf acmag = 1
 
 * OUTPUT LOAD
 foreach load 25 50 75
