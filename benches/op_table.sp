@@ -6,13 +6,17 @@ katcgboost operating point: devices of the core and the tail mirror at code 16, 
 
 xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk above katcgboost_analog
 
+* CORNER
+* the run's temperature as a voltage, which picks the slow hot floor of M2
+btemp celsius 0 v=temper
+
 * Device parameters are read by instance name, so under the sign-off tool this bench needs
 * --schematic, because extracted netlists renumber the devices.
 .control
 save v(vdd) v(inp) v(inn) v(outp) v(outn) v(iref) i(vsup) v(xdut.xcore.v3p) v(xdut.xcore.v3n)
 + v(xdut.xcore.s2p) v(xdut.xcore.s2n) v(xdut.xcore.vg4) v(xdut.vg1) v(xdut.vbias) v(xdut.vbp)
 + v(xdut.vb) v(xdut.xtail.vmid) v(xdut.outr) v(xdut.xtail.nr) v(xdut.xtail.v3r)
-+ v(xdut.idac) v(xdut.sense)
++ v(xdut.idac) v(xdut.sense) v(celsius)
 op
 
 * DEVICES
@@ -44,7 +48,7 @@ end
 
 * MARGINS
 * Each reads in millivolts above its floor, so a negative value is a miss: the tails 50 mV above
-* vdss, M1, M3 and M2 100 mV, the vg1 feed saturated with vg1 at least 150 mV below vdd, the boost
+* vdss, M1 and M3 100 mV, M2 100 mV (50 mV at slow hot), the vg1 feed saturated with vg1 at least 150 mV below vdd, the boost
 * nodes above 0.5 V and every replica and amplifier device saturated.
 let tail_margin = 10
 foreach name xmtbp xmtbn
@@ -61,9 +65,11 @@ foreach name xm3p xm3n
   let margin = @n.xdut.xcore.{$name}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$name}.nsg13_lv_nmos[vdss] - 0.1
   let m3_margin = m3_margin + (margin - m3_margin)*(margin lt m3_margin)
 end
+* M2 takes the slow hot relief as overdrive, so its floor is 50 mV at 1.08 V and 125 C
+let m2_floor = 0.1 - 0.05*(v(vdd) lt 1.1)*(v(celsius) gt 100)
 let m2_margin = 10
 foreach name xm2p xm2n
-  let margin = @n.xdut.xcore.{$name}.nsg13_lv_pmos[vds] - @n.xdut.xcore.{$name}.nsg13_lv_pmos[vdss] - 0.1
+  let margin = @n.xdut.xcore.{$name}.nsg13_lv_pmos[vds] - @n.xdut.xcore.{$name}.nsg13_lv_pmos[vdss] - m2_floor
   let m2_margin = m2_margin + (margin - m2_margin)*(margin lt m2_margin)
 end
 let m4_margin = 10
@@ -112,6 +118,42 @@ echo "feed_margin_mv = $&feed_margin_mv"
 echo "vg1_margin_mv = $&vg1_margin_mv"
 echo "boost_margin_mv = $&boost_margin_mv"
 echo "margin_min_mv = $&margin_min_mv"
+
+* HEADROOM CHAIN
+* vdd = (vdd - vg1) + VGS1 + input node, and the input node is the tail's drain. The slack is what
+* is left once the feed and the tail each have their vdss and the tail its 50 mV.
+let chain_vdd_mv = 1000*v(vdd)
+let chain_feed_vsd_mv = 1000*(v(vdd) - v(xdut.vg1))
+let chain_feed_vdsat_mv = 1000*@n.xdut.xtail.xmgd.nsg13_lv_pmos[vdss]
+let chain_vgs1_mv = 1000*(v(xdut.vg1) - v(inp))
+let chain_input_mv = 1000*v(inp)
+let chain_tail_vdsat_mv = 1000*@n.xdut.xtail.xmtbp.nsg13_lv_nmos[vdss]
+let chain_slack_mv = chain_vdd_mv - chain_feed_vdsat_mv - chain_vgs1_mv - chain_tail_vdsat_mv - 50
+foreach name chain_vdd_mv chain_feed_vsd_mv chain_feed_vdsat_mv chain_vgs1_mv chain_input_mv chain_tail_vdsat_mv chain_slack_mv
+  let value = {$name}
+  echo "{$name} = $&value"
+end
+
+* M2 CURRENT
+let m2_ids_ua = 1e6*@n.xdut.xcore.xm2p.nsg13_lv_pmos[ids]
+let m2_vdsat_top_mv = 1000*(@n.xdut.xcore.xm2p.nsg13_lv_pmos[vds] - @n.xdut.xcore.xm2p.nsg13_lv_pmos[vdss])
+echo "m2_ids_ua = $&m2_ids_ua"
+echo "m2_headroom_mv = $&m2_vdsat_top_mv"
+
+* NODE CAPACITANCE BY DEVICE
+* overlap and junction on each drain, and the whole M1 gate, in fF; Miller terms are not included
+foreach name xm1p xm3p
+  let drain_ff = 1e15*(@n.xdut.xcore.{$name}.nsg13_lv_nmos[cgdol] + @n.xdut.xcore.{$name}.nsg13_lv_nmos[cjd])
+  echo "{$name}_drain_ff = $&drain_ff"
+end
+foreach name xm2p xm4p
+  let drain_ff = 1e15*(@n.xdut.xcore.{$name}.nsg13_lv_pmos[cgdol] + @n.xdut.xcore.{$name}.nsg13_lv_pmos[cjd])
+  echo "{$name}_drain_ff = $&drain_ff"
+end
+let m1_gate_ff = 1e15*(@n.xdut.xcore.xm1p.nsg13_lv_nmos[cgg] + @n.xdut.xcore.xm1p.nsg13_lv_nmos[cgsol] + @n.xdut.xcore.xm1p.nsg13_lv_nmos[cgdol])
+let m1_gate_drain_ff = 1e15*@n.xdut.xcore.xm1p.nsg13_lv_nmos[cgdol]
+echo "xm1p_gate_ff = $&m1_gate_ff"
+echo "xm1p_gate_drain_ff = $&m1_gate_drain_ff"
 
 * SUPPLY
 * comparator clock held low, so this is the analog part at code 16

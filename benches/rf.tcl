@@ -110,9 +110,15 @@ write %s v(inp) v(inn) v(outp) v(outn) i(vrf)
 noise v(outp,outn) vrf dec 20 1e9 5e9 1
 setplot noise3
 write %s inoise_spectrum onoise_spectrum
+noise v(outp,outn) vrf lin 3 0.75e9 0.85e9 1
+setplot noise5
+write %s inoise_spectrum onoise_spectrum
+setplot noise6
+print all > %s
 } $root $ties $temp $source_dtemp $source_dtemp \
     [file join $dir band.raw] [file join $dir noise.raw] [file join $dir noise_table.txt] \
-    [file join $dir wide.raw] [file join $dir noise_wide.raw]]
+    [file join $dir wide.raw] [file join $dir noise_wide.raw] [file join $dir noise_0g8.raw] \
+    [file join $dir noise_table_0g8.txt]]
 set index 0
 foreach scale $c4Scales {
     foreach name $c4Names {
@@ -134,6 +140,39 @@ write %s v(inp) v(inn) v(outp) v(outn) i(vrf) i(vp2)
 append small ".endc\n.end\n"
 calibrate::writeFile [file join $dir small.sp] $small
 calibrate::ngspice rf [file join $dir small.sp]
+
+# MID-SCALE CODE
+# gain and noise figure with code 16 held, as before calibration
+set midTies [calibrate::ties {1 0 0 0 0}]
+set mid "* rf at mid-scale code\n$common"
+append mid [format {.include "%s/spice/katcgboost.sp"
+%s
+vsup vdd 0 {vdd}
+iref vdd iref {10u*(%s+273.15)/298.15}
+vvcm vcm_ref 0 0.6
+vrf sp sn dc 0 ac 1
+rsp sp ap 50 dtemp=%s
+rsn sn an 50 dtemp=%s
+rfp sp 0 1g noisy=0
+rfn sn 0 1g noisy=0
+ccp ap inp 10p
+ccn an inn 10p
+clp outp 0 50f
+cln outn 0 50f
+xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk above katcgboost_analog
+.control
+op
+ac lin 11 2.40e9 2.50e9
+write %s v(inp) v(inn) v(outp) v(outn)
+noise v(outp,outn) vrf lin 3 2.40e9 2.50e9 1
+setplot noise1
+write %s inoise_spectrum onoise_spectrum
+.endc
+.end
+} $root $midTies $temp $source_dtemp $source_dtemp [file join $dir mid_band.raw] \
+    [file join $dir mid_noise.raw]]
+calibrate::writeFile [file join $dir mid.sp] $mid
+calibrate::ngspice rf [file join $dir mid.sp]
 
 # GAIN AND S11
 proc difference {plot plus minus} {
@@ -166,12 +205,25 @@ foreach v1 $vin v2 $vout {
     lappend gains [rfmeas::db20 [rfmeas::div $v2 $v1]]
 }
 set gain [rfmeas::at_frequency $freqs $gains 2.45e9]
+
+set midBand [rawfile::plot [rawfile::read [file join $dir mid_band.raw]] "AC*"]
+set midGains {}
+foreach v1 [difference $midBand v(inp) v(inn)] v2 [difference $midBand v(outp) v(outn)] {
+    lappend midGains [rfmeas::db20 [rfmeas::div $v2 $v1]]
+}
+set gainMid [rfmeas::at_frequency [frequencies $midBand] $midGains 2.45e9]
+set midNoise [rawfile::plot [rawfile::read [file join $dir mid_noise.raw]] "*noise*"]
+set inoiseMid [rfmeas::at_frequency [frequencies $midNoise] [rawfile::vector $midNoise inoise_spectrum] 2.45e9]
+set nfMid [rfmeas::nf_db [expr {[lindex $inoiseMid 0] ** 2}] 100.0 290.0]
 set s11Worst [rfmeas::worst $s11 max]
 
 # NOISE FIGURE
 set noise [rawfile::plot [rawfile::read [file join $dir noise.raw]] "*noise*"]
 set inoise [rfmeas::at_frequency [frequencies $noise] [rawfile::vector $noise inoise_spectrum] 2.45e9]
 set nf [rfmeas::nf_db [expr {[lindex $inoise 0] ** 2}] 100.0 290.0]
+set noiseLow [rawfile::plot [rawfile::read [file join $dir noise_0g8.raw]] "*noise*"]
+set inoiseLow [rfmeas::at_frequency [frequencies $noiseLow] [rawfile::vector $noiseLow inoise_spectrum] 0.8e9]
+set nfLow [rfmeas::nf_db [expr {[lindex $inoiseLow 0] ** 2}] 100.0 290.0]
 
 # ROLLETT K
 set kValues {}
@@ -217,3 +269,6 @@ puts [format "gain_db = %.3f" $gain]
 puts [format "nf_db = %.3f" $nf]
 puts [format "s11_db = %.3f" $s11Worst]
 puts [format "k_min = %.4f" [rfmeas::worst $kValues min]]
+puts [format "nf_db_0g8 = %.3f" $nfLow]
+puts [format "gain_db_mid = %.3f" $gainMid]
+puts [format "nf_db_mid = %.3f" $nfMid]

@@ -176,13 +176,79 @@ proc group_labels {names} {
     return $result
 }
 
+# EXTRACTED DEVICES
+# An extracted cell numbers its devices one finger or strip at a time. With --netlist, such a
+# device is named by its model and nets instead, with the side letter dropped, so the fingers of
+# a pair share a row. Nets that the extraction made up (net_*) are left out of the name.
+proc extracted_roles {path cell} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set roles [dict create]
+    set inside 0
+    foreach line $lines {
+        set fields [string tolower [string trim $line]]
+        if {[string match ".subckt $cell *" $fields]} {
+            set inside 1
+        } elseif {[string match ".ends*" $fields]} {
+            set inside 0
+        } elseif {$inside && [regexp {^x(\d+)\s} $fields -> number]} {
+            set words [regexp -inline -all {\S+} $fields]
+            set model ""
+            set nets {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend nets $word
+            }
+            set model [lindex $nets end]
+            set nets [lrange $nets 0 end-1]
+            if {[string match sg13_lv_* $model]} {
+                lassign $nets drain gate source
+                set nets [list {*}[lsort [list $drain $source]] $gate]
+            } else {
+                set nets [lrange $nets 0 1]
+            }
+            set named {}
+            foreach net $nets {
+                regsub {__.*$} $net {} net
+                if {[string match net_* $net]} {
+                    continue
+                }
+                if {[regexp {^(.+)[pn]$} $net -> stem] && $stem ni {vd vs}} {
+                    set net $stem
+                }
+                lappend named $net
+            }
+            set named [lsort $named]
+            dict set roles $number "$model [join $named /]"
+        }
+    }
+    if {![dict size $roles]} {
+        fail "$path: no numbered devices in cell $cell"
+    }
+    return $roles
+}
+
 # ARGUMENTS
 set path ""
 set top ""
 set sources {rsp rsn}
+set netlist ""
+set cell ""
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set argument [lindex $argv $index]
     switch -- $argument {
+        --netlist - --cell {
+            if {[incr index] >= [llength $argv]} {
+                usage
+            }
+            set [string range $argument 2 end] [lindex $argv $index]
+        }
         --top - --source {
             if {[incr index] >= [llength $argv]} {
                 usage
@@ -208,7 +274,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         }
     }
 }
-if {$path eq ""} {
+if {$path eq "" || ($netlist eq "") != ($cell eq "")} {
     usage
 }
 
@@ -234,7 +300,16 @@ dict for {name power} $powers {
         lappend matched {*}$hit
         set source_power [expr {$source_power + $power}]
     } else {
-        accumulate rows [dict get $labels $name] $power
+        set label [dict get $labels $name]
+        if {$netlist ne "" && [regexp {^(.*\.)?(\d+)$} $label -> prefix number]} {
+            if {![info exists roles]} {
+                set roles [extracted_roles $netlist [string tolower $cell]]
+            }
+            if {[dict exists $roles $number]} {
+                set label "$prefix[dict get $roles $number]"
+            }
+        }
+        accumulate rows $label $power
     }
 }
 foreach source $sources {
