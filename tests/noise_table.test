@@ -90,6 +90,32 @@ rx * 36.00 * 2.0000
 source (rsp rsn) * 18.00
 total * 100.00 * 4.5556*}
 
+test noise_table-1.5 {extracted fingers named by their nets, the two sides on one row} -body {
+    set netlist [write_case extracted.spice [join {
+        {.subckt cgab_core vdd vss inp inn outp outn}
+        {X1 outp g1p inp vss sg13_lv_nmos w=2.5u l=0.13u}
+        {X2 inn g1n outn vss sg13_lv_nmos w=2.5u l=0.13u}
+        {X3 net_4_1 outp vss rppd l=9u w=1u}
+        {X4 vdd net_4_1 vss rppd l=9u w=1u}
+        {.ends}
+    } \n]]
+    set table [write_case extracted.txt [join {
+        {onoise_total = 1.000000e-05}
+        {onoise_total_n.xdut.xcore.x1.nsg13_lv_nmos_idid = 4.000000e-06}
+        {onoise_total_n.xdut.xcore.x2.nsg13_lv_nmos_idid = 4.000000e-06}
+        {onoise_total_n.xdut.xcore.x3.nr1 = 3.741657e-06}
+        {onoise_total_n.xdut.xcore.x4.nr1 = 2.000000e-06}
+        {onoise_total_rsp = 5.000000e-06}
+        {onoise_total_rsn = 5.000000e-06}
+    } \n]]
+    noise_table $table --netlist $netlist --cell cgab_core
+} -match glob -result {device * F-1
+xcore.sg13_lv_nmos g1/in/out * 32.00 * 0.6400
+xcore.rppd out * 14.00 * 0.2800
+xcore.rppd vdd * 4.00 * 0.0800
+source (rsp rsn) * 50.00
+total * 100.00 * 1.0000*}
+
 # FAILURES
 test noise_table-2.1 {missing file} -body {
     noise_table [file join $work absent.txt]
