@@ -178,8 +178,9 @@ proc group_labels {names} {
 
 # EXTRACTED DEVICES
 # An extracted cell numbers its devices one finger or strip at a time. With --netlist, such a
-# device is named by its model and nets instead, with the side letter dropped, so the fingers of
-# a pair share a row. Nets that the extraction made up (net_*) are left out of the name.
+# device is named by its model and nets instead, with the side letter dropped where both sides
+# exist, so the fingers of a pair share a row. A resistor drawn as strips in series is named by
+# the nets at the two ends of the chain, since the nets between strips (net_*) are made up.
 proc extracted_roles {path cell} {
     if {![file isfile $path]} {
         fail "$path: no such file"
@@ -187,7 +188,9 @@ proc extracted_roles {path cell} {
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
-    set roles [dict create]
+
+    set devices [dict create]
+    set known [dict create]
     set inside 0
     foreach line $lines {
         set fields [string tolower [string trim $line]]
@@ -196,13 +199,12 @@ proc extracted_roles {path cell} {
         } elseif {[string match ".ends*" $fields]} {
             set inside 0
         } elseif {$inside && [regexp {^x(\d+)\s} $fields -> number]} {
-            set words [regexp -inline -all {\S+} $fields]
-            set model ""
             set nets {}
-            foreach word [lrange $words 1 end] {
+            foreach word [lrange [regexp -inline -all {\S+} $fields] 1 end] {
                 if {[string first = $word] >= 0} {
                     break
                 }
+                regsub {__.*$} $word {} word
                 lappend nets $word
             }
             set model [lindex $nets end]
@@ -213,23 +215,67 @@ proc extracted_roles {path cell} {
             } else {
                 set nets [lrange $nets 0 1]
             }
-            set named {}
+            dict set devices $number [list $model $nets]
             foreach net $nets {
-                regsub {__.*$} $net {} net
-                if {[string match net_* $net]} {
-                    continue
-                }
-                if {[regexp {^(.+)[pn]$} $net -> stem] && $stem ni {vd vs}} {
-                    set net $stem
-                }
-                lappend named $net
+                dict set known $net 1
             }
-            set named [lsort $named]
-            dict set roles $number "$model [join $named /]"
         }
     }
-    if {![dict size $roles]} {
+    if {![dict size $devices]} {
         fail "$path: no numbered devices in cell $cell"
+    }
+
+    # strips that meet on a made-up net belong to one resistor
+    set ends [dict create]
+    dict for {number device} $devices {
+        lassign $device model nets
+        if {![string match sg13_lv_* $model]} {
+            foreach net $nets {
+                if {[string match net_* $net]} {
+                    dict lappend ends $net $number
+                }
+            }
+        }
+    }
+    set roles [dict create]
+    dict for {number device} $devices {
+        lassign $device model nets
+        if {![string match sg13_lv_* $model]} {
+            set seen [list $number]
+            set queue [list $number]
+            set outer {}
+            while {[llength $queue]} {
+                set queue [lassign $queue current]
+                foreach net [lindex [dict get $devices $current] 1] {
+                    if {![string match net_* $net]} {
+                        lappend outer $net
+                    } elseif {[dict exists $ends $net]} {
+                        foreach other [dict get $ends $net] {
+                            if {$other ni $seen} {
+                                lappend seen $other
+                                lappend queue $other
+                            }
+                        }
+                    }
+                }
+            }
+            set nets [lsort -unique $outer]
+        }
+        set named {}
+        foreach net $nets {
+            if {[string match net_* $net]} {
+                continue
+            }
+            if {[regexp {^(.+)([pn])$} $net -> stem side]
+                    && [dict exists $known $stem[string map {p n n p} $side]]} {
+                set net $stem
+            }
+            lappend named $net
+        }
+        if {![string match sg13_lv_* $model]} {
+            set named [lsort $named]
+        }
+        dict set roles $number "$model [join $named /]"
     }
     return $roles
 }

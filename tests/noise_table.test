@@ -90,7 +90,7 @@ rx * 36.00 * 2.0000
 source (rsp rsn) * 18.00
 total * 100.00 * 4.5556*}
 
-test noise_table-1.5 {extracted fingers named by their nets, the two sides on one row} -body {
+test noise_table-1.5 {extracted fingers named by their nets, the two sides on one row, strips in series on one row} -body {
     set netlist [write_case extracted.spice [join {
         {.subckt cgab_core vdd vss inp inn outp outn}
         {X1 outp g1p inp vss sg13_lv_nmos w=2.5u l=0.13u}
@@ -110,9 +110,8 @@ test noise_table-1.5 {extracted fingers named by their nets, the two sides on on
     } \n]]
     noise_table $table --netlist $netlist --cell cgab_core
 } -match glob -result {device * F-1
-xcore.sg13_lv_nmos g1/in/out * 32.00 * 0.6400
-xcore.rppd out * 14.00 * 0.2800
-xcore.rppd vdd * 4.00 * 0.0800
+xcore.sg13_lv_nmos in/out/g1 * 32.00 * 0.6400
+xcore.rppd out/vdd * 18.00 * 0.3600
 source (rsp rsn) * 50.00
 total * 100.00 * 1.0000*}
 
