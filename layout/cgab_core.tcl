@@ -6,21 +6,21 @@
 set sizes {
     m1   {w 40.0 l 0.13 ng 16 unit 8 cover 20}
     m3   {w 64.0 l 0.13 ng 32 unit 16 cover 20}
-    m2   {w 60.0 l 0.25 ng 24 unit 12 cover 20}
-    m4   {w 16.0 l 0.13 ng 8  unit 4  cover 20}
+    m2   {w 26.0 l 0.25 ng 8 unit 4 cover 20}
+    m4   {w 8.0 l 0.13 ng 8  unit 4  cover 20}
     r3   {w 0.5 l 38.0 segments 2}
     rv   {w 2.0 l 7.7  segments 1}
     rd   {w 4.0 l 2.1  segments 1}
     rd4  {w 2.0 l 3.0  segments 1}
-    rl   {w 1.0 l 13.7 segments 2}
+    rl   {w 1.0 l 18.4 segments 2}
     r1   {w 1.0 l 15.0 segments 2}
     rcm  {w 1.0 l 15.0 segments 2}
     rg1  {w 0.5 l 40.0 segments 2}
     rg3  {w 0.5 l 40.0 segments 2}
     rs   {w 0.5 l 90.0 segments 4}
     c2   {w 30.0 l 30.0}
-    cc   {w 25.0 l 25.0}
-    c4   {w 2.0  l 2.0}
+    cc   {w 20.0 l 20.0}
+    c4   {w 3.0  l 3.0}
     cs   {w 25.0 l 25.0}
 }
 

@@ -9,8 +9,8 @@ xm3p v3p g3p inp vss sg13_lv_nmos w=64u l=0.13u ng=32 ; M1's length, near weak i
 xm3n v3n g3n inn vss sg13_lv_nmos w=64u l=0.13u ng=32
 
 * BOOST LOADS
-xm4p v3p vg4 s4p vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; off at typical, carries the PTAT growth of I3 at hot
-xm4n v3n vg4 s4n vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xm4p v3p vg4 s4p vdd sg13_lv_pmos w=8u l=0.13u ng=8 ; off at typical, carries the PTAT growth of I3 at hot; half the old width for the boost node's pole
+xm4n v3n vg4 s4n vdd sg13_lv_pmos w=8u l=0.13u ng=8
 xrd4p vdd s4p vss rppd w=2u l=3u b=0 ; 400 ohm, lowers M4's noise at slow hot
 xrd4n vdd s4n vss rppd w=2u l=3u b=0
 xr3p v3p vg4 vss rppd w=0.5u l=38u b=0 ; 20 kohm, quiet against the boost load
@@ -19,12 +19,12 @@ xrvp vdd v3p vss rppd w=2u l=7.7u b=0 ; 1 kohm, nearly all of I3 below 125 C
 xrvn vdd v3n vss rppd w=2u l=7.7u b=0
 
 * MAIN LOADS
-xm2p outp vbp s2p vdd sg13_lv_pmos w=60u l=0.25u ng=24 ; vdss 0.25 V at slow hot
-xm2n outn vbp s2n vdd sg13_lv_pmos w=60u l=0.25u ng=24
+xm2p outp vbp s2p vdd sg13_lv_pmos w=26u l=0.25u ng=8 ; vdss 0.35 V at slow hot, the headroom there taken as overdrive
+xm2n outn vbp s2n vdd sg13_lv_pmos w=26u l=0.25u ng=8
 xrdp vdd s2p vss rppd w=4u l=2.1u b=0 ; 64 mV at slow hot, within the 80 mV there
 xrdn vdd s2n vss rppd w=4u l=2.1u b=0
-xrlp vdd outp vss rppd w=1u l=13.7u b=0 ; half of I2 at typical, quieter than M2; M2 keeps 35 uA at fast cold
-xrln vdd outn vss rppd w=1u l=13.7u b=0
+xrlp vdd outp vss rppd w=1u l=18.4u b=0 ; quieter than M2 for the same current, and leaves M2 100 uA at fast cold
+xrln vdd outn vss rppd w=1u l=18.4u b=0
 xr1p outp ctr vss rppd w=1u l=15u b=0
 xr1n outn ctr vss rppd w=1u l=15u b=0
 xrcm ctr vss vss rppd w=1u l=15u b=0
@@ -33,10 +33,10 @@ xrcm ctr vss vss rppd w=1u l=15u b=0
 * C2 bottom plates sit on the inputs and Cc bottom plates on the M1 gates, away from the boost nodes
 xc2p g3p inn cap_cmim w=30u l=30u ; 1.35 pF, so M3's gate takes most of the opposite input
 xc2n g3n inp cap_cmim w=30u l=30u
-xccp v3p g1n cap_cmim w=25u l=25u ; 0.94 pF against about 0.1 pF at M1's gate
-xccn v3n g1p cap_cmim w=25u l=25u
-xc4p v3p outp cap_cmim w=2u l=2u ; 6 fF, lowest noise with k above 3 over its range
-xc4n v3n outn cap_cmim w=2u l=2u
+xccp v3p g1n cap_cmim w=20u l=20u ; 0.6 pF, less load on the boost node through the M1 gate
+xccn v3n g1p cap_cmim w=20u l=20u
+xc4p v3p outp cap_cmim w=3u l=3u ; 13.5 fF, q of 0.47 at typical, short of critical damping for noise and gain spread
+xc4n v3n outn cap_cmim w=3u l=3u
 
 * GATE BIAS
 xrg1p vg1 g1p vss rppd w=0.5u l=40u b=0
@@ -54,8 +54,8 @@ xcs sense vss cap_cmim w=25u l=25u
 * about 2% of each MIM, the fifth metal over the substrate
 xbc2p inn vss cparasitic c=27f
 xbc2n inp vss cparasitic c=27f
-xbccp g1n vss cparasitic c=19f
-xbccn g1p vss cparasitic c=19f
+xbccp g1n vss cparasitic c=12f
+xbccn g1p vss cparasitic c=12f
 xbc4p outp vss cparasitic c=2f
 xbc4n outn vss cparasitic c=2f
 

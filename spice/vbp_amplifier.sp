@@ -16,9 +16,9 @@ xmld ne nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmne ne ne vss vss sg13_lv_nmos w=1u l=2u ng=1
 xmnf nctl ne vss vss sg13_lv_nmos w=1u l=2u ng=1
 xcn nctl vss cap_cmim w=50u l=50u ; 11% overshoot at fast cold
-xmvc vbp nctl svc vss sg13_lv_nmos w=8u l=1u ng=2
-xrvc svc vss vss rppd w=0.5u l=15u b=0
-xmpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 ; 7 to 16 uA, its size is not critical
+xmvc vbp nctl svc vss sg13_lv_nmos w=16u l=1u ng=4 ; wide and lightly degenerated, saturated with vbp at 0.21 V at slow hot
+xrvc svc vss vss rppd w=0.5u l=4u b=0
+xmpd vbp vbp vdd vdd sg13_lv_pmos w=0.5u l=0.4u ng=1 ; at M2's density, so its current stays near 6 to 14 uA
 xcbp vdd vbp cap_cmim w=30u l=30u
 
 * WIRE LOADS
