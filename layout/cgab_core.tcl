@@ -7,7 +7,7 @@ set sizes {
     m1   {w 40.0 l 0.13 ng 16 unit 8 cover 20}
     m3   {w 64.0 l 0.13 ng 32 unit 16 cover 20}
     m2   {w 26.0 l 0.25 ng 8 unit 4 cover 20}
-    m4   {w 8.0 l 0.13 ng 8  unit 4  cover 20}
+    m4   {w 8.0 l 0.13 ng 4  unit 2  cover 20}
     r3   {w 0.5 l 38.0 segments 2}
     rv   {w 2.0 l 7.7  segments 1}
     rd   {w 4.0 l 2.1  segments 1}

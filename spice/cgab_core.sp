@@ -9,8 +9,8 @@ xm3p v3p g3p inp vss sg13_lv_nmos w=64u l=0.13u ng=32 ; M1's length, near weak i
 xm3n v3n g3n inn vss sg13_lv_nmos w=64u l=0.13u ng=32
 
 * BOOST LOADS
-xm4p v3p vg4 s4p vdd sg13_lv_pmos w=8u l=0.13u ng=8 ; off at typical, carries the PTAT growth of I3 at hot; half the old width for the boost node's pole
-xm4n v3n vg4 s4n vdd sg13_lv_pmos w=8u l=0.13u ng=8
+xm4p v3p vg4 s4p vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; off at typical, carries the PTAT growth of I3 at hot; half the old width for the boost node's pole
+xm4n v3n vg4 s4n vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xrd4p vdd s4p vss rppd w=2u l=3u b=0 ; 400 ohm, lowers M4's noise at slow hot
 xrd4n vdd s4n vss rppd w=2u l=3u b=0
 xr3p v3p vg4 vss rppd w=0.5u l=38u b=0 ; 20 kohm, quiet against the boost load
