@@ -15,11 +15,11 @@ xmlc nctl nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmld ne nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmne ne ne vss vss sg13_lv_nmos w=1u l=2u ng=1
 xmnf nctl ne vss vss sg13_lv_nmos w=1u l=2u ng=1
-xcn nctl vss cap_cmim w=50u l=50u ; 11% overshoot at fast cold
-xmvc vbp nctl svc vss sg13_lv_nmos w=16u l=1u ng=4 ; wide and lightly degenerated, saturated with vbp at 0.21 V at slow hot
-xrvc svc vss vss rppd w=0.5u l=4u b=0
+xcn nctl vss cap_cmim w=70u l=70u ; 6.6% overshoot at fast cold; the pull-down gains more than it did at 15 um of rvc
+xmvc vbp nctl svc vss sg13_lv_nmos w=16u l=1u ng=4 ; wide and lightly degenerated, saturated with vbp at 0.24 V at slow hot
+xrvc svc vss vss rppd w=0.5u l=10u b=0
 xmpd vbp vbp vdd vdd sg13_lv_pmos w=0.5u l=0.4u ng=1 ; at M2's density, so its current stays near 6 to 14 uA
-xcbp vdd vbp cap_cmim w=30u l=30u
+xcbp vdd vbp cap_cmim w=20u l=20u ; small enough that its pole stays well above the loop's unity gain
 
 * WIRE LOADS
 xwbp vbp vss cparasitic c=15f
