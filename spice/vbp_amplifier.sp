@@ -13,9 +13,9 @@ xmla nad nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmlb nbd nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmlc nctl nbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmld ne nad vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xmne ne ne vss vss sg13_lv_nmos w=1u l=2u ng=1
-xmnf nctl ne vss vss sg13_lv_nmos w=1u l=2u ng=1
-xcn nctl vss cap_cmim w=70u l=70u ; 6.6% overshoot at fast cold; the pull-down gains more than it did at 15 um of rvc
+xmne ne ne vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmnf nctl ne vss vss sg13_lv_nmos w=4u l=2u ng=1 ; wide, so it stays saturated with nctl at 0.19 V at ff, 1.08 V, 125 C
+xcn nctl vss cap_cmim w=70u l=70u ; 7% overshoot at fast cold; the pull-down gains more than it did at 15 um of rvc
 xmvc vbp nctl svc vss sg13_lv_nmos w=16u l=1u ng=4 ; wide and lightly degenerated, saturated with vbp at 0.24 V at slow hot
 xrvc svc vss vss rppd w=0.5u l=10u b=0
 xmpd vbp vbp vdd vdd sg13_lv_pmos w=0.5u l=0.4u ng=1 ; at M2's density, so its current stays near 6 to 14 uA
