@@ -9,7 +9,7 @@ xm3p v3p g3p inp vss sg13_lv_nmos w=64u l=0.13u ng=32 ; M1's length, near weak i
 xm3n v3n g3n inn vss sg13_lv_nmos w=64u l=0.13u ng=32
 
 * BOOST LOADS
-xm4p v3p vg4 s4p vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; off at typical, carries the PTAT growth of I3 at hot; half the old width for the boost node's pole
+xm4p v3p vg4 s4p vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; off below hot, narrow to keep the boost node light
 xm4n v3n vg4 s4n vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xrd4p vdd s4p vss rppd w=2u l=3u b=0 ; 400 ohm, lowers M4's noise at slow hot
 xrd4n vdd s4n vss rppd w=2u l=3u b=0
@@ -21,7 +21,7 @@ xrvn vdd v3n vss rppd w=2u l=7.7u b=0
 * MAIN LOADS
 xm2p outp vbp s2p vdd sg13_lv_pmos w=26u l=0.25u ng=8 ; vdss 0.35 V at slow hot, the headroom there taken as overdrive
 xm2n outn vbp s2n vdd sg13_lv_pmos w=26u l=0.25u ng=8
-xrdp vdd s2p vss rppd w=4u l=2.1u b=0 ; 64 mV at slow hot, within the 80 mV there
+xrdp vdd s2p vss rppd w=4u l=2.1u b=0 ; 72 mV at slow hot
 xrdn vdd s2n vss rppd w=4u l=2.1u b=0
 xrlp vdd outp vss rppd w=1u l=18.4u b=0 ; quieter than M2 for the same current, and leaves M2 100 uA at fast cold
 xrln vdd outn vss rppd w=1u l=18.4u b=0
@@ -35,7 +35,7 @@ xc2p g3p inn cap_cmim w=30u l=30u ; 1.35 pF, so M3's gate takes most of the oppo
 xc2n g3n inp cap_cmim w=30u l=30u
 xccp v3p g1n cap_cmim w=20u l=20u ; 0.6 pF, less load on the boost node through the M1 gate
 xccn v3n g1p cap_cmim w=20u l=20u
-xc4p v3p outp cap_cmim w=3u l=3u ; 13.5 fF, q of 0.47 at typical, short of critical damping for noise and gain spread
+xc4p v3p outp cap_cmim w=3u l=3u ; 13.5 fF, q of 0.48 at typical, short of critical damping for noise and gain spread
 xc4n v3n outn cap_cmim w=3u l=3u
 
 * GATE BIAS

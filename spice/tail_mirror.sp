@@ -21,7 +21,7 @@ xmtbn tailn vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32
 xmtr nr vb vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 xm1r outr vg1 nr vss sg13_lv_nmos w=5u l=0.13u ng=2
 xm3r v3r vmid nr vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm4r v3r v3r s4r vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; half M4's finger, since M4 has 2 um fingers; M4 conducts only at hot
+xm4r v3r v3r s4r vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; half M4's finger width, which matters only at hot
 xrd4r vdd s4r vss rppd w=0.5u l=6u b=0
 xrvr vdd v3r vss rppd w=0.5u l=15.4u b=0
 xm2r outr vbp s2r vdd sg13_lv_pmos w=3.25u l=0.25u ng=1
