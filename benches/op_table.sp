@@ -48,8 +48,8 @@ end
 
 * MARGINS
 * Each reads in millivolts above its floor, so a negative value is a miss: the tails 50 mV above
-* vdss, M1 and M3 100 mV, M2 100 mV (50 mV at slow hot), the vg1 feed saturated with vg1 at least 150 mV below vdd, the boost
-* nodes above 0.5 V and every replica and amplifier device saturated.
+* vdss, M1 and M3 100 mV, M2 100 mV (50 mV at slow hot), the vg1 feed saturated with vg1 at least
+* 150 mV below vdd, the boost nodes above 0.5 V and every replica and amplifier device saturated.
 let tail_margin = 10
 foreach name xmtbp xmtbn
   let margin = @n.xdut.xtail.{$name}.nsg13_lv_nmos[vds] - @n.xdut.xtail.{$name}.nsg13_lv_nmos[vdss] - 0.05
@@ -136,9 +136,9 @@ end
 
 * M2 CURRENT
 let m2_ids_ua = 1e6*@n.xdut.xcore.xm2p.nsg13_lv_pmos[ids]
-let m2_vdsat_top_mv = 1000*(@n.xdut.xcore.xm2p.nsg13_lv_pmos[vds] - @n.xdut.xcore.xm2p.nsg13_lv_pmos[vdss])
+let m2_headroom_mv = 1000*(@n.xdut.xcore.xm2p.nsg13_lv_pmos[vds] - @n.xdut.xcore.xm2p.nsg13_lv_pmos[vdss])
 echo "m2_ids_ua = $&m2_ids_ua"
-echo "m2_headroom_mv = $&m2_vdsat_top_mv"
+echo "m2_headroom_mv = $&m2_headroom_mv"
 
 * NODE CAPACITANCE BY DEVICE
 * overlap and junction on each drain, and the whole M1 gate, in fF; Miller terms are not included
