@@ -205,7 +205,9 @@ foreach v1 $vin v2 $vout {
     lappend gains [rfmeas::db20 [rfmeas::div $v2 $v1]]
 }
 set gain [rfmeas::at_frequency $freqs $gains 2.45e9]
+set s11Worst [rfmeas::worst $s11 max]
 
+# MID-SCALE FIGURES
 set midBand [rawfile::plot [rawfile::read [file join $dir mid_band.raw]] "AC*"]
 set midGains {}
 foreach v1 [difference $midBand v(inp) v(inn)] v2 [difference $midBand v(outp) v(outn)] {
@@ -215,7 +217,6 @@ set gainMid [rfmeas::at_frequency [frequencies $midBand] $midGains 2.45e9]
 set midNoise [rawfile::plot [rawfile::read [file join $dir mid_noise.raw]] "*noise*"]
 set inoiseMid [rfmeas::at_frequency [frequencies $midNoise] [rawfile::vector $midNoise inoise_spectrum] 2.45e9]
 set nfMid [rfmeas::nf_db [expr {[lindex $inoiseMid 0] ** 2}] 100.0 290.0]
-set s11Worst [rfmeas::worst $s11 max]
 
 # NOISE FIGURE
 set noise [rawfile::plot [rawfile::read [file join $dir noise.raw]] "*noise*"]
