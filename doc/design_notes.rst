@@ -44,9 +44,10 @@ Operating point over the corners
 --------------------------------
 
 ``benches/op_table.sp`` prints each device and the margin above each floor of the plan (tails
-50 mV above vdss, M1, M3 and M2 100 mV, the vg1 feed saturated with vg1 at most VDD - 0.15 V,
-boost nodes above 0.5 V, every replica and amplifier device saturated). All figures are in mV
-above the floor, from the sign-off tool's sim of that bench with ``--schematic`` at code 16.
+50 mV above vdss, M1 and M3 100 mV, M2 100 mV and 50 mV at ss, 1.08 V, 125 C, the vg1 feed
+saturated with vg1 at most VDD - 0.15 V, boost nodes above 0.5 V, every replica and amplifier
+device saturated). All figures are in mV above the floor, from the sign-off tool's sim of that
+bench with ``--schematic`` at code 16, revision 336741d.
 
 .. list-table::
    :header-rows: 1
@@ -60,20 +61,30 @@ above the floor, from the sign-off tool's sim of that bench with ``--schematic``
      - 36
      - 23
      - 41
-     - 3.5
+     - 3.6
    * - M1 / M3 / M2 margin
-     - 93 / 345 / 309
-     - 15 / 58 / 66
-     - 142 / 600 / 517
-     - 200 / 391 / 216
+     - 94 / 344 / 239
+     - 16 / 50 / 15
+     - 143 / 600 / 463
+     - 203 / 391 / 156
+   * - M2 current (uA)
+     - 231
+     - 424
+     - 100
+     - 188
    * - M2 degeneration / vdss
-     - 29 / 168
-     - 66 / 250
-     - 6 / 107
-     - 26 / 136
+     - 35 / 230
+     - 72 / 345
+     - 14 / 151
+     - 31 / 188
+   * - vbp (V)
+     - 0.54
+     - 0.24
+     - 0.81
+     - 0.38
    * - Replica and amplifier devices
      - 86
-     - 65
+     - 27
      - 92
      - 52
    * - vg1 feed / vg1 below VDD - 0.15 V
@@ -82,9 +93,9 @@ above the floor, from the sign-off tool's sim of that bench with ``--schematic``
      - 485 / 446
      - 182 / 137
    * - Boost node above 0.5 V
-     - 333
-     - 123
-     - 538
+     - 332
+     - 115
+     - 539
      - 281
    * - Input node (V)
      - 0.246
@@ -93,13 +104,68 @@ above the floor, from the sign-off tool's sim of that bench with ``--schematic``
      - 0.179
    * - Supply power, DC (mW)
      - 1.90
-     - 2.25
-     - 1.76
+     - 2.24
+     - 1.77
      - 1.30
 
-Every device is saturated at every corner. M1 at slow hot (15 mV above its 100 mV floor) and the
-tails at slow cold (3.5 mV above their 50 mV floor) are the tightest, and the vg1 feed at slow
-hot keeps 8.6 mV.
+Every device is saturated at every corner. M2 takes the headroom that slow hot leaves it as
+overdrive: its vdss there is 345 mV against 250 mV before, 65 mV under its drain voltage, so it
+is 26 um wide at 0.25 um against 60 um and carries 15 fF on each output against 33 fF. The vbp
+pull-down follows vbp down to 0.24 V at slow hot, so it is twice as wide with two thirds of its
+old degeneration, and it keeps 27 mV above its vdss there. The amplifier's output mirror is four
+times as wide, so it stays saturated when the pull-down's gate falls to 0.19 V at ff, 1.08 V,
+125 C. The resistor beside M2 is
+18.4 squares against 13.7, so M2 keeps 100 uA at fast cold against 42 uA before (design review,
+R19). The replica's M2r and resistor follow at one eighth.
+
+M1 and M3 keep their density, since the vg1 feed still keeps only 8.6 mV at slow hot. The chain
+from VDD through the feed, VGS1 and the input node to the tail is one budget (design review,
+R36). The slack is what is left once the feed and the tail each have their vdss and the tail its
+50 mV floor (mV, same runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+     - ff, 1.32 V, -40 C
+     - ss, 1.08 V, -40 C
+   * - VDD
+     - 1200
+     - 1080
+     - 1320
+     - 1080
+   * - Feed VSD (VDD - vg1) / its vdss
+     - 398 / 137
+     - 186 / 178
+     - 596 / 111
+     - 287 / 105
+   * - VGS1
+     - 555
+     - 601
+     - 507
+     - 614
+   * - Input node
+     - 246
+     - 293
+     - 217
+     - 179
+   * - Tail vdss
+     - 160
+     - 220
+     - 126
+     - 126
+   * - Slack
+     - 298
+     - 31
+     - 526
+     - 185
+
+At slow hot the whole chain has 31 mV to spare, and the feed (8.6 mV) and the tail (23 mV) hold
+it between them, so no overdrive can go to M1 or M3. At slow cold the tail's 3.6 mV is the
+binding term, with 185 mV of slack sitting in the feed, because the input node follows the
+replica's PTAT drop and not the tail's floor.
 
 Calibration
 -----------
@@ -190,67 +256,368 @@ bootstraps the M3 gates (to within 6.2%), so any shunt on the M3 gates raises th
 common-mode kick bench (``benches/cm_loop.sp``) agrees: kicks of 5 to 10 mV decay to 0.36% or
 less within 200 ns at every corner.
 
-Noise
------
+Speed at the band
+-----------------
 
-The rf bench writes the integrated noise of every device from ``.noise`` over 2.40 to 2.50 GHz
-and ``scripts/noise_table.tcl`` turns it into F - 1 terms, with the source resistors held at
-290 K. Shares of F - 1 on the second circuit (sign-off tool's sim of the rf bench, schematic):
+The gain at 2.45 GHz is set by the capacitance on the outputs and the boost nodes, not by the load
+resistances, so the core was made faster by taking capacitance off those nodes with every
+resistance kept: M2 at 26/0.25 um against 60/0.25 um, M4 at 8 um against 16 um, Cc at 20 x 20 um
+against 25 x 25 um, and C4 at 3 x 3 um against 2 x 2 um. ``benches/core_ac.sp`` prints the gain
+and the boost swing (the boost nodes' differential voltage over the input's) at 0.1, 0.8, 2.45
+and 5 GHz, and each node's capacitance as Im Y/omega at 2.45 GHz. Y is taken from a differential
+test current into the two outputs (or the two boost nodes) with the source quiet but connected,
+so it holds every Miller term of the live circuit. Code 16, sign-off tool's sim, extracted (the
+3b80ee2 rows are that circuit under this bench, revision f66ea7d):
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
-     - tt, 1.20 V, 25 C
-     - ss, 1.08 V, 125 C
-   * - M3
-     - 0.53
-     - 0.63
-   * - M1
+   * - Corner, revision
+     - Gain 0.1 / 0.8 / 2.45 / 5 GHz (dB)
+     - -3 dB (GHz)
+     - Boost swing 0.1 / 0.8 / 2.45 GHz
+     - Output / boost node (fF)
+   * - tt, 1.20 V, 25 C, 3b80ee2
+     - 30.2 / 26.9 / 17.2 / 7.4
+     - 0.75
+     - 7.15 / 5.84 / 3.60
+     - 154 / 159
+   * - tt, 1.20 V, 25 C, d655fbe
+     - 30.1 / 27.6 / 18.3 / 8.3
+     - 0.88
+     - 7.18 / 6.34 / 3.98
+     - 138 / 154
+   * - ss, 1.08 V, 125 C, 3b80ee2
+     - 30.6 / 27.7 / 18.6 / 9.0
+     - 0.81
+     - 7.08 / 5.88 / 3.65
+     - 163 / 167
+   * - ss, 1.08 V, 125 C, d655fbe
+     - 30.1 / 28.1 / 19.6 / 9.9
+     - 1.00
+     - 7.10 / 6.40 / 4.09
+     - 146 / 160
+   * - ff, 1.32 V, -40 C, 3b80ee2
+     - 28.6 / 25.2 / 15.3 / 5.4
+     - 0.74
+     - 6.70 / 5.51 / 3.44
+     - 148 / 155
+   * - ff, 1.32 V, -40 C, d655fbe
+     - 28.6 / 25.8 / 16.3 / 6.3
+     - 0.85
+     - 6.72 / 5.90 / 3.74
+     - 134 / 149
+   * - ss, 1.08 V, -40 C, 3b80ee2
+     - 31.4 / 27.0 / 16.1 / 5.7
+     - 0.62
+     - 7.51 / 5.84 / 3.42
+     - 152 / 154
+   * - ss, 1.08 V, -40 C, d655fbe
+     - 31.5 / 28.0 / 17.1 / 6.6
+     - 0.74
+     - 7.55 / 6.49 / 3.77
+     - 136 / 150
+
+The gain at 2.45 GHz rose by 1.0 dB at every corner with the low-frequency gain unchanged, the
+boost swing at 2.45 GHz is 3.74 or more at every corner against 3.6, and fast cold gives 16.3 dB
+against 16 dB. The boost nodes meet their 165 fF at every corner. The outputs carry 134 to
+146 fF against 125 fF, so that budget is missed.
+
+Contributors at typical. Device figures are the kit model's overlap and junction capacitances
+from ``benches/op_table.sp`` (schematic). The Miller parts use the measured swings (boost 3.98,
+M1 gate 0.86 of the boost node, output 8.2 times the input). Wiring is the extracted capacitance
+of the net to every other net and to ground, the MIM bottom plates included (third drawing). The
+rest is the difference to Im Y/omega.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output node
+     - 3b80ee2 (fF)
+     - d655fbe (fF)
+   * - Load
+     - 50
+     - 50
+   * - M1 drain, overlap and junction
+     - 25
+     - 25
+   * - M1 gate-drain overlap, Miller part (x 0.42)
+     - 8
+     - 7
+   * - M2 drain, overlap and junction
+     - 33
+     - 15
+   * - C4 (x 0.51)
+     - 3
+     - 7
+   * - Wiring
+     - 17
+     - 17
+   * - Resistor heads (rl, R1, rs)
+     - 3
+     - 3
+   * - Rest
+     - 15
+     - 14
+   * - Im Y/omega
+     - 154
+     - 138
+
+.. list-table::
+   :header-rows: 1
+
+   * - Boost node
+     - 3b80ee2 (fF)
+     - d655fbe (fF)
+   * - M3 drain, overlap and junction
+     - 37
+     - 37
+   * - M4 drain, overlap and junction
+     - 9
+     - 5
+   * - M1 gate through Cc (gate 47, overlap Miller part 41, wiring and plate 22 to 26)
+     - 100
+     - 93
+   * - C4, Miller part (x -1.06)
+     - -6
+     - -14
+   * - Wiring
+     - 22
+     - 21
+   * - Resistor heads (rv, R3)
+     - 2
+     - 2
+   * - Rest
+     - -5
+     - 10
+   * - Im Y/omega
+     - 159
+     - 154
+
+The output node has no large term left that the core's sizes set. M1 keeps its density (see
+Operating point over the corners), and the load is fixed. The rest of the way to 125 fF is the
+wiring (17 fF against the layout's budget of 10 fF) and C4, which has to stay for the boost swing:
+with C4 at 2 x 2 um the outputs carry up to 3 fF less, but the boost swing falls to 3.59 and 3.58
+at fast cold and slow cold (core_ac, extracted, revision 7304613 with that C4). M2 at 0.13 um
+(13 um wide) took 6 fF more off each output and gave 16.5 dB at fast cold, but it raised the noise
+figure at slow hot by 0.04 dB and puts the replica's M2r at 0.2 um2, so it is not taken.
+
+C4 is short of critical damping. The model bench fits the pole pair at q 0.477 with C4 at
+3 x 3 um (revision d655fbe) and 0.507 at 3.6 x 3.6 um (sign-off tool's sim, typical, extracted),
+so q is 0.5 near 3.4 x 3.4 um. C4 at 3.5 x 3.5 um costs 0.13 dB at fast cold and adds 0.13 dB of
+gain spread (core_ac, code 16, revision 7304613 with that C4), and more C4 raises the noise
+figure at slow hot, where the row is missed already: 6.175 dB with C4 at 4 x 4 um against
+6.137 dB at 3 x 3 um (rf, extracted, Cc 25 x 25 um). Rollett k stays above 3.3
+over the five C4 values at every corner, so stability does not decide it.
+
+Noise
+-----
+
+The rf bench writes the integrated noise of every device from ``.noise`` over 2.40 to 2.50 GHz and
+over 0.75 to 0.85 GHz, and ``scripts/noise_table.tcl`` turns it into F - 1 terms, with the source
+resistors held at 290 K. On the extracted core, ``--netlist`` names each finger or strip by its
+nets, so the rows below are whole devices. Every source of noise current on one node reaches the
+output through the same transfer, so its F - 1 is its noise conductance g_n = i_n^2/(4kT) times
+the node's factor K (F - 1 per mS). The resistors give K directly: rl and R1 give K_out on the
+outputs, rv gives K_b on the boost nodes. rf bench, sign-off tool's sim, extracted, revision
+d655fbe, code held as calibrated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Noise conductance g_n
+     - tt 0.8 GHz
+     - tt 2.45 GHz
+     - ss 125 C 0.8 GHz
+     - ss 125 C 2.45 GHz
+   * - M1 (output to input)
+     - 0.45 gm1 at the output at 2.45 GHz, 0.2 gm1 at 0.8 GHz (gm1 4.3 / 5.1 mS)
+     - 0.20
+     - 0.61
+     - 0.22
+     - 0.67
+   * - M3 (boost node to input)
+     - about 0.28 gm3 at the boost node (gm3 5.3 / 5.4 mS)
      - 0.51
-     - 0.57
+     - 0.51
+     - 0.61
+     - 0.61
    * - M2
-     - 0.46
-     - 0.51
-   * - Tail
+     - gamma gm2/(1 + gm2 rd)^2, about 2I/V: 1.5 / 1.6 mS (V 0.31 / 0.52 V)
+     - 0.30
+     - 0.48
+     - 0.37
+     - 0.53
+   * - Tail (another block)
+     - gamma gm_t at the input node, F - 1 about gamma gm_t Rs/2 (gm_t 8.5 / 7.7 mS)
+     - 0.39
      - 0.34
+     - 0.50
      - 0.44
-   * - rv (boost-node resistors)
+   * - rv
+     - 1/rv: 0.97 / 0.87 mS
+     - 0.31
      - 0.31
      - 0.36
-   * - M2 degeneration
-     - 0.16
-     - 0.24
-   * - Resistor beside M2
+     - 0.35
+   * - M2 degeneration rd
+     - (1/rd)(gm2 rd/(1 + gm2 rd))^2: 0.40 / 0.54 mS
      - 0.08
-     - 0.07
+     - 0.13
+     - 0.12
+     - 0.18
+   * - M4 and rd4
+     - gamma gm4: 0.05 / 0.23 mS
+     - 0.02
+     - 0.02
+     - 0.11
+     - 0.11
    * - R1
-     - 0.07
-     - 0.07
-   * - M4 and its degeneration
-     - 0.04
-     - 0.17
-   * - rg1, R3 and the rest
-     - 0.04
+     - 1/R1: 0.25 / 0.23 mS
      - 0.05
+     - 0.08
+     - 0.05
+     - 0.07
+   * - rl
+     - 1/rl: 0.21 / 0.18 mS
+     - 0.04
+     - 0.07
+     - 0.04
+     - 0.06
+   * - rg1, R3, rs, rg3
+     - 1/R at the M1 gate, the boost node, the output and the M3 gate
+     - 0.05
+     - 0.06
+     - 0.06
+     - 0.06
    * - Total F - 1 (NF)
-     - 2.54 (5.49 dB)
-     - 3.11 (6.14 dB)
+     -
+     - 1.97 (4.73 dB)
+     - 2.61 (5.57 dB)
+     - 2.45 (5.37 dB)
+     - 3.09 (6.12 dB)
 
-The noise figure is met at three corners and missed at slow hot, where 5.5 dB needs F - 1 of
-about 2.55. The second circuit spends more current in the replica and the amplifier (about
-0.1 mW) and is 0.4 dB worse than the first at typical. Three attempts at slow hot, each run
-through the rf bench at typical and slow hot:
+K_out is 0.20 per mS at 0.8 GHz and 0.32 per mS at 2.45 GHz at typical, and 0.22 and 0.33 at
+slow hot. K_b is 0.33 and 0.32 at typical and 0.42 and 0.41 at slow hot. The boost-node sources
+(M3, rv, M4, R3) reach the output through both poles, as the signal does, so they are flat over
+frequency. The output-node sources (M2, rd, rl, R1, rs) see only the output pole, so against the
+signal they grow by the boost node's roll-off, 1.5 times from 0.8 to 2.45 GHz. M1's noise is
+mostly returned to its own gate through the input node, M3 and the boost, so it counts as 0.2 of
+gm1 below the band and 0.45 of it at 2.45 GHz, where the boost has faded. M3's noise current flows
+partly back through the input node, so about 0.28 of gm3 reaches the boost node.
 
-1. C2 and Cc larger (30 x 30 and 25 x 25 um): about -0.1 dB.
-2. A resistor beside each M2 with M2 at 0.25 um, and a smaller C4: about -0.05 dB at typical,
-   nothing at hot.
-3. M4 degenerated: -0.07 dB at hot.
+At slow hot the band costs 0.64 of F - 1 (3.09 at 2.45 GHz against 2.45 at 0.8 GHz), nearly all of
+it from M1 and the output-node sources. With no band loss at all, slow hot would sit at 2.45,
+which is the plan's budget, and 5.37 dB. Below that, each term is set by a current or a headroom
+that is spent already:
 
+- M2 and rd carry I1 plus the R1 current less rl's, 424 uA at slow hot, in 0.42 V of headroom
+  (2I/V is 2.0 mS). Keeping 100 uA in M2 at fast cold fixes rl, so M2's current is not free.
+  M2 at 60 um (0.25 V of vdss) gave 0.75 of F - 1 for M2 and rd at slow hot in the schematic,
+  26 um gives 0.71 extracted with 33 uA more.
+- M3 and rv are set by gm3 and rv. gm3 follows the DAC split and M3's density, and rv cannot grow
+  at slow hot: at 1.25 kohm (rd4 at 4 kohm) M3 fell 25 mV under its floor there (op_table,
+  schematic).
+- The tail is the tail mirror's (gamma gm_t Rs/2), and M1 needs gm1 for the match.
+
+So the slow-hot row needs about 0.65 of F - 1 out of bandwidth that the output node does not
+have (146 fF against 125 fF) and at least a further 0.1 out of M2, M3 or the tail, which the
+1.95 mW budget does not pay for: every term above scales with a current that 1.95 mW already
+fixes. We take the slow-hot row as out of reach for this core at this power. At typical the row
+is missed by 0.07 dB (F - 1 of 2.61 against 2.55).
+
+Attempts at the noise figure, each through the rf bench at slow hot, extracted (revision 3b80ee2
+plus the change; NF at 2.45 GHz, the baseline 6.36 dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - NF slow hot (dB)
+     - NF typical (dB)
+     - Note
+   * - M2 at 24 um (vdss 0.36 V at slow hot), rl at 18.4 squares
+     - 6.202
+     -
+     -
+   * - The same with C4 at 3 x 3 um and M4 at 8 um
+     - 6.123
+     -
+     - M2 only 47 mV above vdss at slow hot, so 26 um is taken
+   * - The same with M2 at 26 um
+     - 6.137
+     -
+     -
+   * - C4 at 4 x 4 um (q above 0.5)
+     - 6.175
+     -
+     - worse
+   * - Cc at 20 x 20 um (taken)
+     - 6.125
+     - 5.572
+     - boost swing up, boost node under 165 fF
+   * - M2 at 13/0.13 um
+     - 6.166
+     -
+     - short-channel noise, replica M2r at 0.2 um2
+   * - rv at 1.25 kohm
+     - 6.115
+     -
+     - M3 25 mV under its floor at slow hot (with rd4 at 4 kohm)
+   * - M2 at 52/0.5 um
+     -
+     - 5.738
+     - 29 fF on each output, worse
+
+The rf bench at the four corners (sign-off tool's sim, extracted, revision d655fbe; the mid-scale
+figures hold code 16, as before calibration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain (dB)
+     - NF 2.45 / 0.8 GHz (dB)
+     - Gain / NF at code 16 (dB)
+     - S11 (dB)
+     - Least k
+   * - tt, 1.20 V, 25 C
+     - 14
+     - 18.25
+     - 5.57 / 4.73
+     - 18.27 / 5.57
+     - -16.4
+     - 4.20
+   * - ss, 1.08 V, 125 C
+     - 15
+     - 19.57
+     - 6.12 / 5.37
+     - 19.57 / 6.12
+     - -13.5
+     - 3.38
+   * - ff, 1.32 V, -40 C
+     - 14
+     - 16.25
+     - 5.28 / 4.33
+     - 16.30 / 5.27
+     - -22.4
+     - 5.76
+   * - ss, 1.08 V, -40 C
+     - 16
+     - 17.13
+     - 5.14 / 4.15
+     - 17.13 / 5.14
+     - -20.8
+     - 4.78
+
+Earlier attempts on the second circuit (rf bench at typical and slow hot, schematic): C2 and Cc
+larger (30 x 30 and 25 x 25 um) gave about -0.1 dB, a resistor beside each M2 with M2 at 0.25 um
+and a smaller C4 about -0.05 dB at typical and nothing at hot, and M4 degenerated -0.07 dB at hot.
 Resistor tails (+0.35 dB at hot), M3 at 96 um (+0.1 dB), M1 at 32 um (+0.14 dB) and rv at 0.85 or
 1.2 kohm (flat) made it worse or did nothing. A 25% larger tail gave about -0.2 dB on a quick
-bench, and the 2.0 mW limit leaves about 0.08 mW. Closing the row needs a structural change (a
-quieter tail or a smaller replica), not sizing.
+bench, with about 0.08 mW left under the power limit.
 
 Tail cascode
 ------------
@@ -443,6 +810,66 @@ it needs 0.5 x 1250 um of rppd, and it turns the tail mirror from one fed by ire
 fed also from the supply. The top deck, the replica and common-mode loops and the DAC transfer
 have not been run with it. The goal stays on the pending list.
 
+With the core made faster at the band (see Speed at the band) the gain rose by about 1 dB at every
+corner and the spread stayed where it was: 19.57 dB at slow hot against 16.25 dB at fast cold,
+3.33 dB (rf bench, extracted, revision d655fbe). The band gain now follows the node capacitance
+more and the load resistance less at fast cold, where the outputs are fastest. Three further
+changes were tried on the core bench's AC deck (core_ac, code 16 held, extracted, revision
+7304613 plus the change), where the same core gives 19.56 against 16.30 dB, 3.26 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gain slow hot / fast cold (dB)
+     - Spread (dB)
+     - Note
+   * - C4 at 2 x 2 um
+     - 19.48 / 16.46
+     - 3.02
+     - boost swing 3.59 and 3.58 at the cold corners, under 3.6
+   * - C4 at 3.5 x 3.5 um (q near 0.5)
+     - 19.56 / 16.17
+     - 3.39
+     -
+   * - M2 at 13/0.13 um
+     - 19.79 / 16.52
+     - 3.27
+     - NF 0.04 dB higher at slow hot
+
+None reaches 3 dB without breaking another goal, so the spread stays on the pending list. The
+spread is a matter of the tail's temperature slope (M1's current, 214 uA at fast cold against
+470 uA at slow hot, op_table, schematic), which the core's sizes do not set.
+
+The rppd sheet alone moves the gain a little more than before (design review, R38). The core
+bench at typical with only the rppd corner moved (a configuration outside the project with
+res = bcs and wcs at tt, 1.20 V, 25 C; sign-off tool's sim, extracted, calibrated code):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Revision
+     - 234 ohm a square (dB)
+     - 260 (dB)
+     - 286 (dB)
+     - Move (dB)
+   * - 3b80ee2
+     - 16.83
+     - 17.21
+     - 17.53
+     - 0.70
+   * - d655fbe
+     - 17.86
+     - 18.25
+     - 18.59
+     - 0.73
+
+The code is 14 in the three runs of 3b80ee2, and 14, 14 and 15 at 234, 260 and 286 ohm a square
+in those of d655fbe. The move is 0.03 dB larger than before, against the plan's "no more than
+today", so R38 is missed by that much. It is the price
+of the faster nodes: with 10% less capacitance on the outputs the load resistance carries a
+slightly larger part of the output impedance at 2.45 GHz.
+
 Model
 -----
 
@@ -626,3 +1053,23 @@ Design failures and fixes
   node at the next decision. Same-area dummy devices switched in antiphase cut it to 0.2 mV.
 - Comparator offset. The first sizing gave 3 sigma of 9.1 mV, led by the 1 um2 latch NMOS. A 4 um2
   latch NMOS, a weak tail and a 16 um2 input pair brought it to 4.7 mV (20 samples).
+- Stale core in schematic runs. The sign-off tool's sim with ``--schematic`` takes the core from
+  the copy that ``make layout`` writes, so a resized core simulated as before until ``make layout``
+  ran again (the output common mode sat at 0.77 V with the replica at 0.60 V). Run ``make layout``
+  after every change to ``spice/cgab_core.sp``, for schematic runs too.
+- M4 at 1 um fingers (8 um, 8 fingers) was drawn with its gate on its source and both sides on one
+  source net. LVS caught it (``signoff run signoff/cgab_core.toml --only lvs``), and the extracted
+  runs made with it read 0.1 dB less noise at slow hot, since M4 was off. M4 keeps 2 um fingers, and
+  M4r (1 um) is half a finger. LVS is now run after each change of a size.
+- vbp pull-down in triode. With M2 at 16 um, vbp fell to 0.14 V at slow hot and mvc sat 410 mV
+  into triode. M2 at 26 um puts vbp at 0.24 V, and mvc is twice as wide with two thirds of its old
+  degeneration.
+- Replica loop margin. The lighter degeneration of mvc and the 100 uA in M2 at fast cold raised
+  the loop's gain by 6 dB, and the margin fell to 30 degrees at fast cold. A 20 x 20 um vbp
+  capacitor (against 30 x 30 um), which moves the vbp pole up, and a 70 x 70 um compensation
+  capacitor brought it to 68, 78, 61 and 70 degrees at typical, slow hot, fast cold and slow cold
+  (replica_loop, sign-off tool's sim, revision d655fbe). With the replica's M2 at a core M2's size
+  (the planted fault) the margin falls to 35 degrees at fast cold, so the fault is still caught.
+- Amplifier output in triode. The wider pull-down needs only 0.19 V on its gate at ff, 1.08 V,
+  125 C, which put the amplifier's output NMOS 29 mV into triode there (op_table at that
+  crossing). The output mirror is now 4 um wide against 1 um.
