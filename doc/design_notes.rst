@@ -527,6 +527,17 @@ have (146 fF against 125 fF) and at least a further 0.1 out of M2, M3 or the tai
 fixes. We take the slow-hot row as out of reach for this core at this power. At typical the row
 is missed by 0.07 dB (F - 1 of 2.61 against 2.55).
 
+The layout's wiring budget (10 fF on each output and boost node, 15 fF on each input and M1 gate,
+against 16 to 30 fF drawn) is worth about 0.17 dB. With every extracted capacitance on those nets
+scaled down to the budget in a copy of the rf bench's small-signal deck (plain ngspice on the
+sign-off run's netlists, revision d655fbe), typical gives 5.40 dB and 19.2 dB of gain, and slow hot
+5.97 dB (F - 1 of 2.95) and 20.5 dB. So the typical row closes once the wiring meets its budget,
+and slow hot stays about 0.5 of F - 1 over.
+
+Keeping 100 uA in M2 at fast cold costs little at typical. With rl back at 13.7 squares (M2 at
+about 42 uA at fast cold) typical gives 5.53 dB, and at 16 squares 5.56 dB, against 5.57 dB at
+18.4 squares (rf, typical, extracted, revision d655fbe with that rl).
+
 Attempts at the noise figure, each through the rf bench at slow hot, extracted (revision 3b80ee2
 plus the change; NF at 2.45 GHz, the baseline 6.36 dB):
 
