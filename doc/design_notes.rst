@@ -167,6 +167,54 @@ it between them, so no overdrive can go to M1 or M3. At slow cold the tail's 3.6
 binding term, with 185 mV of slack sitting in the feed, because the input node follows the
 replica's PTAT drop and not the tail's floor.
 
+At 1.08 V and 125 C with the process and the passives crossed (op_table with ``--schematic``,
+revision d655fbe; ff with bcs passives is the crossing set's fast_1p08V_125C, and ff with wcs
+passives at 1.08 V, 125 C was run from a configuration outside the project), in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - ss, wcs (slow hot)
+     - ff, bcs
+     - ss, bcs
+     - ff, wcs
+   * - Feed VSD / its vdss
+     - 186 / 178
+     - 311 / 179
+     - 243 / 178
+     - 244 / 179
+   * - VGS1
+     - 601
+     - 480
+     - 584
+     - 500
+   * - Input node
+     - 293
+     - 289
+     - 253
+     - 336
+   * - Tail vdss / tail margin
+     - 220 / 23
+     - 219 / 20
+     - 220 / -17
+     - 219 / 67
+   * - Slack
+     - 31
+     - 152
+     - 49
+     - 131
+   * - M1 / M2 margin
+     - 16 / 15
+     - 5.8 / 59
+     - 60 / 55
+     - -47 / 20
+
+Every device is saturated at the four pairs. The tail with ss and bcs passives (33 mV above its
+vdss) and M1 with ff and wcs passives (53 mV) stay under the plan's floors, as before this
+change, because the input node moves with rrep's resistance corner while the tail's floor and
+VGS1 move with the process.
+
 Calibration
 -----------
 
