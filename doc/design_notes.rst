@@ -395,18 +395,15 @@ rest is the difference to Im Y/omega.
    * - M2 drain, overlap and junction
      - 33
      - 15
-   * - C4 (x 0.51)
-     - 3
-     - 7
    * - Wiring
      - 17
      - 17
    * - Resistor heads (rl, R1, rs)
      - 3
      - 3
-   * - Rest
-     - 15
-     - 14
+   * - Rest (difference)
+     - 18
+     - 21
    * - Im Y/omega
      - 154
      - 138
@@ -426,27 +423,31 @@ rest is the difference to Im Y/omega.
    * - M1 gate through Cc (gate 47, overlap Miller part 41, wiring and plate 22 to 26)
      - 100
      - 93
-   * - C4, Miller part (x -1.06)
-     - -6
-     - -14
    * - Wiring
      - 22
      - 21
    * - Resistor heads (rv, R3)
      - 2
      - 2
-   * - Rest
-     - -5
-     - 10
+   * - Rest (difference)
+     - -11
+     - -4
    * - Im Y/omega
      - 159
      - 154
 
+The terms interact, since the swings that set the Miller parts move with every change, so the
+rest is only what the list leaves over. C4 is not listed: taking it out moves Im Y/omega by under
+1 fF on either node (core_ac with ``--schematic``, typical, revision d655fbe with C4 at
+0.5 x 0.5 um), because the boost swing falls with it. The sense resistors' bodies are about 4 fF
+of the outputs' rest (the same bench with them a tenth as long).
+
 The output node has no large term left that the core's sizes set. M1 keeps its density (see
-Operating point over the corners), and the load is fixed. The rest of the way to 125 fF is the
-wiring (17 fF against the layout's budget of 10 fF) and C4, which has to stay for the boost swing:
-with C4 at 2 x 2 um the outputs carry up to 3 fF less, but the boost swing falls to 3.59 and 3.58
-at fast cold and slow cold (core_ac, extracted, revision 7304613 with that C4). M2 at 0.13 um
+Operating point over the corners), and the load is fixed. The wiring is 17 fF against the
+layout's budget of 10 fF, so at that budget the outputs would carry about 127 to 139 fF, still
+over 125 fF. A smaller C4 does little: at 2 x 2 um the outputs carry up to 3 fF less, but the
+boost swing falls to 3.59 and 3.58 at fast cold and slow cold (core_ac, extracted, revision
+7304613 with that C4). M2 at 0.13 um
 (13 um wide) took 6 fF more off each output and gave 16.5 dB at fast cold, but it raised the noise
 figure at slow hot by 0.04 dB and puts the replica's M2r at 0.2 um2, so it is not taken.
 
