@@ -469,7 +469,7 @@ nets, so the rows below are whole devices. Every source of noise current on one 
 output through the same transfer, so its F - 1 is its noise conductance g_n = i_n^2/(4kT) times
 the node's factor K (F - 1 per mS). The resistors give K directly: rl and R1 give K_out on the
 outputs, rv gives K_b on the boost nodes. rf bench, sign-off tool's sim, extracted, revision
-d655fbe, code held as calibrated:
+d655fbe, code held as calibrated. Pairs in the second column are typical / slow hot:
 
 .. list-table::
    :header-rows: 1
@@ -498,7 +498,7 @@ d655fbe, code held as calibrated:
      - 0.48
      - 0.37
      - 0.53
-   * - Tail (another block)
+   * - Tail (tail mirror)
      - gamma gm_t at the input node, F - 1 about gamma gm_t Rs/2 (gm_t 8.5 / 7.7 mS)
      - 0.39
      - 0.34
