@@ -451,6 +451,12 @@ boost swing falls to 3.59 and 3.58 at fast cold and slow cold (core_ac, extracte
 (13 um wide) took 6 fF more off each output and gave 16.5 dB at fast cold, but it raised the noise
 figure at slow hot by 0.04 dB and puts the replica's M2r at 0.2 um2, so it is not taken.
 
+The whole circuit follows. The top deck at fast cold gives 16.18 dB nominal and 16.71, 16.05,
+15.81, 16.50 and 16.14 dB in its five fixed-seed samples, against 14.18 to 16.13 dB before with
+three samples under 15 dB. At typical it gives 18.18 dB, 8.7 mV of common-mode error and 1.91 mW,
+and every sample of both corners calibrates in 12 cycles with at most 6.2 mV of error (sign-off
+tool's sim, extracted, revision 984772d).
+
 C4 is short of critical damping. The model bench fits the pole pair at q 0.477 with C4 at
 3 x 3 um (revision d655fbe) and 0.507 at 3.6 x 3.6 um (sign-off tool's sim, typical, extracted),
 so q is 0.5 near 3.4 x 3.4 um. C4 at 3.5 x 3.5 um costs 0.13 dB at fast cold and adds 0.13 dB of
