@@ -176,13 +176,125 @@ proc group_labels {names} {
     return $result
 }
 
+# EXTRACTED DEVICES
+# An extracted cell numbers its devices one finger or strip at a time. With --netlist, such a
+# device is named by its model and nets instead, with the side letter dropped where both sides
+# exist, so the fingers of a pair share a row. A resistor drawn as strips in series is named by
+# the nets at the two ends of the chain, since the nets between strips (net_*) are made up.
+proc extracted_roles {path cell} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set devices [dict create]
+    set known [dict create]
+    set inside 0
+    foreach line $lines {
+        set fields [string tolower [string trim $line]]
+        if {[string match ".subckt $cell *" $fields]} {
+            set inside 1
+        } elseif {[string match ".ends*" $fields]} {
+            set inside 0
+        } elseif {$inside && [regexp {^x(\d+)\s} $fields -> number]} {
+            set nets {}
+            foreach word [lrange [regexp -inline -all {\S+} $fields] 1 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                regsub {__.*$} $word {} word
+                lappend nets $word
+            }
+            set model [lindex $nets end]
+            set nets [lrange $nets 0 end-1]
+            if {[string match sg13_lv_* $model]} {
+                lassign $nets drain gate source
+                set nets [list {*}[lsort [list $drain $source]] $gate]
+            } else {
+                set nets [lrange $nets 0 1]
+            }
+            dict set devices $number [list $model $nets]
+            foreach net $nets {
+                dict set known $net 1
+            }
+        }
+    }
+    if {![dict size $devices]} {
+        fail "$path: no numbered devices in cell $cell"
+    }
+
+    # strips that meet on a made-up net belong to one resistor
+    set ends [dict create]
+    dict for {number device} $devices {
+        lassign $device model nets
+        if {![string match sg13_lv_* $model]} {
+            foreach net $nets {
+                if {[string match net_* $net]} {
+                    dict lappend ends $net $number
+                }
+            }
+        }
+    }
+    set roles [dict create]
+    dict for {number device} $devices {
+        lassign $device model nets
+        if {![string match sg13_lv_* $model]} {
+            set seen [list $number]
+            set queue [list $number]
+            set outer {}
+            while {[llength $queue]} {
+                set queue [lassign $queue current]
+                foreach net [lindex [dict get $devices $current] 1] {
+                    if {![string match net_* $net]} {
+                        lappend outer $net
+                    } elseif {[dict exists $ends $net]} {
+                        foreach other [dict get $ends $net] {
+                            if {$other ni $seen} {
+                                lappend seen $other
+                                lappend queue $other
+                            }
+                        }
+                    }
+                }
+            }
+            set nets [lsort -unique $outer]
+        }
+        set named {}
+        foreach net $nets {
+            if {[string match net_* $net]} {
+                continue
+            }
+            if {[regexp {^(.+)([pn])$} $net -> stem side]
+                    && [dict exists $known $stem[string map {p n n p} $side]]} {
+                set net $stem
+            }
+            lappend named $net
+        }
+        if {![string match sg13_lv_* $model]} {
+            set named [lsort $named]
+        }
+        dict set roles $number "$model [join $named /]"
+    }
+    return $roles
+}
+
 # ARGUMENTS
 set path ""
 set top ""
 set sources {rsp rsn}
+set netlist ""
+set cell ""
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set argument [lindex $argv $index]
     switch -- $argument {
+        --netlist - --cell {
+            if {[incr index] >= [llength $argv]} {
+                usage
+            }
+            set [string range $argument 2 end] [lindex $argv $index]
+        }
         --top - --source {
             if {[incr index] >= [llength $argv]} {
                 usage
@@ -208,7 +320,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         }
     }
 }
-if {$path eq ""} {
+if {$path eq "" || ($netlist eq "") != ($cell eq "")} {
     usage
 }
 
@@ -234,7 +346,16 @@ dict for {name power} $powers {
         lappend matched {*}$hit
         set source_power [expr {$source_power + $power}]
     } else {
-        accumulate rows [dict get $labels $name] $power
+        set label [dict get $labels $name]
+        if {$netlist ne "" && [regexp {^(.*\.)?(\d+)$} $label -> prefix number]} {
+            if {![info exists roles]} {
+                set roles [extracted_roles $netlist [string tolower $cell]]
+            }
+            if {[dict exists $roles $number]} {
+                set label "$prefix[dict get $roles $number]"
+            }
+        }
+        accumulate rows $label $power
     }
 }
 foreach source $sources {
