@@ -1,19 +1,18 @@
 # SIZES
 # Every figure follows spice/cgab_core.sp: total width, length and fingers of each transistor,
-# width and length of each resistor, and the MIM sides. unit is the fingers drawn in one cell,
-# cover the percentage of each finger under contacts, segments the strips in series that draw
-# one resistor (short ones stay whole, since each segment adds two heads).
+# width and length of each resistor, and the MIM sides. unit is the fingers of one drawn cell
+# (two cells a side), segments the strips in series that draw one resistor.
 set sizes {
-    m1   {w 40.0 l 0.13 ng 16 unit 8 cover 20}
-    m3   {w 64.0 l 0.13 ng 32 unit 16 cover 20}
-    m2   {w 60.0 l 0.25 ng 24 unit 12 cover 20}
-    m4   {w 16.0 l 0.13 ng 8  unit 4  cover 20}
+    m1   {w 40.0 l 0.13 ng 16 unit 8}
+    m3   {w 64.0 l 0.13 ng 32 unit 16}
+    m2   {w 60.0 l 0.25 ng 24 unit 12}
+    m4   {w 16.0 l 0.13 ng 8  unit 4}
     r3   {w 0.5 l 38.0 segments 2}
     rv   {w 2.0 l 7.7  segments 1}
     rd   {w 4.0 l 2.1  segments 1}
     rd4  {w 2.0 l 3.0  segments 1}
-    rl   {w 1.0 l 13.7 segments 2}
-    r1   {w 1.0 l 15.0 segments 2}
+    rl   {w 1.0 l 13.7 segments 1}
+    r1   {w 1.0 l 15.0 segments 1}
     rcm  {w 1.0 l 15.0 segments 2}
     rg1  {w 0.5 l 40.0 segments 2}
     rg3  {w 0.5 l 40.0 segments 2}
@@ -24,20 +23,15 @@ set sizes {
     cs   {w 25.0 l 25.0}
 }
 
-# GRID AND SPACINGS (um)
-set unitGap 0.25        ;# between transistor cells of a row
-set pmosGap -0.3       ;# PMOS cells overlap in their own n-well margins
-set resistorGap 0.6    ;# between resistor strips
-set groupGap 2.0       ;# between resistor groups
-set capGap 2.0         ;# between MIM bottom plates
-set trackWidth 0.2     ;# metal3 tracks
-set trackPitch 0.9
-set laneWidth 0.3      ;# metal4 lanes
-set lanePitch 3.0
-set stubWidth 0.2      ;# metal2 from a pin to its track
-set strapOffset 0.55    ;# drain and source straps from the strips' middle
-set tapHeight 0.6
-set channelMargin 0.2  ;# from a row to the first track
+# PITCHES (um)
+set pitch 0.9           ;# metal3 buses
+set rfPitch 1.8         ;# buses of the boost nodes and outputs
+set nmosGap 0.25        ;# between NMOS cells
+set pmosGap -0.3        ;# PMOS cells overlap in their own n-well margins
+set stripGap 0.6        ;# between resistor strips
+set groupGap 1.6        ;# between resistor groups
+set mimGap 1.0          ;# between MIM bottom plates
+set landing 7.3         ;# x of the Cc top plate straps, clear of the PMOS drain stubs
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -49,82 +43,90 @@ proc size {device key} {
 
 proc rect {layer x1 y1 x2 y2} {
     set coords {}
-    foreach value [list $x1 $y1 $x2 $y2] {
+    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] \
+        [expr {max($y1, $y2)}]] {
         lappend coords [snap $value]um
     }
     box {*}$coords
     paint $layer
 }
 
-proc via {layer x y half} {
+proc via {layer x y {half 0.1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# a wire of the given width from (x1, y1) to (x2, y2), horizontal or vertical, reaching 0.15 um
+# past each end for the via end rules
+proc wire {layer x1 y1 x2 y2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x1 + $half}] \
+            [expr {max($y1, $y2) + 0.15}]
+    } else {
+        rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y1 - $half}] \
+            [expr {max($x1, $x2) + 0.15}] [expr {$y1 + $half}]
+    }
+}
+
+proc portLabel {net x y layer} {
+    box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um \
+        [snap [expr {$y + 0.1}]]um
+    label $net c $layer
+}
+
 # DEVICE CELLS
-# Each distinct device is generated once in a scratch cell and measured there. A cell records
-# its bounding box and its pins relative to the cell origin: the diffusion strips (or resistor
-# heads) and the gate pads.
+# Each distinct device is generated once in a scratch cell, which records its bounding box, the
+# x of its diffusion strips (or its two heads) and its gate pads, all from the cell's origin.
 load scratch -silent
 set generated {}
 
 proc generate {key generator params} {
-    global generated
-    if {[dict exists $generated $key]} {
-        return
-    }
-    # the generator hands an existing cell to equal parameters, so each call gets a place of its own
     load scratch -silent
-    set offset [expr {100 * [dict size $generated]}]
+    set offset [expr {100 * [dict size $::generated]}]
     box ${offset}um 0 ${offset}um 0
     magic::gencell sg13g2::$generator x$key {*}$params
     set def [instance list celldef x$key]
     load $def -silent
     select top cell
-    set bbox [box values]
-    set cell [dict create def $def bbox $bbox params $params]
+    set cell [dict create def $def bbox [box values]]
     switch $generator {
         sg13_lv_nmos - sg13_lv_pmos {
             set nf [dict get $params nf]
-            set names [expr {$nf == 1 ? {D S G} : {D0 S1}}]
-            if {$nf > 1} {
-                for {set k 0} {$k < $nf} {incr k} {
-                    lappend names G$k
-                }
-            }
-            foreach name $names {
-                findlabel $name
-                dict set labels $name [lrange [box values] 0 1]
-            }
             if {$nf == 1} {
-                set first [dict get $labels D]
-                set second [dict get $labels S]
-                set gates [list [dict get $labels G]]
+                findlabel D
+                set first [lrange [box values] 0 1]
+                findlabel S
+                set second [lrange [box values] 0 1]
+                findlabel G
+                set gates [list [lrange [box values] 0 1]]
             } else {
-                set first [dict get $labels D0]
-                set second [dict get $labels S1]
+                findlabel D0
+                set first [lrange [box values] 0 1]
+                findlabel S1
+                set second [lrange [box values] 0 1]
                 set gates {}
                 for {set k 0} {$k < $nf} {incr k} {
-                    lappend gates [dict get $labels G$k]
+                    findlabel G$k
+                    lappend gates [lrange [box values] 0 1]
                 }
             }
-            set pitch [expr {[lindex $second 0] - [lindex $first 0]}]
+            set step [expr {[lindex $second 0] - [lindex $first 0]}]
             set strips {}
             for {set k 0} {$k <= $nf} {incr k} {
-                lappend strips [list [expr {[lindex $first 0] + $k * $pitch}] [lindex $first 1]]
+                lappend strips [expr {[lindex $first 0] + $k * $step}]
             }
             dict set cell strips $strips
+            dict set cell middle [lindex $first 1]
             dict set cell gates $gates
         }
         rppd {
             findlabel R1
-            dict set cell top [lrange [box values] 0 1]
+            dict set cell top [lindex [box values] 1]
             findlabel R2
-            dict set cell bottom [lrange [box values] 0 1]
-        }
-        cap_cmim {
+            dict set cell bottom [lindex [box values] 1]
         }
     }
-    dict set generated $key $cell
+    dict set ::generated $key $cell
 }
 
 proc cell {key field} {
@@ -136,31 +138,28 @@ proc cellWidth {key} {
     return [expr {$x2 - $x1}]
 }
 
-# Places a generated cell with its origin at (x, y) in the top cell.
+# places a generated cell with its origin at (x, y)
 proc place {key name x y} {
     lassign [cell $key bbox] x1 y1 x2 y2
-    set left [snap [expr {$x + $x1}]]
-    set bottom [snap [expr {$y + $y1}]]
-    box ${left}um ${bottom}um ${left}um ${bottom}um
+    set x [snap [expr {$x + $x1}]]
+    set y [snap [expr {$y + $y1}]]
+    box ${x}um ${y}um ${x}um ${y}um
     getcell [cell $key def]
     identify $name
 }
 
-set transistors {
-    m1 sg13_lv_nmos m3 sg13_lv_nmos m2 sg13_lv_pmos m4 sg13_lv_pmos
-}
-foreach {device generator} $transistors {
+foreach {device generator} {m1 sg13_lv_nmos m3 sg13_lv_nmos m2 sg13_lv_pmos m4 sg13_lv_pmos} {
+    if {[size $device ng] != 2 * [size $device unit]} {
+        error "$device: the rows hold two cells of [size $device unit] fingers a side"
+    }
     set finger [expr {[size $device w] / [size $device ng]}]
     # One contact row in the middle of each finger keeps the metal1 that faces the
     # neighbouring strip short, since that is the largest coupling from drain to source.
-    generate $device $generator [list w $finger l [size $device l] nf [size $device unit] \
-        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 viagate 0 diffcov [size $device cover] full_metal 0]
-    generate ${device}dummy $generator [list w $finger l [size $device l] nf 1 \
-        guard 0 botc 0 topc 1 viasrc 0 viadrn 0 viagate 0 diffcov [size $device cover] full_metal 0]
+    set common [list w $finger l [size $device l] guard 0 botc 0 topc 1 viasrc 0 viadrn 0 \
+        viagate 0 diffcov 20 full_metal 0]
+    generate $device $generator [concat [list nf [size $device unit]] $common]
+    generate ${device}dummy $generator [concat [list nf 1] $common]
 }
-# Magic extracts the body of every strip, dummies included, as a node of its own that holds the
-# body's capacitance and joins no device. Each strip therefore leaves one floating net in the
-# extracted core, whatever the heads or the generator's options.
 foreach device {r3 rv rd rd4 rl r1 rcm rg1 rg3 rs} {
     set length [expr {[size $device l] / [size $device segments]}]
     generate $device rppd [list w [size $device w] l $length bar 0 guard 0]
@@ -168,254 +167,366 @@ foreach device {r3 rv rd rd4 rl r1 rcm rg1 rg3 rs} {
 foreach device {c2 cc c4 cs} {
     generate $device cap_cmim [list w [size $device w] l [size $device l]]
 }
+load cgab_core -silent
 
-# NETLIST OF PINS
-# Every pin is {net channel side x y}: side is "below" for a pin in the row under the channel
-# and "above" for one in the row over it, so stubs from the two rows never share a subchannel.
-set pins {}
-set caps {}
-
-proc pin {net channel side x y} {
-    lappend ::pins [list $net $channel $side [snap $x] [snap $y]]
-}
-
-# Lays out one row of transistor cells from left to right, with the diffusion strips' middles at
-# height y. units is a list of {key name sourceNet drainNet gateNet}. Strips alternate source
-# and drain from the left, and the source strips sit at the cell's ends. A flipped row has its
-# gates below and its strips' stubs going up. Returns the row's width.
-proc transistorRow {units x0 y strips gates flip} {
-    set x $x0
-    set stripSide [expr {$flip ? "below" : "above"}]
-    set gateSide [expr {$flip ? "above" : "below"}]
-    foreach unit $units {
-        lassign $unit key name source drain gate
-        lassign [cell $key bbox] x1 y1 x2 y2
-        set stripY [lindex [cell $key strips] 0 1]
-        if {$flip} {
-            set bottom [expr {$y - $y2 + $stripY}]
-        } else {
-            set bottom [expr {$y - $stripY + $y1}]
-        }
-        placeCorner $key $name $x $bottom $flip
-
-        # Drains join on a metal2 strap on the channel side of the strips' middle and sources on
-        # a second strap behind it. Each strip is lengthened in metal1 towards its own strap
-        # only, so the two straps sit 0.9 um apart and neither crosses a strip of the other net.
-        # One stub a net leaves the cell, the source's from the end strip, clear of the drain
-        # strap, so no parallel stubs run along the fingers.
-        set stripList [cell $key strips]
-        set middle [lindex $stripList 0 1]
-        set straps [list $source [expr {$middle + $::strapOffset}] {} \
-            $drain [expr {$middle - $::strapOffset}] {}]
-        set index 0
-        foreach strip $stripList {
-            lassign $strip sx sy
-            set slot [expr {$index % 2 == 0 ? 2 : 5}]
-            lset straps $slot [concat [lindex $straps $slot] [list $sx]]
-            set end [expr {$middle + ($index % 2 == 0 ? 1 : -1) * ($::strapOffset + 0.15)}]
-            lassign [mapPoint $key $x $bottom $flip [expr {$sx - 0.13}] $middle] ex1 ey1
-            lassign [mapPoint $key $x $bottom $flip [expr {$sx + 0.13}] $end] ex2 ey2
-            rect metal1 $ex1 [expr {min($ey1, $ey2)}] $ex2 [expr {max($ey1, $ey2)}]
-            incr index
-        }
-        # The source strap of a device is drawn in metal3 over a metal2 pad on each strip, a
-        # layer away from the drain strap. The pads reach towards the middle, clear of the
-        # gate stub.
-        foreach {net height xs} $straps {
-            set raised [expr {$net eq $source && ![string match *dummy $key]}]
-            set points {}
-            foreach sx $xs {
-                set point [mapPoint $key $x $bottom $flip $sx $height]
-                via via1 {*}$point 0.1
-                if {$raised} {
-                    lassign $point px py
-                    set away [expr {$flip ? -1 : 1}]
-                    set near [expr {$py + $away * 0.15}]
-                    set far [expr {$py - $away * 0.41}]
-                    rect metal2 [expr {$px - 0.13}] [expr {min($near, $far)}] [expr {$px + 0.13}] \
-                        [expr {max($near, $far)}]
-                    via via2 $px $py 0.1
-                }
-                lappend points $point
-            }
-            lassign [lindex $points 0] px1 py
-            lassign [lindex $points end] px2
-            rect [expr {$raised ? "metal3" : "metal2"}] [expr {min($px1, $px2) - 0.15}] \
-                [expr {$py - 0.1}] [expr {max($px1, $px2) + 0.15}] [expr {$py + 0.1}]
-            set exit [expr {$net eq $source ? 0 : [llength $points] / 2}]
-            set side $stripSide
-            if {$flip} {
-                lappend ::blockedStubs [lindex $points $exit 0]
-            } elseif {!$flip && $net eq $drain && ![string match *dummy $key]} {
-                set side below
-                set exit [clearExit $points $exit]
-            }
-            pin $net $strips $side {*}[lindex $points $exit]
-        }
-        set pads [cell $key gates]
-        lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads [expr {[llength $pads] / 2}]]] \
-            px py
-        pin $gate $gates $gateSide $px $py
-        rect metal1 [expr {$px - 0.24}] [expr {$py - 0.13}] [expr {$px + 0.24}] [expr {$py + 0.13}]
-        via via1 $px $py 0.1
-
-        # The generator leaves the metal1 pads of neighbouring gates closer than M1.b, so they
-        # are joined in one metal1 bar. Only the stub's pad gets a via, which keeps metal2 off
-        # the gates next to the source strap.
-        if {[llength $pads] > 1} {
-            lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads 0]] first gateY
-            lassign [mapPoint $key $x $bottom $flip {*}[lindex $pads end]] last gateY
-            rect metal1 [expr {$first - 0.1}] [expr {$gateY - 0.105}] [expr {$last + 0.1}] \
-                [expr {$gateY + 0.105}]
-        }
-        set x [expr {$x + ($x2 - $x1) + [gap $key]}]
-    }
-    return [expr {$x - [gap $key] - $x0}]
-}
-
-# The PMOS drains share the NMOS drains' tracks, so their stubs cross the channel. Each takes
-# the drain strip nearest its cell's middle that clears every NMOS stub below, sources
-# included, since the input tracks lie among the drain tracks.
-proc clearExit {points preferred} {
-    set order [lsort -integer -command [list apply {{middle a b} {
-        expr {abs($a - $middle) - abs($b - $middle)}
-    }} $preferred] [lsearch -all $points *]]
-    foreach index $order {
-        set x [lindex $points $index 0]
-        set clear 1
-        foreach other $::blockedStubs {
-            if {abs($other - $x) < 0.45} {
-                set clear 0
-            }
-        }
-        if {$clear} {
-            return $index
-        }
-    }
-    error "no clear drain stub at [lindex $points $preferred]"
-}
-
-proc gap {key} {
-    return [expr {[string match {m[24]*} $key] ? $::pmosGap : $::unitGap}]
-}
-
-proc mapPoint {key left bottom flip px py} {
+# TRANSISTOR CELLS
+# A cell is placed with its strips' middle at height y, upside down if flip (gates below).
+# Strips alternate source and drain from the left. Sources join on a metal3 strap on the gates'
+# side of the middle and drains on a metal2 strap on the other side, 1.1 um apart, and the gate
+# pads on one metal1 bar with a single via. Returns the strap heights, the strips of each net
+# and the gate via, in the top cell's coordinates.
+proc transistor {key name left y flip source drain gate} {
     lassign [cell $key bbox] x1 y1 x2 y2
-    set x [expr {$left + $px - $x1}]
+    set middle [cell $key middle]
+    set sign [expr {$flip ? -1 : 1}]
+    set originX [expr {$left - $x1}]
+    set originY [expr {$y - $middle}]
     if {$flip} {
-        return [list $x [expr {$bottom + $y2 - $py}]]
+        set originY [expr {$y + $middle - $y2 - $y1}]
     }
-    return [list $x [expr {$bottom + $py - $y1}]]
-}
-
-# Places a generated cell with its lower left corner at (left, bottom), upside down if flip.
-proc placeCorner {key name left bottom flip} {
-    set left [snap $left]
-    set bottom [snap $bottom]
-    box ${left}um ${bottom}um ${left}um ${bottom}um
-    getcell [cell $key def]
-    identify $name
+    place $key $name $originX $originY
     if {$flip} {
         upsidedown
         select cell $name
-        lassign [box values] x1 y1
-        if {abs($x1 - $left) > 0.001 || abs($y1 - $bottom) > 0.001} {
-            error "$name moved to $x1 $y1 when flipped"
+        lassign [box values] bx1 by1 bx2 by2
+        set wanted [expr {$y + $middle - $y2}]
+        if {abs($bx1 - [snap $left]) > 0.001 || abs($by1 - [snap $wanted]) > 0.001} {
+            error "$name moved to $bx1 $by1 when flipped"
         }
     }
-}
-
-proc rowExtent {units y flip} {
-    set low 1e9
-    set high -1e9
-    foreach unit $units {
-        set key [lindex $unit 0]
-        lassign [cell $key bbox] x1 y1 x2 y2
-        set stripY [lindex [cell $key strips] 0 1]
-        if {$flip} {
-            set bottom [expr {$y - $y2 + $stripY}]
+    set dummy [string match *dummy $key]
+    set sourceY [expr {$y + $sign * 0.55}]
+    set drainY [expr {$y - $sign * 0.55}]
+    set sources {}
+    set drains {}
+    set index 0
+    foreach sx [cell $key strips] {
+        set x [expr {$originX + $sx}]
+        set out [expr {($index % 2 == 0 ? 1 : -1) * $sign * 0.7}]
+        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + $out}]
+        if {$index % 2 == 0} {
+            lappend sources $x
+            via via1 $x $sourceY
+            if {!$dummy} {
+                rect metal2 [expr {$x - 0.13}] [expr {$sourceY + $sign * 0.15}] \
+                    [expr {$x + 0.13}] [expr {$sourceY - $sign * 0.41}]
+                via via2 $x $sourceY
+            }
         } else {
-            set bottom [expr {$y - $stripY + $y1}]
+            lappend drains $x
+            via via1 $x $drainY
         }
-        set low [expr {min($low, $bottom)}]
-        set high [expr {max($high, $bottom + $y2 - $y1)}]
+        incr index
     }
-    return [list $low $high]
+    set sourceLayer [expr {$dummy ? "metal2" : "metal3"}]
+    rect $sourceLayer [expr {[lindex $sources 0] - 0.15}] [expr {$sourceY - 0.1}] \
+        [expr {[lindex $sources end] + 0.15}] [expr {$sourceY + 0.1}]
+    rect metal2 [expr {[lindex $drains 0] - 0.15}] [expr {$drainY - 0.1}] \
+        [expr {[lindex $drains end] + 0.15}] [expr {$drainY + 0.1}]
+
+    # The generator leaves the metal1 pads of neighbouring gates closer than M1.b, so they are
+    # joined in one metal1 bar, with one via at the middle pad.
+    set pads [cell $key gates]
+    set gateY [expr {$y + $sign * ([lindex $pads 0 1] - $middle)}]
+    set first [expr {$originX + [lindex $pads 0 0]}]
+    set last [expr {$originX + [lindex $pads end 0]}]
+    set gateX [expr {$originX + [lindex $pads [expr {[llength $pads] / 2}] 0]}]
+    rect metal1 [expr {$gateX - 0.24}] [expr {$gateY - 0.13}] [expr {$gateX + 0.24}] \
+        [expr {$gateY + 0.13}]
+    if {[llength $pads] > 1} {
+        rect metal1 [expr {$first - 0.1}] [expr {$gateY - 0.105}] [expr {$last + 0.1}] \
+            [expr {$gateY + 0.105}]
+    }
+    via via1 $gateX $gateY
+    if {$dummy} {
+        # every terminal of a dummy on one metal2 bar
+        rect metal2 [expr {min($gateX, [lindex $sources 0], [lindex $drains 0]) - 0.13}] \
+            [expr {min($sourceY, $drainY, $gateY) - 0.1}] \
+            [expr {max($gateX, [lindex $sources end], [lindex $drains end]) + 0.13}] \
+            [expr {max($sourceY, $drainY, $gateY) + 0.1}]
+    }
+    return [dict create source $source drain $drain gate $gate sourceY $sourceY \
+        drainY $drainY sources $sources drains $drains gateX $gateX gateY $gateY \
+        left $left right [expr {$left + $x2 - $x1}]]
 }
 
-proc rowWidth {units} {
-    set width 0
+# Places a row of cells from the left; units is a list of {key name source drain gate}.
+proc row {units left y flip gap} {
+    set cells {}
+    set x $left
     foreach unit $units {
-        set key [lindex $unit 0]
-        set width [expr {$width + [cellWidth $key] + [gap $key]}]
+        lassign $unit key name source drain gate
+        lappend cells [transistor $key $name $x $y $flip $source $drain $gate]
+        set x [expr {$x + [cellWidth $key] + $gap}]
     }
-    return [expr {$width - [gap $key]}]
+    return $cells
 }
 
-# ABBA order of n unit cells a side, which is its own mirror image, so both halves share a centroid
-proc interleave {count} {
-    set order {}
-    for {set k 0} {$k < 2 * $count} {incr k} {
-        lappend order [expr {($k % 4 == 0 || $k % 4 == 3) ? "p" : "n"}]
+proc rowWidth {units gap} {
+    set width [expr {-$gap}]
+    foreach unit $units {
+        set width [expr {$width + [cellWidth [lindex $unit 0]] + $gap}]
     }
-    return $order
+    return $width
 }
 
-# TRANSISTOR ROWS
-# Each pair is interleaved about its own centroid, and two pairs share a row side by side:
-# M3 and M1 in the NMOS row, M4 over M3 and M2 over M1 in the PMOS row, so that each drain net
-# keeps to one side. The NMOS row is drawn upside down, so that the strips of both rows face
-# channel G between them and the gates face the outer channels. Dummies close each row.
-proc pairGroup {device source drain gate} {
-    set units [expr {[size $device ng] / [size $device unit]}]
-    set group {}
-    set count {p 0 n 0}
-    foreach side [interleave $units] {
-        dict incr count $side
-        lappend group [list $device x${device}${side}_[dict get $count $side] \
-            [string map "@ $side" $source] [string map "@ $side" $drain] \
-            [string map "@ $side" $gate]]
-    }
-    return $group
-}
-set nmosRow [concat [list {m3dummy dn0 vss vss vss}] [pairGroup m3 in@ v3@ g3@] \
-    [pairGroup m1 in@ out@ g1@] [list {m1dummy dn1 vss vss vss}]]
-set pmosRow [concat [list {m4dummy dp0 vdd vdd vdd}] [pairGroup m4 s4@ v3@ vg4] \
-    [pairGroup m2 s2@ out@ vbp] [list {m2dummy dp1 vdd vdd vdd}]]
+# FLOORPLAN
+# The axis of symmetry is x = 0. From the bottom: C2 and Cc mirrored about the axis (C2 outside),
+# channel A with the inputs and the NMOS gates, the NMOS row upside down, channel G with the
+# drains and both taps, the PMOS row, channel B with the PMOS sources and gates, and the
+# resistor bank with the sense capacitor. Each transistor row holds its inner device in the
+# middle (M3, M4) and the outer one split at both ends (M1, M2), ABBA in both.
+set nmosRow [list \
+    {m1dummy xdn0 vss vss vss} {m1 xm1p_1 inp outp g1p} {m1 xm1n_1 inn outn g1n} \
+    {m3 xm3p_1 inp v3p g3p} {m3 xm3n_1 inn v3n g3n} {m3 xm3n_2 inn v3n g3n} \
+    {m3 xm3p_2 inp v3p g3p} {m1 xm1n_2 inn outn g1n} {m1 xm1p_2 inp outp g1p} \
+    {m1dummy xdn1 vss vss vss}]
+set pmosRow [list \
+    {m2dummy xdp0 vdd vdd vdd} {m2 xm2p_1 s2p outp vbp} {m2 xm2n_1 s2n outn vbp} \
+    {m4 xm4p_1 s4p v3p vg4} {m4 xm4n_1 s4n v3n vg4} {m4 xm4n_2 s4n v3n vg4} \
+    {m4 xm4p_2 s4p v3p vg4} {m2 xm2n_2 s2n outn vbp} {m2 xm2p_2 s2p outp vbp} \
+    {m2dummy xdp1 vdd vdd vdd}]
 
-# RESISTOR BANK
-# Each resistor is split into equal segments in series, drawn as vertical strips in the order
-# A B B A, with a dummy strip at each end of a group of one width. Odd segments enter at the
-# bottom, so with an even count both ends of a resistor meet the channel under the bank.
-proc segments {device name ends} {
+proc mimSide {key} {
+    lassign [cell $key bbox] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+set ccSide [mimSide cc]
+set c2Side [mimSide c2]
+set mimTop [expr {max($ccSide, $c2Side)}]
+
+# channel A levels, from the NMOS row down; a blank keeps the two phases of the halves apart
+set channelA {inp g3n g1n {} g1p g3p inn}
+set channelG {v3p outp {} outn v3n}
+# Stacks the levels of a channel upwards from y, a blank adding half a step; returns the
+# height over the last level.
+set levelY {}
+proc stack {channel nets y step} {
+    foreach net $nets {
+        if {$net eq ""} {
+            set y [expr {$y + $step / 2.0}]
+            continue
+        }
+        dict set ::levelY $channel,$net $y
+        set y [expr {$y + $step}]
+    }
+    return $y
+}
+set y [stack A [lreverse $channelA] [expr {$mimTop + 1.4}] $pitch]
+set nmosY [expr {$y + 1.2}]
+
+# NMOS ROW AND CHANNEL G
+set nmosLeft [expr {-[rowWidth $nmosRow $nmosGap] / 2.0}]
+set nmosCells [row $nmosRow $nmosLeft $nmosY 1 $nmosGap]
+set nmosRight [expr {-$nmosLeft}]
+set ptapY [expr {$nmosY + 2.0}]
+set y [stack G $channelG [expr {$ptapY + 0.6 + 1.6}] $rfPitch]
+set ntapY [expr {$y - $rfPitch + 1.0}]
+set pmosY [expr {$ntapY + 0.6 + 0.4 + 1.6}]
+set pmosLeft [expr {-[rowWidth $pmosRow $pmosGap] / 2.0}]
+set pmosCells [row $pmosRow $pmosLeft $pmosY 0 $pmosGap]
+set pmosRight [expr {-$pmosLeft}]
+set pmosTop [expr {$pmosY + 1.7}]
+
+# channel C over the PMOS row, then the resistor bank
+set y [stack C {s4p s4n s2p s2n vbp vg4} [expr {$pmosTop + 0.6}] $pitch]
+set y [stack C {v3p outp {} outn v3n} [expr {$y - $pitch + $rfPitch}] $rfPitch]
+set bankY [expr {$y - $rfPitch + 2.0}]
+
+proc level {channel net} {
+    return [dict get $::levelY $channel,$net]
+}
+
+# TAPS
+# Each tap is a strip along its row, tied at both ends outside the row.
+proc tap {diffusion contact x1 y x2} {
+    set middle [expr {$y + 0.3}]
+    rect $diffusion $x1 $y $x2 [expr {$y + 0.6}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$middle - 0.15}] [expr {$x2 - 0.05}] [expr {$middle + 0.15}]
+    rect $contact [expr {$x1 + 0.15}] [expr {$middle - 0.08}] [expr {$x2 - 0.15}] \
+        [expr {$middle + 0.08}]
+    return $middle
+}
+set ptapMiddle [tap psd psc [expr {$nmosLeft - 1.2}] $ptapY [expr {$nmosRight + 1.2}]]
+set ntapMiddle [tap nsd nsc [expr {$pmosLeft - 1.2}] $ntapY [expr {$pmosRight + 1.2}]]
+rect nwell [expr {$pmosLeft - 1.6}] [expr {$ntapY - 0.4}] [expr {$pmosRight + 1.6}] \
+    [expr {$pmosTop + 0.2}]
+
+# dummies tie to the taps over their own metal2 bar
+foreach cell [concat $nmosCells $pmosCells] {
+    if {[dict get $cell gate] ni {vss vdd}} {
+        continue
+    }
+    set x [dict get $cell gateX]
+    set tapY [expr {[dict get $cell gate] eq "vss" ? $ptapMiddle : $ntapMiddle}]
+    wire metal2 $x [dict get $cell drainY] $x $tapY 0.26
+    via via1 $x $tapY
+}
+
+# BUSES
+# Every net runs on a metal3 bus at its level from its leftmost to its rightmost connection.
+set reach {}
+proc reach {key x} {
+    if {[dict exists $::reach $key]} {
+        lassign [dict get $::reach $key] low high
+        dict set ::reach $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set ::reach $key [list $x $x]
+    }
+}
+
+# a metal2 stub from a pin at (x, y) to the net's bus, with its via2
+proc drop {channel net x y} {
+    set bus [level $channel $net]
+    wire metal2 $x $y $x $bus
+    via via2 $x $bus
+    reach $channel,$net $x
+}
+
+# a metal4 lane from (x, y), over a via3 pad, to the net's bus
+proc lane {channel net x y} {
+    set bus [level $channel $net]
+    wire metal4 $x $y $x $bus 0.3
+    via via3 $x $bus
+    reach $channel,$net $x
+}
+
+# The source strap carries a cell's current, so one stub a cell leaves from a source strip a
+# quarter of the way in, clear of the gate stub and of the next cell's stub.
+proc sourceStub {cell} {
+    set sources [dict get $cell sources]
+    return [lindex $sources [expr {max(0, [llength $sources] / 4)}]]
+}
+
+# NMOS sources and gates down to channel A, drains up to channel G; the stubs of a net leave
+# from the outer source strips and the middle drain strip of each cell
+foreach cell $nmosCells {
+    if {[dict get $cell gate] eq "vss"} {
+        continue
+    }
+    drop A [dict get $cell source] [sourceStub $cell] [dict get $cell sourceY]
+    drop A [dict get $cell gate] [dict get $cell gateX] [dict get $cell gateY]
+    set drains [dict get $cell drains]
+    drop G [dict get $cell drain] [lindex $drains [expr {[llength $drains] / 2}]] \
+        [dict get $cell drainY]
+}
+
+# PMOS sources and gates up to channel C; drains down to channel G in metal4, clear of the
+# NMOS stubs in metal2
+set pmosStubs {}
+foreach cell $pmosCells {
+    if {[dict get $cell gate] eq "vdd"} {
+        continue
+    }
+    drop C [dict get $cell source] [sourceStub $cell] [dict get $cell sourceY]
+    drop C [dict get $cell gate] [dict get $cell gateX] [dict get $cell gateY]
+    set drains [dict get $cell drains]
+    set x [lindex $drains [expr {[llength $drains] / 2}]]
+    set y [dict get $cell drainY]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.13}] [expr {$y - 0.75}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    via via3 $x [expr {$y - 0.6}]
+    lane G [dict get $cell drain] $x [expr {$y - 0.6}]
+    lappend pmosStubs $x
+}
+puts "pmos drain stubs: [lsort -real $pmosStubs]"
+
+# MIM ROW
+# C2 and Cc mirrored about the axis, top edges aligned under channel A. A bottom plate is
+# reached by a via4 1 um inside its inner corner, a top plate by a TopMetal1 strap to a landing
+# (TopVia1, a metal5 pad and via4) outside the plate.
+proc mim {key name x y} {
+    place $key $name $x $y
+}
+set ccX [expr {$mimGap / 2.0 + $ccSide / 2.0}]
+set c2X [expr {$mimGap * 1.5 + $ccSide + $c2Side / 2.0}]
+set ccY [expr {$mimTop - $ccSide / 2.0}]
+set c2Y [expr {$mimTop - $c2Side / 2.0}]
+mim cc xccp [expr {-$ccX}] $ccY
+mim cc xccn $ccX $ccY
+mim c2 xc2p [expr {-$c2X}] $c2Y
+mim c2 xc2n $c2X $c2Y
+
+proc topStrap {x y1 y2} {
+    rect metal6 [expr {$x - 0.82}] $y1 [expr {$x + 0.82}] $y2
+}
+
+proc landing {x y} {
+    rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    via via5 $x $y 0.31
+    via via4 $x $y
+}
+
+# bottom plates: C2 on the inputs, Cc on the M1 gates
+set inner [expr {$mimGap * 1.5 + $ccSide}]
+set plateY [expr {$mimTop - 1.0}]
+via via4 [expr {-$inner - 1.0}] $plateY
+lane A inn [expr {-$inner - 1.0}] $plateY
+via via4 [expr {$inner + 1.0}] $plateY
+lane A inp [expr {$inner + 1.0}] $plateY
+via via4 [expr {-$mimGap / 2.0 - 1.0}] $plateY
+lane A g1n [expr {-$mimGap / 2.0 - 1.0}] $plateY
+via via4 [expr {$mimGap / 2.0 + 1.0}] $plateY
+lane A g1p [expr {$mimGap / 2.0 + 1.0}] $plateY
+
+# C2 top plates land on the M3 gate buses just inside the plates' inner edges
+foreach {sign net} {-1 g3p 1 g3n} {
+    set x [expr {$sign * ($inner + 3.0)}]
+    set y [level A $net]
+    topStrap $x [expr {$mimTop - 2.0}] [expr {$y + 0.82}]
+    landing $x $y
+    wire metal4 $x $y [expr {$x - $sign * 0.7}] $y 0.3
+    via via3 [expr {$x - $sign * 0.7}] $y
+    reach A,$net [expr {$x - $sign * 0.7}]
+}
+
+# Cc top plates rise in TopMetal1 over channel A and the NMOS row to channel G, and each C4
+# sits under its strap with the top plates joined there, its bottom plate lifted to the output
+set c4Side [mimSide c4]
+foreach {sign boost out} {-1 v3p outp 1 v3n outn} {
+    set x [expr {$sign * $landing}]
+    set y [expr {[level G v3p] - 1.0}]
+    topStrap $x [expr {$mimTop - 2.0}] [expr {$y + 0.82}]
+    landing $x $y
+    lane G $boost $x $y
+    set c4Y [expr {$y - 0.5 - 0.6 - $c4Side / 2.0}]
+    mim c4 [string map {v3 xc4} $boost] $x $c4Y
+    set bottomX [expr {$x - $sign * 0.9}]
+    via via4 $bottomX [expr {$c4Y + $c4Side / 2.0 - 1.0}]
+    lane G $out $bottomX [expr {$c4Y + $c4Side / 2.0 - 1.0}]
+}
+
+# RESISTORS
+# A resistor of n segments is n strips in series; a pair is drawn ABBA, segment by segment
+# (A0 B0 B1 A1 A2 B2 ...), between two dummy strips. The nets of each strip's heads are
+# {bottom top}: even segments run up from the resistor's first end, odd ones back down, and a
+# resistor with flip set starts from the top.
+proc segments {device name first last flip} {
     set count [size $device segments]
-    set nets [list [lindex $ends 0]]
+    set nets [list $first]
     for {set k 1} {$k < $count} {incr k} {
         lappend nets ${name}_$k
     }
-    lappend nets [lindex $ends 1]
+    lappend nets $last
     set strips {}
     for {set k 0} {$k < $count} {incr k} {
-        set first [lindex $nets $k]
-        set second [lindex $nets [expr {$k + 1}]]
-        if {$k % 2 == 0} {
-            lappend strips [list $device ${name}_s$k $first $second]
-        } else {
-            lappend strips [list $device ${name}_s$k $second $first]
+        set ends [list [lindex $nets $k] [lindex $nets [expr {$k + 1}]]]
+        if {($k % 2 == 1) != $flip} {
+            set ends [lreverse $ends]
         }
+        lappend strips [list $device ${name}_s$k {*}$ends]
     }
     return $strips
 }
 
-# Interleaves the segments of resistors as A B B A (or A B C C B A) per pair of segments.
-proc interleaveStrips {args} {
+proc interleave {args} {
     set lists {}
     foreach resistor $args {
         lappend lists [segments {*}$resistor]
     }
-    set count [llength [lindex $lists 0]]
     set strips {}
-    for {set k 0} {$k < $count} {incr k} {
+    for {set k 0} {$k < [llength [lindex $lists 0]]} {incr k} {
         set group {}
         foreach list $lists {
             lappend group [lindex $list $k]
@@ -428,653 +539,214 @@ proc interleaveStrips {args} {
     return $strips
 }
 
-proc dummyStrip {device name} {
-    return [list $device $name vss vss]
-}
-
-# From the left: the bias strips, then the boost loads up to the axis, and the main loads and
-# sense strips beyond it, so that each RF net's heads sit under its own MIMs.
-set bankGroups [list \
-    [list [dummyStrip rd4 xrd8] {*}[interleaveStrips {rd4 xrd4p {s4p vdd}} {rd4 xrd4n {s4n vdd}}] \
-        [dummyStrip rd4 xrd9]] \
-    [concat [list [dummyStrip rg3 xrd2]] \
-        [interleaveStrips {rg3 xrg3p {vbias g3p}} {rg3 xrg3n {vbias g3n}}] \
-        [interleaveStrips {rg1 xrg1p {vg1 g1p}} {rg1 xrg1n {vg1 g1n}}] \
-        [list [dummyStrip rg1 xrd3]]] \
-    [list [dummyStrip rv xrd0] {*}[interleaveStrips {rv xrvp {v3p vdd}} {rv xrvn {v3n vdd}}] \
-        [dummyStrip rv xrd1]] \
-    [concat [list [dummyStrip r3 xrd10]] \
-        [interleaveStrips {r3 xr3p {v3p vg4}} {r3 xr3n {v3n vg4}}] \
-        [list [dummyStrip r3 xrd11]]] \
-    [concat [list [dummyStrip r1 xrd4]] \
-        [interleaveStrips {r1 xr1p {outp ctr}} {rcm xrcm {ctr vss}} {r1 xr1n {outn ctr}}] \
-        [interleaveStrips {rl xrlp {outp vdd}} {rl xrln {outn vdd}}] \
-        [list [dummyStrip r1 xrd5]]] \
-    [concat [list [dummyStrip rs xrd12]] \
-        [interleaveStrips {rs xrsp {outp sense}} {rs xrsn {outn sense}}] \
-        [list [dummyStrip rs xrd13]]] \
-    [list [dummyStrip rd xrd6] {*}[interleaveStrips {rd xrdp {s2p vdd}} {rd xrdn {s2n vdd}}] \
-        [dummyStrip rd xrd7]]]
-set bankSplit 4
-
-proc bankWidth {groups} {
-    set width 0
-    foreach group $groups {
-        foreach strip $group {
-            set width [expr {$width + [cellWidth [lindex $strip 0]] + $::resistorGap}]
-        }
-        set width [expr {$width - $::resistorGap + $::groupGap}]
-    }
-    return [expr {$width - $::groupGap}]
-}
-
-proc bankHeight {groups} {
-    set height 0
-    foreach group $groups {
-        foreach strip $group {
-            lassign [cell [lindex $strip 0] bbox] x1 y1 x2 y2
-            set height [expr {max($height, $y2 - $y1)}]
-        }
-    }
-    return $height
-}
-
-proc resistorBank {groups x0 y0 channelBelow channelAbove} {
-    set x $x0
-    foreach group $groups {
-        foreach strip $group {
-            lassign $strip key name bottomNet topNet
-            lassign [cell $key bbox] x1 y1 x2 y2
-            set originX [expr {$x - $x1}]
-            set originY [expr {$y0 - $y1}]
-            place $key $name $originX $originY
-            lassign [cell $key bottom] bx by
-            lassign [cell $key top] tx ty
-            pin $bottomNet $channelBelow above [expr {$originX + $bx}] [expr {$originY + $by}]
-            pin $topNet $channelAbove below [expr {$originX + $tx}] [expr {$originY + $ty}]
-            set x [expr {$x + ($x2 - $x1) + $::resistorGap}]
-        }
-        set x [expr {$x - $::resistorGap + $::groupGap}]
-    }
-}
-
-# FLOORPLAN
-# From the bottom: the lower MIM row (C2 and the sense capacitor), channel A with the NMOS gates,
-# the NMOS row, channel G with the drains, sources and both tap strips, the PMOS row, channel B
-# with the PMOS gates, the resistor bank and channel D under the upper MIM row (Cc and C4).
-# The axis of symmetry of the MIMs is x = axis.
-set nmosWidth [rowWidth $nmosRow]
-set pmosWidth [rowWidth $pmosRow]
-set bankWidth [bankWidth $bankGroups]
-
-proc capSide {key} {
-    return [expr {[size $key w] + 1.2}]
-}
-
-# Each row is split at the axis between its boost and main devices, so the boost nets' lanes
-# fall under Cc left and right of it and the outputs' under C4 beside it.
-proc unitsWidth {units} {
-    set width 0
-    foreach unit $units {
-        set key [lindex $unit 0]
-        set width [expr {$width + [cellWidth $key] + [gap $key]}]
-    }
-    return $width
-}
-set nmosLeft [unitsWidth [lrange $nmosRow 0 [expr {[size m3 ng] / [size m3 unit]}]]]
-set pmosLeft [unitsWidth [lrange $pmosRow 0 [expr {[size m4 ng] / [size m4 unit]}]]]
-set bankLeft [expr {[bankWidth [lrange $bankGroups 0 [expr {$bankSplit - 1}]]] + $groupGap}]
-set capRowWidth [expr {2 * [capSide c2] + $::capGap}]
-set upperRowWidth [expr {2 * ([capSide cc] + [capSide c4]) + 3 * $::capGap}]
-set leftExtent [expr {max($nmosLeft, $pmosLeft, $bankLeft, $capRowWidth / 2.0, \
-    $upperRowWidth / 2.0)}]
-set rightExtent [expr {max($nmosWidth - $nmosLeft, $pmosWidth - $pmosLeft, \
-    $bankWidth - $bankLeft, $capRowWidth / 2.0 + $capGap + [capSide cs], $upperRowWidth / 2.0)}]
-set axis [snap [expr {$leftExtent + 2.5}]]
-set coreWidth [expr {$axis + $rightExtent + 2.5}]
-
-# Track counts are not known until every pin is placed, so the rows are first placed at
-# trial heights, the channels are packed, and the whole is then drawn again at the final heights.
-proc floorplan {heights} {
-    global axis nmosRow pmosRow bankGroups nmosWidth pmosWidth bankWidth capRowWidth
-    set ::pins {}
-    set ::caps {}
-    set y 1.0
-
-    # lower mim row: C2 mirrored about the axis, whose bottom plates are the inputs, and the
-    # sense capacitor beside it
-    set capBottom $y
-    set x [expr {$axis - $capRowWidth / 2.0}]
-    set capTop 0
-    foreach {key name top bottom} {c2 xc2p g3p inn  c2 xc2n g3n inp  cs xcs sense vss} {
-        set side [capSide $key]
-        lappend ::caps [list $key $name $top $bottom [expr {$x + $side / 2.0}] \
-            [expr {$capBottom + $side / 2.0}]]
-        set capTop [expr {max($capTop, $capBottom + $side)}]
-        set x [expr {$x + $side + $::capGap}]
-    }
-    set y [expr {$capTop + 1.5}]
-
-    # channel A and the NMOS row
-    dict set ::channels A bottom $y
-    set y [expr {$y + [dict get $heights A]}]
-    set trial [rowExtent $nmosRow 0 1]
-    set rowY [expr {$y - [lindex $trial 0]}]
-    dict set ::rows nmos [list [expr {$axis - $::nmosLeft}] $rowY]
-    set y [expr {$rowY + [lindex $trial 1]}]
-
-    # channel G, with the p-tap and n-tap strips between its two sides, and the PMOS row
-    dict set ::channels G bottom $y
-    dict set ::rows tap [expr {$y + [dict get $heights G,tap]}]
-    set y [expr {$y + [dict get $heights G]}]
-    set trial [rowExtent $pmosRow 0 0]
-    set rowY [expr {$y - [lindex $trial 0]}]
-    dict set ::rows pmos [list [expr {$axis - $::pmosLeft}] $rowY]
-    set y [expr {$rowY + [lindex $trial 1]}]
-    dict set ::rows pmosTop $y
-
-    # channel B, the resistor bank and channel D under the upper mim row
-    # the upper row (Cc outside, C4 either side of the axis) lies over the bank, so its
-    # landings fall on channel B
-    dict set ::channels B bottom $y
-    set y [expr {$y + [dict get $heights B]}]
-    set capBottom [expr {$y + 1.0}]
-    set x [expr {$axis - $::upperRowWidth / 2.0}]
-    set capTop 0
-    foreach {key name top bottom} {
-        cc xccp v3p g1n  c4 xc4p v3p outp  c4 xc4n v3n outn  cc xccn v3n g1p
-    } {
-        set side [capSide $key]
-        lappend ::caps [list $key $name $top $bottom [expr {$x + $side / 2.0}] \
-            [expr {$capBottom + $side / 2.0}]]
-        set capTop [expr {max($capTop, $capBottom + $side)}]
-        set x [expr {$x + $side + $::capGap}]
-    }
-    dict set ::rows bank [list [expr {$axis - $::bankLeft}] $y]
-    set y [expr {$y + [bankHeight $bankGroups]}]
-    dict set ::channels D bottom $y
-    set y [expr {max($y + [dict get $heights D], $capTop)}]
-    set ::coreHeight [expr {$y + 1.0}]
-}
-
-# PLACEMENT
-# Places every cell at the floorplan's heights and records the pins. The tap strips are tied
-# from their ends, outside the rows, so their stubs never meet those of the transistors.
-proc placeAll {} {
-    global nmosRow pmosRow bankGroups nmosWidth pmosWidth
-    set ::blockedStubs {}
-    lassign [dict get $::rows nmos] x y
-    transistorRow $nmosRow $x $y G A 1
-    lassign [dict get $::rows pmos] x y
-    transistorRow $pmosRow $x $y G B 0
-
-    set ptapY [dict get $::rows tap]
-    set ntapY [expr {$ptapY + $::tapHeight + 0.8}]
-    set left [expr {$::axis - max($::nmosLeft, $::pmosLeft)}]
-    set right [expr {$::axis + max($nmosWidth - $::nmosLeft, $pmosWidth - $::pmosLeft)}]
-    set ::taps [list [list psd psc [expr {$left - 1.2}] $ptapY [expr {$right + 1.2}]] \
-        [list nsd nsc [expr {$left - 1.2}] $ntapY [expr {$right + 1.2}]]]
-    foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] {
-        pin vss G below $x [expr {$ptapY + $::tapHeight / 2.0}]
-        pin vdd G above $x [expr {$ntapY + $::tapHeight / 2.0}]
-    }
-    set ::nwell [list [expr {$left - 1.6}] [expr {$ntapY - 0.4}] [expr {$right + 1.6}] \
-        [expr {[dict get $::rows pmosTop] + 0.4}]]
-
-    lassign [dict get $::rows bank] x y
-    resistorBank $bankGroups $x $y B D
-
-    foreach cap $::caps {
-        lassign $cap key name top bottom cx cy
+# Places a group of strips from x with their bottoms at y, a dummy strip at each end. A dummy
+# is shorted over its own body, so LVS drops it, and tied to the net tie at its head on side,
+# since a floating one leaves the simulator a singular node. Returns the heads as
+# {net x y side} and the right edge.
+set dummies 0
+proc group {strips x y tie side} {
+    set key [lindex $strips 0 0]
+    set strips [concat [list [list $key dummy]] $strips [list [list $key dummy]]]
+    set heads {}
+    foreach strip $strips {
+        lassign $strip key name bottomNet topNet
         lassign [cell $key bbox] x1 y1 x2 y2
-        place $key $name [expr {$cx - ($x1 + $x2) / 2.0}] [expr {$cy - ($y1 + $y2) / 2.0}]
-    }
-}
-
-# ROUTING
-# Stubs on metal2 run from each pin to its net's track on metal3 in the channel. A net with
-# more than one track, or with a MIM plate, gets one vertical lane on metal4 that joins its
-# tracks and drops through via4 onto a bottom plate or lands a top plate's TopMetal1 strap.
-proc capPlates {} {
-    # {net kind cap} for every plate; top plates of one net on adjacent MIMs share a strap
-    set plates {}
-    foreach cap $::caps {
-        lassign $cap key name top bottom cx cy
-        lappend plates [list $top top $cap] [list $bottom bottom $cap]
-    }
-    return $plates
-}
-
-proc capSpan {cap} {
-    lassign $cap key name top bottom cx cy
-    set half [expr {[capSide $key] / 2.0}]
-    return [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] \
-        [expr {$cy + $half}]]
-}
-
-# The top plate of a MIM with a larger one of the same net beside it is strapped to that one.
-proc landingCap {net} {
-    set best {}
-    foreach plate [capPlates] {
-        lassign $plate plateNet kind cap
-        if {$plateNet eq $net && $kind eq "top"} {
-            if {$best eq {} || [size [lindex $cap 0] w] > [size [lindex $best 0] w]} {
-                set best $cap
-            }
-        }
-    }
-    return $best
-}
-
-# The bottom plate of C4 hangs from its net's track in channel B on a short metal4 hook, so
-# the output lanes can sit among the output pins instead of beside the axis.
-proc hooked {plate} {
-    lassign $plate net kind cap
-    return [expr {$kind eq "bottom" && [lindex $cap 0] eq "c4"}]
-}
-
-proc assignLanes {} {
-    global pins
-    set ::lanes {}
-    set taken {}
-    set nets {}
-    foreach pin $pins {
-        lassign $pin net channel side x y
-        dict lappend nets $net [list $channel $side $x]
-    }
-    set plated {}
-    foreach plate [capPlates] {
-        if {[hooked $plate]} {
-            lappend taken [lindex $plate 2 4]
-            continue
-        }
-        dict lappend plated [lindex $plate 0] $plate
-    }
-
-    # nets on MIMs first, since their lanes must fall within a plate, and those on the smallest
-    # plates (C4) ahead of the rest
-    set sized {}
-    dict for {net plates} $plated {
-        set side 1e9
-        foreach plate $plates {
-            lassign $plate plateNet kind cap
-            if {$kind eq "bottom" || $cap eq [landingCap $net]} {
-                set side [expr {min($side, [capSide [lindex $cap 0]])}]
-            }
-        }
-        lappend sized [list $net $side]
-    }
-    set order {}
-    foreach entry [lsort -real -index 1 $sized] {
-        lappend order [lindex $entry 0]
-    }
-    foreach net [lsort [dict keys $nets]] {
-        if {$net ni $order} {
-            lappend order $net
-        }
-    }
-    foreach net $order {
-        set places {}
-        if {[dict exists $nets $net]} {
-            foreach entry [dict get $nets $net] {
-                lassign $entry channel side x
-                dict set places "$channel $side" 1
-            }
-        }
-        set plates [expr {[dict exists $plated $net] ? [dict get $plated $net] : {}}]
-        if {[dict size $places] < 2 && [llength $plates] == 0} {
-            continue
-        }
-
-        # the lane falls on the plate as near as it can to the middle of the net's pins
-        set middle {}
-        if {[dict exists $nets $net]} {
-            set xs {}
-            foreach entry [dict get $nets $net] {
-                lappend xs [lindex $entry 2]
-            }
-            set xs [lsort -real $xs]
-            set middle [lindex $xs [expr {[llength $xs] / 2}]]
-        }
-        set window {}
-        set preferred {}
-        foreach plate $plates {
-            lassign $plate plateNet kind cap
-            if {$kind eq "top" && $cap ne [landingCap $net]} {
-                continue
-            }
-            lassign [capSpan $cap] x1 y1 x2 y2
-            set window [list [expr {$x1 + 1.0}] [expr {$x2 - 1.0}]]
-            set preferred [expr {($x1 + $x2) / 2.0}]
-            if {$middle ne {}} {
-                set preferred [expr {min(max($middle, $x1 + 1.0), $x2 - 1.0)}]
-            }
-        }
-        if {$preferred eq {}} {
-            set xs {}
-            foreach entry [dict get $nets $net] {
-                lappend xs [lindex $entry 2]
-            }
-            set xs [lsort -real $xs]
-            set preferred [lindex $xs [expr {[llength $xs] / 2}]]
-            set window [list 1.0 [expr {$::coreWidth - 1.0}]]
-        }
-        set found {}
-        for {set k 0} {$k < 400 && $found eq {}} {incr k} {
-            set offset [expr {($k + 1) / 2 * $::lanePitch * ($k % 2 ? 1 : -1)}]
-            set x [snap [expr {$preferred + $offset}]]
-            if {$x < [lindex $window 0] || $x > [lindex $window 1]} {
-                continue
-            }
-            set clear 1
-            foreach other $taken {
-                if {abs($other - $x) < $::lanePitch - 1e-6} {
-                    set clear 0
-                }
-            }
-            if {$clear} {
-                set found $x
-            }
-        }
-        if {$found eq {}} {
-            error "no lane for $net"
-        }
-        lappend taken $found
-        dict set ::lanes $net $found
-    }
-}
-
-# The drains of both rows meet on the levels of channel G nearest the taps, where the lanes to
-# the MIMs start, and the RF heads of the bank take the levels nearest it. Each group of nets
-# starts on a new level, and nets of one group share a level where they do not overlap.
-# Tracks of the two halves in antiphase (outp and outn, v3p and v3n, g1p and g1n, and each
-# against the other half's gate or output) never lie on neighbouring levels, because their
-# coupling costs several times the gain of the same load to ground. An input or a rail lies
-# between.
-set trackOrder {
-    {G below} {{vss} {inp} {v3p} {outp} {inn} {v3n} {outn}}
-    {G above} {{vdd} {s4p s2p} {s4n s2n}}
-    {B above} {{v3p outp} {g1n} {vss} {g1p} {v3n outn}}
-    {A above} {{g1p} {g3p} {vss} {g3n} {g1n}}
-}
-
-# Left-edge packing of the tracks of each channel side. Returns the levels of every
-# {channel side net} and the count of levels per channel side.
-proc packTracks {} {
-    global pins
-    set spans {}
-    foreach pin $pins {
-        lassign $pin net channel side x y
-        set key [list $channel $side $net]
-        if {[dict exists $spans $key]} {
-            lassign [dict get $spans $key] low high
-            dict set spans $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        set originX [expr {$x - $x1}]
+        set originY [expr {$y - $y1}]
+        set dummy [expr {$name eq "dummy"}]
+        if {$dummy} {
+            set name xrdummy[incr ::dummies]
         } else {
-            dict set spans $key [list $x $x]
+            set name x$name
         }
-    }
-    dict for {key span} $spans {
-        set net [lindex $key 2]
-        if {[dict exists $::lanes $net]} {
-            set lane [dict get $::lanes $net]
-            lassign $span low high
-            dict set spans $key [list [expr {min($low, $lane)}] [expr {max($high, $lane)}]]
-        }
-    }
-    foreach plate [capPlates] {
-        if {[hooked $plate]} {
-            set key [list B above [lindex $plate 0]]
-            set cx [lindex $plate 2 4]
-            lassign [dict get $spans $key] low high
-            dict set spans $key [list [expr {min($low, $cx)}] [expr {max($high, $cx)}]]
-        }
-    }
-    set ::spans $spans
-    set ::levels {}
-    set counts {}
-    foreach channel {A G B D} {
-        foreach side {below above} {
-            set keys {}
-            dict for {key span} $spans {
-                if {[lindex $key 0] eq $channel && [lindex $key 1] eq $side} {
-                    lappend keys [list $key [lindex $span 0]]
-                }
-            }
-            # levels holds the spans taken on each level
-            set levels {}
-            set listed {}
-            set groups {}
-            if {[dict exists $::trackOrder "$channel $side"]} {
-                set groups [dict get $::trackOrder "$channel $side"]
-            }
-            foreach group $groups {
-                set first [llength $levels]
-                foreach net $group {
-                    lappend listed $net
-                    set key [list $channel $side $net]
-                    if {![dict exists $spans $key]} {
-                        continue
-                    }
-                    lassign [dict get $spans $key] low high
-                    set level $first
-                    while {$level < [llength $levels]} {
-                        set clear 1
-                        foreach taken [lindex $levels $level] {
-                            if {$low < [lindex $taken 1] + 1.2 && $high > [lindex $taken 0] - 1.2} {
-                                set clear 0
-                            }
-                        }
-                        if {$clear} {
-                            break
-                        }
-                        incr level
-                    }
-                    if {$level == [llength $levels]} {
-                        lappend levels {}
-                    }
-                    lset levels $level [concat [lindex $levels $level] [list [list $low $high]]]
-                    dict set ::levels $key $level
-                }
-            }
-            set ends {}
-            foreach level $levels {
-                lappend ends 1e9
-            }
-            set first [llength $ends]
-            foreach entry [lsort -real -index 1 $keys] {
-                set key [lindex $entry 0]
-                if {[lindex $key 2] in $listed} {
-                    continue
-                }
-                lassign [dict get $spans $key] low high
-                set level $first
-                while {$level < [llength $ends] && [lindex $ends $level] > $low - 1.2} {
-                    incr level
-                }
-                if {$level == [llength $ends]} {
-                    lappend ends $high
-                } else {
-                    lset ends $level $high
-                }
-                dict set ::levels $key $level
-            }
-            dict set counts "$channel $side" [llength $ends]
-        }
-    }
-    return $counts
-}
-
-proc channelHeights {counts} {
-    set heights {}
-    foreach channel {A G B D} {
-        set below [dict get $counts "$channel below"]
-        set above [dict get $counts "$channel above"]
-        set height [expr {2 * $::channelMargin + ($below + $above) * $::trackPitch}]
-        if {$channel eq "G"} {
-            # room for the two tap strips between the two rows' gate tracks
-            dict set heights G,tap [expr {$::channelMargin + $below * $::trackPitch + 0.3}]
-            set height [expr {$height + 2 * $::tapHeight + 0.8}]
-        } elseif {$below > 0 && $above > 0} {
-            set height [expr {$height + 0.3}]
-        }
-        dict set heights $channel $height
-    }
-    return $heights
-}
-
-proc trackY {key} {
-    lassign $key channel side net
-    set level [dict get $::levels $key]
-    set bottom [dict get $::channels $channel bottom]
-    if {$side eq "below"} {
-        return [expr {$bottom + $::channelMargin + $::trackWidth / 2.0 + $level * $::trackPitch}]
-    }
-    set top [expr {$bottom + [dict get $::heights $channel]}]
-    return [expr {$top - $::channelMargin - $::trackWidth / 2.0 - $level * $::trackPitch}]
-}
-
-proc drawRouting {} {
-    global pins
-    set half [expr {$::trackWidth / 2.0}]
-
-    # tracks
-    set laneYs {}
-    dict for {key span} $::spans {
-        lassign $span low high
-        set y [snap [trackY $key]]
-        rect metal3 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
-        set net [lindex $key 2]
-        if {[dict exists $::lanes $net]} {
-            set x [dict get $::lanes $net]
-            via via3 $x $y 0.1
-            dict lappend laneYs $net $y
-        }
-        dict set ::trackOf $net [list $low $high $y]
-    }
-
-    # stubs
-    # each end reaches 0.15 past its via, for the via endcap rules
-    set stubHalf [expr {$::stubWidth / 2.0}]
-    foreach pin $pins {
-        lassign $pin net channel side x y
-        set ty [snap [trackY [list $channel $side $net]]]
-        set low [expr {min($y, $ty) - 0.15}]
-        set high [expr {max($y, $ty) + 0.15}]
-        rect metal2 [expr {$x - $stubHalf}] $low [expr {$x + $stubHalf}] $high
-        via via2 $x $ty 0.1
-    }
-
-    # plates
-    foreach plate [capPlates] {
-        lassign $plate net kind cap
-        lassign $cap key name top bottom cx cy
-        lassign [capSpan $cap] x1 y1 x2 y2
-        if {[hooked $plate]} {
-            set ty [snap [trackY [list B above $net]]]
-            set by [expr {$y1 + 1.0}]
-            via via3 $cx $ty 0.1
-            via via4 $cx $by 0.1
-            rect metal4 [expr {$cx - $::laneWidth / 2.0}] [expr {$ty - 0.3}] \
-                [expr {$cx + $::laneWidth / 2.0}] [expr {$by + 0.3}]
-            continue
-        }
-        set x [dict get $::lanes $net]
-        # a bottom plate takes its lane just inside its edge that faces the channels, so the
-        # lane stops there instead of running on to the plate's middle
-        if {$kind eq "bottom"} {
-            set by [expr {$cy > [dict get $::channels B bottom] ? $y1 + 1.0 : $y2 - 1.0}]
-            via via4 $x $by 0.1
-            dict lappend laneYs $net $by
-            continue
-        }
-        set landing [landingCap $net]
-        if {$cap ne $landing} {
-            # strap to the larger MIM of the same net at this one's middle height
-            set lx [lindex $landing 4]
-            rect metal6 [expr {min($cx, $lx) - 0.82}] [expr {$cy - 0.82}] \
-                [expr {max($cx, $lx) + 0.82}] [expr {$cy + 0.82}]
-            continue
-        }
-        # the landing sits outside the plate, on the side that faces the channels
-        if {$cy > [dict get $::channels B bottom]} {
-            set ly [expr {$y1 - 1.2}]
+        place $key $name $originX $originY
+        set bottom [expr {$originY + [cell $key bottom]}]
+        set top [expr {$originY + [cell $key top]}]
+        if {$dummy} {
+            wire metal2 $originX $bottom $originX $top 0.26
+            lappend heads [list $tie $originX [expr {$side eq "top" ? $top : $bottom}] $side]
         } else {
-            set ly [expr {$y2 + 1.2}]
+            lappend heads [list $bottomNet $originX $bottom bottom] [list $topNet $originX $top top]
         }
-        rect metal6 [expr {$x - 0.82}] [expr {min($ly, $cy) - 0.82}] [expr {$x + 0.82}] \
-            [expr {max($ly, $cy) + 0.82}]
-        rect metal5 [expr {$x - 0.5}] [expr {$ly - 0.5}] [expr {$x + 0.5}] [expr {$ly + 0.5}]
-        via via5 $x $ly 0.31
-        via via4 $x $ly 0.1
-        dict lappend laneYs $net $ly
+        set x [expr {$x + $x2 - $x1 + $::stripGap}]
     }
+    return [list $heads [expr {$x - $::stripGap}]]
+}
 
-    # lanes
-    set laneHalf [expr {$::laneWidth / 2.0}]
-    dict for {net ys} $laneYs {
-        set x [dict get $::lanes $net]
-        set ys [lsort -real $ys]
-        rect metal4 [expr {$x - $laneHalf}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + $laneHalf}] \
-            [expr {[lindex $ys end] + 0.3}]
+# Joins the heads of each net inside a group: the midpoints of a resistor on a metal2 bar
+# between neighbouring heads or a metal3 bar over the heads between, and the nets listed in
+# local on a metal3 bar; the rest drop to their channel.
+proc connectHeads {heads channels local} {
+    set byNet {}
+    foreach head $heads {
+        lassign $head net x y side
+        dict lappend byNet $net [list $x $y $side]
+    }
+    dict for {net list} $byNet {
+        set channel [dict get $channels [lindex $list 0 2]]
+        if {![string match *_\[0-9\]* $net] && $net ni $local} {
+            foreach head $list {
+                lassign $head x y
+                drop $channel $net $x $y
+            }
+            continue
+        }
+        set xs {}
+        foreach head $list {
+            lappend xs [lindex $head 0]
+        }
+        set xs [lsort -real $xs]
+        set y [lindex $list 0 1]
+        set layer metal2
+        foreach head $heads {
+            lassign $head other x hy
+            if {abs($hy - $y) < 0.01 && $x > [lindex $xs 0] && $x < [lindex $xs end]} {
+                set layer metal3
+            }
+        }
+        if {$net in $local} {
+            set layer metal3
+        }
+        foreach x $xs {
+            rect metal2 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+            if {$layer eq "metal3"} {
+                via via2 $x $y
+            }
+        }
+        wire $layer [lindex $xs 0] $y [lindex $xs end] $y [expr {$layer eq "metal2" ? 0.26 : 0.2}]
+        dict set ::bars $net [list [lindex $xs 0] $y]
     }
 }
 
-proc drawTaps {} {
-    foreach tap $::taps {
-        lassign $tap diffusion contact x1 y x2
-        set middle [expr {$y + $::tapHeight / 2.0}]
-        rect $diffusion $x1 $y $x2 [expr {$y + $::tapHeight}]
-        rect metal1 [expr {$x1 + 0.05}] [expr {$middle - 0.15}] [expr {$x2 - 0.05}] \
-            [expr {$middle + 0.15}]
-        rect $contact [expr {$x1 + 0.15}] [expr {$middle - 0.08}] [expr {$x2 - 0.15}] \
-            [expr {$middle + 0.08}]
-        foreach x [list [expr {$x1 + 0.4}] [expr {$x2 - 0.4}]] {
-            via via1 $x $middle 0.1
+# side groups: the gate bias resistors hang from channel A beside the rows
+set sideY [expr {$mimTop + 0.5}]
+set sideX [expr {$nmosRight + 3.0}]
+lassign [group [interleave {rg1 rg1p vg1 g1p 0} {rg1 rg1n vg1 g1n 0}] $sideX $sideY vg1 bottom] \
+    heads right
+set rg1Heads $heads
+set width [expr {$right - $sideX}]
+lassign [group [interleave {rg3 rg3p vbias g3p 0} {rg3 rg3n vbias g3n 0}] \
+    [expr {-$sideX - $width}] $sideY vbias bottom] heads right
+set rg3Heads $heads
+set bars {}
+connectHeads $rg1Heads {bottom A top A} {vg1}
+connectHeads $rg3Heads {bottom A top A} {vbias}
+
+# BANK
+# Over channel C, from the left: the output resistors, the boost-node resistors near the axis,
+# then the source resistors. The sense capacitor stands at the left over the M3 gate resistors.
+set x [expr {-$c2X - $c2Side / 2.0 + $ccSide + 1.2}]
+set bankHeads {}
+# rcm stands between the two halves of r1, its ends at the top
+foreach strips [list \
+    [interleave {rs rsp outp sense 0} {rs rsn outn sense 0}] \
+    [concat [segments r1 r1p outp ctr 0] [segments rcm rcm ctr vss 1] [segments r1 r1n outn ctr 0]] \
+    [interleave {rl rlp outp vdd 0} {rl rln outn vdd 0}] \
+    [interleave {rv rvp v3p vdd 0} {rv rvn v3n vdd 0}] \
+    [interleave {r3 r3p v3p vg4 0} {r3 r3n v3n vg4 0}] \
+    [interleave {rd4 rd4p s4p vdd 0} {rd4 rd4n s4n vdd 0}] \
+    [interleave {rd rdp s2p vdd 0} {rd rdn s2n vdd 0}]] {
+    if {[string match rd4* [lindex $strips 0 1]]} {
+        # the source resistors start past the PMOS row, so their stubs meet none of its own
+        set x [expr {max($x, $pmosRight + 1.4)}]
+    }
+    lassign [group $strips $x $bankY vss top] heads right
+    lappend bankHeads {*}$heads
+    set x [expr {$right + $groupGap}]
+}
+set bankTop $bankY
+foreach head $bankHeads {
+    set bankTop [expr {max($bankTop, [lindex $head 2])}]
+}
+set channelD {ctr vdd vss}
+set y [expr {$bankTop + 1.0}]
+foreach net $channelD {
+    dict set levelY D,$net $y
+    set y [expr {$y + $pitch}]
+}
+connectHeads $bankHeads {bottom C top D} {sense}
+
+# LANES FROM CHANNEL G TO THE BANK
+# The outputs rise between the PMOS drain stubs of M2, the boost nodes beside M4's; v3n
+# continues the lane of its Cc landing.
+foreach {net x} [list outp -14.5 outn -11.2 v3p 3.17 v3n $landing] {
+    lane C $net $x [level G $net]
+    via via3 $x [level G $net]
+}
+
+# SENSE CAPACITOR
+# At the left over the M3 gate resistors; its top plate lands under the sense heads of rs.
+set csSide [mimSide cs]
+set csX [expr {-$c2X - $c2Side / 2.0 + $csSide / 2.0}]
+set csY [expr {$bankY - 1.0 + 2.0 - $csSide / 2.0 + 8.0}]
+mim cs xcs $csX $csY
+lassign [dict get $bars sense] senseX senseY
+set senseX [expr {$senseX + 0.55}]
+set landY [expr {$bankY - 0.9}]
+rect metal6 [expr {$csX + $csSide / 2.0 - 3.0}] [expr {$landY - 0.82}] [expr {$senseX + 0.82}] \
+    [expr {$landY + 0.82}]
+landing $senseX $landY
+wire metal4 $senseX $landY $senseX $senseY 0.3
+via via3 $senseX $senseY
+
+# SUPPLIES
+# Each tap runs out past its row's end to a metal4 trunk that rises to its bus over the bank.
+proc climb {x y} {
+    via via1 $x $y
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.65}]
+    via via2 $x [expr {$y + 0.5}]
+    rect metal3 [expr {$x - 0.13}] [expr {$y + 0.35}] [expr {$x + 0.13}] [expr {$y + 1.15}]
+    via via3 $x [expr {$y + 1.0}]
+    return [expr {$y + 1.0}]
+}
+set vssX [expr {$nmosLeft - 2.2}]
+rect metal1 [expr {$vssX - 0.2}] [expr {$ptapMiddle - 0.15}] [expr {$nmosLeft - 1.0}] \
+    [expr {$ptapMiddle + 0.15}]
+lane D vss $vssX [climb $vssX $ptapMiddle]
+set plateX [expr {$csX + $csSide / 2.0 - 1.0}]
+set plateY [expr {$csY + $csSide / 2.0 - 1.0}]
+via via4 $plateX $plateY
+wire metal4 $plateX $plateY $vssX $plateY 0.3
+set vddX [expr {$pmosRight + 2.0}]
+rect metal1 [expr {$pmosRight + 1.0}] [expr {$ntapMiddle - 0.15}] [expr {$vddX + 0.2}] \
+    [expr {$ntapMiddle + 0.15}]
+lane D vdd $vddX [climb $vddX $ntapMiddle]
+
+# BUSES
+dict for {key span} $reach {
+    lassign [split $key ,] channel net
+    lassign $span low high
+    set y [level $channel $net]
+    wire metal3 $low $y $high $y
+}
+
+# PORTS
+# Every port is labelled on its bus or bar in the top cell, and so are the inner nets that the
+# benches probe, so that their names survive a layout fault.
+proc labelNet {net} {
+    foreach channel {A G C D} {
+        if {[dict exists $::reach $channel,$net]} {
+            lassign [dict get $::reach $channel,$net] low high
+            portLabel $net [expr {($low + $high) / 2.0}] [level $channel $net] metal3
+            return
         }
     }
-    rect nwell {*}$::nwell
+    lassign [dict get $::bars $net] x y
+    portLabel $net $x $y metal3
+}
+set index 1
+foreach net {vdd vss inp inn outp outn vg1 vbias vbp sense} {
+    labelNet $net
+    port make $index
+    incr index
+}
+foreach net {v3p v3n g1p g1n g3p g3n s2p s2n s4p s4n vg4 ctr} {
+    labelNet $net
 }
 
-# Every port of the subcircuit is labelled on its track in the top cell, and so are the inner
-# nets that the benches probe, so that their names survive a layout fault.
-proc labelTrack {net} {
-    lassign [dict get $::trackOf $net] low high y
-    set x [snap [expr {($low + $high) / 2.0}]]
-    box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um \
-        [snap [expr {$y + 0.1}]]um
-    label $net c metal3
-}
-
-proc drawPorts {} {
-    set index 1
-    foreach net {vdd vss inp inn outp outn vg1 vbias vbp sense} {
-        labelTrack $net
-        port make $index
-        incr index
-    }
-    foreach net {v3p v3n g1p g1n g3p g3n s2p s2n s4p s4n vg4 ctr} {
-        labelTrack $net
-    }
-}
-
-# TRIAL PLACEMENT
-load trial -silent
-floorplan {A 0 G 0 G,tap 0 B 0 D 0}
-placeAll
-assignLanes
-set heights [channelHeights [packTracks]]
-
-# FINAL PLACEMENT
-load cgab_core -silent
-floorplan $heights
-placeAll
-assignLanes
-packTracks
-drawRouting
-drawTaps
-drawPorts
-
+# OUTPUT
 select top cell
-puts [format "cgab_core: %.2f x %.2f um" $coreWidth $coreHeight]
+lassign [box values] x1 y1 x2 y2
+puts [format "cgab_core: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 gds write cgab_core_magic.gds
 quit -noprompt
