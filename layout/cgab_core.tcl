@@ -13,7 +13,7 @@ set sizes {
     rd4  {w 2.0 l 3.0  segments 1}
     rl   {w 1.0 l 13.7 segments 1}
     r1   {w 1.0 l 15.0 segments 1}
-    rcm  {w 1.0 l 15.0 segments 2}
+    rcm  {w 1.0 l 15.0 segments 1}
     rg1  {w 0.5 l 40.0 segments 2}
     rg3  {w 0.5 l 40.0 segments 2}
     rs   {w 0.5 l 90.0 segments 4}
@@ -32,6 +32,7 @@ set stripGap 0.6        ;# between resistor strips
 set groupGap 1.6        ;# between resistor groups
 set mimGap 1.0          ;# between MIM bottom plates
 set landing 7.3         ;# x of the Cc top plate straps, clear of the PMOS drain stubs
+set vLane 3.17          ;# x of the v3p lane, between M4's drain stubs
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -330,7 +331,7 @@ set pmosTop [expr {$pmosY + 1.7}]
 
 # channel C over the PMOS row, then the resistor bank
 set y [stack C {s4p s4n s2p s2n vbp vg4} [expr {$pmosTop + 0.6}] $pitch]
-set y [stack C {v3p outp {} outn v3n} [expr {$y - $pitch + $rfPitch}] $rfPitch]
+set y [stack C {v3p {} v3n} [expr {$y - $pitch + $rfPitch}] $rfPitch]
 set bankY [expr {$y - $rfPitch + 2.0}]
 
 proc level {channel net} {
@@ -618,37 +619,74 @@ proc connectHeads {heads channels local} {
     }
 }
 
-# side groups: the gate bias resistors hang from channel A beside the rows
+# GATE BIAS RESISTORS
+# Both pairs hang from channel A at the left of the rows, rg3 nearer.
 set sideY [expr {$mimTop + 0.5}]
 set sideX [expr {$nmosRight + 3.0}]
-lassign [group [interleave {rg1 rg1p vg1 g1p 0} {rg1 rg1n vg1 g1n 0}] $sideX $sideY vg1 bottom] \
-    heads right
-set rg1Heads $heads
-set width [expr {$right - $sideX}]
-lassign [group [interleave {rg3 rg3p vbias g3p 0} {rg3 rg3n vbias g3n 0}] \
-    [expr {-$sideX - $width}] $sideY vbias bottom] heads right
-set rg3Heads $heads
+set strips [interleave {rg3 rg3p vbias g3p 0} {rg3 rg3n vbias g3n 0}]
+set width [expr {[llength $strips] * ([cellWidth rg3] + $stripGap) + $stripGap + [cellWidth rg3]}]
+lassign [group $strips [expr {-$sideX - $width}] $sideY vbias bottom] heads right
 set bars {}
-connectHeads $rg1Heads {bottom A top A} {vg1}
-connectHeads $rg3Heads {bottom A top A} {vbias}
+connectHeads $heads {bottom A top A} {vbias}
+set strips [interleave {rg1 rg1p vg1 g1p 0} {rg1 rg1n vg1 g1n 0}]
+set width [expr {$width + $groupGap + [llength $strips] * ([cellWidth rg1] + $stripGap) + \
+    $stripGap + [cellWidth rg1]}]
+lassign [group $strips [expr {-$sideX - $width}] $sideY vg1 bottom] heads right
+connectHeads $heads {bottom A top A} {vg1}
+
+# OUTPUT RESISTORS
+# At the right of the rows, standing over channel G, whose output buses run on to their heads.
+# Their dummies and rcm tie to the p-tap, rl to the vdd trunk; rcm stands between the halves
+# of r1.
+set outY [expr {[level G v3n] + 0.9}]
+set x $sideX
+set outHeads {}
+foreach strips [list \
+    [interleave {rl rlp outp vdd 0} {rl rln outn vdd 0}] \
+    [concat [segments r1 r1p outp ctr 0] [segments rcm rcm vss ctr 0] [segments r1 r1n outn ctr 0]] \
+    [interleave {rs rsp outp sense 0} {rs rsn outn sense 0}]] {
+    lassign [group $strips $x $outY vss bottom] heads right
+    lappend outHeads {*}$heads
+    set x [expr {$right + $groupGap}]
+}
+set outTop $outY
+foreach head $outHeads {
+    set outTop [expr {max($outTop, [lindex $head 2])}]
+}
+# the vss heads join on a bar just under the others
+set vssY [expr {$outY - 0.6}]
+set xs {}
+foreach head $outHeads {
+    lassign $head net x y
+    if {$net eq "vss"} {
+        wire metal2 $x $y $x $vssY 0.26
+        via via2 $x $vssY
+        lappend xs $x
+    }
+}
+set outHeads [lsearch -all -inline -not -index 0 $outHeads vss]
+set xs [lsort -real $xs]
+wire metal3 [lindex $xs 0] $vssY [lindex $xs end] $vssY
+dict set bars vss [list [lindex $xs 0] $vssY]
+connectHeads $outHeads {bottom G top G} {vdd ctr sense}
+lassign [dict get $bars vss] x y
+wire metal2 $x $y $x $ptapMiddle
+via via1 $x $ptapMiddle
+rect metal1 [expr {$nmosRight + 1.0}] [expr {$ptapMiddle - 0.15}] [expr {$x + 0.2}] \
+    [expr {$ptapMiddle + 0.15}]
 
 # BANK
-# Over channel C, from the left: the output resistors, the boost-node resistors near the axis,
-# then the source resistors. The sense capacitor stands at the left over the M3 gate resistors.
-set x [expr {-$c2X - $c2Side / 2.0 + $ccSide + 1.2}]
+# Over channel C: the source resistors at the left, clear of the PMOS row's stubs, and the
+# boost-node resistors over their lanes.
+set x [expr {-$c2X - $c2Side / 2.0 + 6.2}]
 set bankHeads {}
-# rcm stands between the two halves of r1, its ends at the top
 foreach strips [list \
-    [interleave {rs rsp outp sense 0} {rs rsn outn sense 0}] \
-    [concat [segments r1 r1p outp ctr 0] [segments rcm rcm ctr vss 1] [segments r1 r1n outn ctr 0]] \
-    [interleave {rl rlp outp vdd 0} {rl rln outn vdd 0}] \
-    [interleave {rv rvp v3p vdd 0} {rv rvn v3n vdd 0}] \
-    [interleave {r3 r3p v3p vg4 0} {r3 r3n v3n vg4 0}] \
+    [interleave {rd rdp s2p vdd 0} {rd rdn s2n vdd 0}] \
     [interleave {rd4 rd4p s4p vdd 0} {rd4 rd4n s4n vdd 0}] \
-    [interleave {rd rdp s2p vdd 0} {rd rdn s2n vdd 0}]] {
-    if {[string match rd4* [lindex $strips 0 1]]} {
-        # the source resistors start past the PMOS row, so their stubs meet none of its own
-        set x [expr {max($x, $pmosRight + 1.4)}]
+    [interleave {rv rvp v3p vdd 0} {rv rvn v3n vdd 0}] \
+    [interleave {r3 r3p v3p vg4 0} {r3 r3n v3n vg4 0}]] {
+    if {[string match rv* [lindex $strips 0 1]]} {
+        set x [expr {$vLane - 3.0}]
     }
     lassign [group $strips $x $bankY vss top] heads right
     lappend bankHeads {*}$heads
@@ -658,36 +696,41 @@ set bankTop $bankY
 foreach head $bankHeads {
     set bankTop [expr {max($bankTop, [lindex $head 2])}]
 }
-set channelD {ctr vdd vss}
 set y [expr {$bankTop + 1.0}]
-foreach net $channelD {
+foreach net {vdd vss} {
     dict set levelY D,$net $y
     set y [expr {$y + $pitch}]
 }
-connectHeads $bankHeads {bottom C top D} {sense}
+connectHeads $bankHeads {bottom C top D} {}
 
 # LANES FROM CHANNEL G TO THE BANK
-# The outputs rise between the PMOS drain stubs of M2, the boost nodes beside M4's; v3n
-# continues the lane of its Cc landing.
-foreach {net x} [list outp -14.5 outn -11.2 v3p 3.17 v3n $landing] {
+# v3n continues the lane of its Cc landing, v3p rises beside M4's drain stubs.
+foreach {net x} [list v3p $vLane v3n $landing] {
     lane C $net $x [level G $net]
     via via3 $x [level G $net]
 }
 
 # SENSE CAPACITOR
-# At the left over the M3 gate resistors; its top plate lands under the sense heads of rs.
+# Over the output resistors; its top plate lands just under it and drops to the sense heads of
+# rs, its bottom plate drops to their vss bar.
 set csSide [mimSide cs]
-set csX [expr {-$c2X - $c2Side / 2.0 + $csSide / 2.0}]
-set csY [expr {$bankY - 1.0 + 2.0 - $csSide / 2.0 + 8.0}]
+set csX [expr {$c2X + $c2Side / 2.0 - $csSide / 2.0}]
+set csY [expr {$outTop + 1.8 + $csSide / 2.0}]
 mim cs xcs $csX $csY
 lassign [dict get $bars sense] senseX senseY
 set senseX [expr {$senseX + 0.55}]
-set landY [expr {$bankY - 0.9}]
-rect metal6 [expr {$csX + $csSide / 2.0 - 3.0}] [expr {$landY - 0.82}] [expr {$senseX + 0.82}] \
-    [expr {$landY + 0.82}]
+set landY [expr {$csY - $csSide / 2.0 - 1.2}]
+topStrap $senseX [expr {$landY - 0.82}] [expr {$csY - $csSide / 2.0 + 2.0}]
 landing $senseX $landY
 wire metal4 $senseX $landY $senseX $senseY 0.3
 via via3 $senseX $senseY
+lassign [dict get $bars vss] vssBarX vssBarY
+set plateX [expr {$csX - $csSide / 2.0 + 1.0}]
+set plateY [expr {$csY - $csSide / 2.0 + 1.0}]
+via via4 $plateX $plateY
+wire metal4 $plateX $plateY $plateX $vssBarY 0.3
+via via3 $plateX $vssBarY
+lassign [dict get $bars vdd] vddBarX vddBarY
 
 # SUPPLIES
 # Each tap runs out past its row's end to a metal4 trunk that rises to its bus over the bank.
@@ -703,14 +746,12 @@ set vssX [expr {$nmosLeft - 2.2}]
 rect metal1 [expr {$vssX - 0.2}] [expr {$ptapMiddle - 0.15}] [expr {$nmosLeft - 1.0}] \
     [expr {$ptapMiddle + 0.15}]
 lane D vss $vssX [climb $vssX $ptapMiddle]
-set plateX [expr {$csX + $csSide / 2.0 - 1.0}]
-set plateY [expr {$csY + $csSide / 2.0 - 1.0}]
-via via4 $plateX $plateY
-wire metal4 $plateX $plateY $vssX $plateY 0.3
 set vddX [expr {$pmosRight + 2.0}]
 rect metal1 [expr {$pmosRight + 1.0}] [expr {$ntapMiddle - 0.15}] [expr {$vddX + 0.2}] \
     [expr {$ntapMiddle + 0.15}]
 lane D vdd $vddX [climb $vddX $ntapMiddle]
+wire metal3 $vddX $vddBarY $vddBarX $vddBarY
+via via3 $vddX $vddBarY
 
 # BUSES
 dict for {key span} $reach {
