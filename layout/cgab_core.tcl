@@ -5,21 +5,21 @@
 set sizes {
     m1   {w 40.0 l 0.13 ng 16 unit 8}
     m3   {w 64.0 l 0.13 ng 32 unit 16}
-    m2   {w 60.0 l 0.25 ng 24 unit 12}
-    m4   {w 16.0 l 0.13 ng 8  unit 4}
+    m2   {w 26.0 l 0.25 ng 8  unit 4}
+    m4   {w 8.0  l 0.13 ng 4  unit 2}
     r3   {w 0.5 l 38.0 segments 2}
     rv   {w 2.0 l 7.7  segments 1}
     rd   {w 4.0 l 2.1  segments 1}
     rd4  {w 2.0 l 3.0  segments 1}
-    rl   {w 1.0 l 13.7 segments 1}
+    rl   {w 1.0 l 18.4 segments 1}
     r1   {w 1.0 l 15.0 segments 1}
     rcm  {w 1.0 l 15.0 segments 1}
     rg1  {w 0.5 l 40.0 segments 2}
     rg3  {w 0.5 l 40.0 segments 2}
     rs   {w 0.5 l 90.0 segments 4}
     c2   {w 30.0 l 30.0}
-    cc   {w 25.0 l 25.0}
-    c4   {w 2.0  l 2.0}
+    cc   {w 20.0 l 20.0}
+    c4   {w 3.0  l 3.0}
     cs   {w 25.0 l 25.0}
 }
 
@@ -31,7 +31,7 @@ set pmosGap -0.3        ;# PMOS cells overlap in their own n-well margins
 set stripGap 0.6        ;# between resistor strips
 set groupGap 1.6        ;# between resistor groups
 set mimGap 1.0          ;# between MIM bottom plates
-set landing 7.3         ;# x of the Cc top plate straps, clear of the PMOS drain stubs
+set landing 10.3        ;# x of the Cc top plate straps, clear of the PMOS drain stubs
 set vLane 3.17          ;# x of the v3p lane, between M4's drain stubs
 
 proc snap {value} {
@@ -274,9 +274,10 @@ proc rowWidth {units gap} {
 # FLOORPLAN
 # The axis of symmetry is x = 0. From the bottom: C2 and Cc mirrored about the axis (C2 outside),
 # channel A with the inputs and the NMOS gates, the NMOS row upside down, channel G with the
-# drains and both taps, the PMOS row, channel B with the PMOS sources and gates, and the
-# resistor bank with the sense capacitor. Each transistor row holds its inner device in the
-# middle (M3, M4) and the outer one split at both ends (M1, M2), ABBA in both.
+# drains and both taps, the PMOS row, channel C with the PMOS sources and gates, and the bank.
+# The gate bias resistors stand at the left of the rows, the output resistors and the sense
+# capacitor at the right. Each transistor row holds its inner device in the middle (M3, M4) and
+# the outer one split over both ends (M1, M2), ABBA in both.
 set nmosRow [list \
     {m1dummy xdn0 vss vss vss} {m1 xm1p_1 inp outp g1p} {m1 xm1n_1 inn outn g1n} \
     {m3 xm3p_1 inp v3p g3p} {m3 xm3n_1 inn v3n g3n} {m3 xm3n_2 inn v3n g3n} \
@@ -300,7 +301,7 @@ set mimTop [expr {max($ccSide, $c2Side)}]
 set channelA {inp g3n g1n {} g1p g3p inn}
 set channelG {v3p outp {} outn v3n}
 # Stacks the levels of a channel upwards from y, a blank adding half a step; returns the
-# height over the last level.
+# height one step over the last level.
 set levelY {}
 proc stack {channel nets y step} {
     foreach net $nets {
@@ -343,7 +344,8 @@ proc level {channel net} {
 proc tap {diffusion contact x1 y x2} {
     set middle [expr {$y + 0.3}]
     rect $diffusion $x1 $y $x2 [expr {$y + 0.6}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$middle - 0.15}] [expr {$x2 - 0.05}] [expr {$middle + 0.15}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$middle - 0.15}] [expr {$x2 - 0.05}] \
+        [expr {$middle + 0.15}]
     rect $contact [expr {$x1 + 0.15}] [expr {$middle - 0.08}] [expr {$x2 - 0.15}] \
         [expr {$middle + 0.08}]
     return $middle
@@ -364,8 +366,9 @@ foreach cell [concat $nmosCells $pmosCells] {
     via via1 $x $tapY
 }
 
-# BUSES
-# Every net runs on a metal3 bus at its level from its leftmost to its rightmost connection.
+# STUBS
+# Every net runs on a metal3 bus at its level from its leftmost to its rightmost connection,
+# drawn last; the stubs and lanes record its reach.
 set reach {}
 proc reach {key x} {
     if {[dict exists $::reach $key]} {
@@ -384,7 +387,7 @@ proc drop {channel net x y} {
     reach $channel,$net $x
 }
 
-# a metal4 lane from (x, y), over a via3 pad, to the net's bus
+# a metal4 lane from (x, y) to the net's bus, with its via3
 proc lane {channel net x y} {
     set bus [level $channel $net]
     wire metal4 $x $y $x $bus 0.3
@@ -399,8 +402,8 @@ proc sourceStub {cell} {
     return [lindex $sources [expr {max(0, [llength $sources] / 4)}]]
 }
 
-# NMOS sources and gates down to channel A, drains up to channel G; the stubs of a net leave
-# from the outer source strips and the middle drain strip of each cell
+# NMOS sources and gates down to channel A, drains up to channel G from each cell's middle
+# drain strip
 foreach cell $nmosCells {
     if {[dict get $cell gate] eq "vss"} {
         continue
@@ -424,30 +427,37 @@ foreach cell $pmosCells {
     set drains [dict get $cell drains]
     set x [lindex $drains [expr {[llength $drains] / 2}]]
     set y [dict get $cell drainY]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
     via via2 $x $y
     rect metal3 [expr {$x - 0.13}] [expr {$y - 0.75}] [expr {$x + 0.13}] [expr {$y + 0.25}]
     via via3 $x [expr {$y - 0.6}]
     lane G [dict get $cell drain] $x [expr {$y - 0.6}]
     lappend pmosStubs $x
 }
-puts "pmos drain stubs: [lsort -real $pmosStubs]"
+
+# The boost-node and C4 lanes cross channel G beside the PMOS drain stubs, at fixed places that
+# a new size can make collide.
+set lanes [list $vLane [expr {-$landing}] $landing [expr {0.9 - $landing}] [expr {$landing - 0.9}]]
+foreach x $lanes {
+    foreach stub $pmosStubs {
+        if {abs($stub - $x) < 0.6} {
+            error "a boost-node lane at x = $x meets a PMOS drain stub at $stub"
+        }
+    }
+}
 
 # MIM ROW
 # C2 and Cc mirrored about the axis, top edges aligned under channel A. A bottom plate is
 # reached by a via4 1 um inside its inner corner, a top plate by a TopMetal1 strap to a landing
 # (TopVia1, a metal5 pad and via4) outside the plate.
-proc mim {key name x y} {
-    place $key $name $x $y
-}
 set ccX [expr {$mimGap / 2.0 + $ccSide / 2.0}]
 set c2X [expr {$mimGap * 1.5 + $ccSide + $c2Side / 2.0}]
 set ccY [expr {$mimTop - $ccSide / 2.0}]
 set c2Y [expr {$mimTop - $c2Side / 2.0}]
-mim cc xccp [expr {-$ccX}] $ccY
-mim cc xccn $ccX $ccY
-mim c2 xc2p [expr {-$c2X}] $c2Y
-mim c2 xc2n $c2X $c2Y
+place cc xccp [expr {-$ccX}] $ccY
+place cc xccn $ccX $ccY
+place c2 xc2p [expr {-$c2X}] $c2Y
+place c2 xc2n $c2X $c2Y
 
 proc topStrap {x y1 y2} {
     rect metal6 [expr {$x - 0.82}] $y1 [expr {$x + 0.82}] $y2
@@ -492,7 +502,7 @@ foreach {sign boost out} {-1 v3p outp 1 v3n outn} {
     landing $x $y
     lane G $boost $x $y
     set c4Y [expr {$y - 0.5 - 0.6 - $c4Side / 2.0}]
-    mim c4 [string map {v3 xc4} $boost] $x $c4Y
+    place c4 [string map {v3 xc4} $boost] $x $c4Y
     set bottomX [expr {$x - $sign * 0.9}]
     via via4 $bottomX [expr {$c4Y + $c4Side / 2.0 - 1.0}]
     lane G $out $bottomX [expr {$c4Y + $c4Side / 2.0 - 1.0}]
@@ -501,9 +511,8 @@ foreach {sign boost out} {-1 v3p outp 1 v3n outn} {
 # RESISTORS
 # A resistor of n segments is n strips in series; a pair is drawn ABBA, segment by segment
 # (A0 B0 B1 A1 A2 B2 ...), between two dummy strips. The nets of each strip's heads are
-# {bottom top}: even segments run up from the resistor's first end, odd ones back down, and a
-# resistor with flip set starts from the top.
-proc segments {device name first last flip} {
+# {bottom top}: even segments run up from the resistor's first end, odd ones back down.
+proc segments {device name first last} {
     set count [size $device segments]
     set nets [list $first]
     for {set k 1} {$k < $count} {incr k} {
@@ -513,7 +522,7 @@ proc segments {device name first last flip} {
     set strips {}
     for {set k 0} {$k < $count} {incr k} {
         set ends [list [lindex $nets $k] [lindex $nets [expr {$k + 1}]]]
-        if {($k % 2 == 1) != $flip} {
+        if {$k % 2 == 1} {
             set ends [lreverse $ends]
         }
         lappend strips [list $device ${name}_s$k {*}$ends]
@@ -623,12 +632,12 @@ proc connectHeads {heads channels local} {
 # Both pairs hang from channel A at the left of the rows, rg3 nearer.
 set sideY [expr {$mimTop + 0.5}]
 set sideX [expr {$nmosRight + 3.0}]
-set strips [interleave {rg3 rg3p vbias g3p 0} {rg3 rg3n vbias g3n 0}]
+set strips [interleave {rg3 rg3p vbias g3p} {rg3 rg3n vbias g3n}]
 set width [expr {[llength $strips] * ([cellWidth rg3] + $stripGap) + $stripGap + [cellWidth rg3]}]
 lassign [group $strips [expr {-$sideX - $width}] $sideY vbias bottom] heads right
 set bars {}
 connectHeads $heads {bottom A top A} {vbias}
-set strips [interleave {rg1 rg1p vg1 g1p 0} {rg1 rg1n vg1 g1n 0}]
+set strips [interleave {rg1 rg1p vg1 g1p} {rg1 rg1n vg1 g1n}]
 set width [expr {$width + $groupGap + [llength $strips] * ([cellWidth rg1] + $stripGap) + \
     $stripGap + [cellWidth rg1]}]
 lassign [group $strips [expr {-$sideX - $width}] $sideY vg1 bottom] heads right
@@ -642,12 +651,12 @@ set outY [expr {[level G v3n] + 0.9}]
 set x $sideX
 set outHeads {}
 foreach strips [list \
-    [interleave {rl rlp outp vdd 0} {rl rln outn vdd 0}] \
-    [concat [segments r1 r1p outp ctr 0] [segments rcm rcm vss ctr 0] [segments r1 r1n outn ctr 0]] \
-    [interleave {rs rsp outp sense 0} {rs rsn outn sense 0}]] {
-    lassign [group $strips $x $outY vss bottom] heads right
+    [interleave {rl rlp outp vdd} {rl rln outn vdd}] \
+    [concat [segments r1 r1p outp ctr] [segments rcm rcm vss ctr] [segments r1 r1n outn ctr]] \
+    [interleave {rs rsp outp sense} {rs rsn outn sense}]] {
+    lassign [group $strips $x $outY vss bottom] heads outRight
     lappend outHeads {*}$heads
-    set x [expr {$right + $groupGap}]
+    set x [expr {$outRight + $groupGap}]
 }
 set outTop $outY
 foreach head $outHeads {
@@ -681,10 +690,10 @@ rect metal1 [expr {$nmosRight + 1.0}] [expr {$ptapMiddle - 0.15}] [expr {$x + 0.
 set x [expr {-$c2X - $c2Side / 2.0 + 6.2}]
 set bankHeads {}
 foreach strips [list \
-    [interleave {rd rdp s2p vdd 0} {rd rdn s2n vdd 0}] \
-    [interleave {rd4 rd4p s4p vdd 0} {rd4 rd4n s4n vdd 0}] \
-    [interleave {rv rvp v3p vdd 0} {rv rvn v3n vdd 0}] \
-    [interleave {r3 r3p v3p vg4 0} {r3 r3n v3n vg4 0}]] {
+    [interleave {rd rdp s2p vdd} {rd rdn s2n vdd}] \
+    [interleave {rd4 rd4p s4p vdd} {rd4 rd4n s4n vdd}] \
+    [interleave {rv rvp v3p vdd} {rv rvn v3n vdd}] \
+    [interleave {r3 r3p v3p vg4} {r3 r3n v3n vg4}]] {
     if {[string match rv* [lindex $strips 0 1]]} {
         set x [expr {$vLane - 3.0}]
     }
@@ -714,9 +723,9 @@ foreach {net x} [list v3p $vLane v3n $landing] {
 # Over the output resistors; its top plate lands just under it and drops to the sense heads of
 # rs, its bottom plate drops to their vss bar.
 set csSide [mimSide cs]
-set csX [expr {$c2X + $c2Side / 2.0 - $csSide / 2.0}]
+set csX [expr {max($c2X + $c2Side / 2.0, $outRight) - $csSide / 2.0}]
 set csY [expr {$outTop + 1.8 + $csSide / 2.0}]
-mim cs xcs $csX $csY
+place cs xcs $csX $csY
 lassign [dict get $bars sense] senseX senseY
 set senseX [expr {$senseX + 0.55}]
 set landY [expr {$csY - $csSide / 2.0 - 1.2}]
@@ -725,7 +734,7 @@ landing $senseX $landY
 wire metal4 $senseX $landY $senseX $senseY 0.3
 via via3 $senseX $senseY
 lassign [dict get $bars vss] vssBarX vssBarY
-set plateX [expr {$csX - $csSide / 2.0 + 1.0}]
+set plateX [expr {max($vssBarX, $csX - $csSide / 2.0 + 1.0)}]
 set plateY [expr {$csY - $csSide / 2.0 + 1.0}]
 via via4 $plateX $plateY
 wire metal4 $plateX $plateY $plateX $vssBarY 0.3
