@@ -356,7 +356,7 @@ cells a side, interleaved ABBA, with one source stub a cell. Each resistor pair 
 segment by segment (ABBA) between two dummy strips, and each dummy is shorted over its own body
 and tied to a bias net or to vss.
 
-The core is 117.8 x 102.3 um. ``signoff run signoff/cgab_core.toml`` on revision a2ebf90
+The core is 111.3 x 102.3 um. ``signoff run signoff/cgab_core.toml`` on revision f7a592a
 (sign-off tool's run, extracted core, calibrated code) gave:
 
 .. list-table::
@@ -369,14 +369,15 @@ The core is 117.8 x 102.3 um. ``signoff run signoff/cgab_core.toml`` on revision
    * - LVS
      - match
    * - core_gain, typical / slow hot / fast cold / slow cold
-     - 17.25 / 18.62 / 15.34 / 16.11 dB (at least 15 dB)
+     - 18.27 / 19.55 / 16.26 / 17.14 dB (at least 15 dB)
    * - Layout fault (M1n drain on outp)
      - caught by LVS
    * - Technique fault (C2p bottom plate on inp)
-     - caught by core_gain: 13.31 / 14.78 / 11.40 / 12.11 dB
+     - caught by core_gain: 14.37 / 15.75 / 12.36 / 13.19 dB
 
-The previous drawing (a channel router with lane assignment and track packing, revision 3b80ee2)
-gave 17.21, 18.59, 15.26 and 16.07 dB in its own sign-off run.
+The same drawing with the sizes before the core was made faster (revision a2ebf90) gave 17.25,
+18.62, 15.34 and 16.11 dB, and the previous drawing (a channel router with lane assignment and
+track packing, revision 3b80ee2) 17.21, 18.59, 15.26 and 16.07 dB, each in its own sign-off run.
 
 Wiring
 ~~~~~~
@@ -384,7 +385,7 @@ Wiring
 ``layout/wiring.py`` sums every extracted capacitor on a net, coupling included, and takes off
 the MIMs' own plate parasitics, which Magic gives each MIM size when it is extracted alone (plates
 to substrate and top plate to bottom plate). The rest is the net's wiring. The table is from
-``signoff extract`` on revision a2ebf90. The last column is the part that the transistor cells
+``signoff extract`` on revision f7a592a. The last column is the part that the transistor cells
 carry themselves (their fingers, contacts and straps, from one cell of each device extracted
 alone, two cells a side):
 
@@ -398,43 +399,47 @@ alone, two cells a side):
      - Budget (fF)
      - Of it in the cells (fF)
    * - outp / outn
-     - 16.2 / 15.8
-     - 0.5
-     - 15.6 / 15.3
+     - 14.7 / 14.4
+     - 0.8
+     - 13.9 / 13.6
      - 10, missed
-     - 5.6
+     - 3.6
    * - v3p / v3n
-     - 21.4 / 20.9
-     - 6.3
-     - 15.0 / 14.6
+     - 19.7 / 19.3
+     - 5.4
+     - 14.3 / 13.9
      - 10, missed
-     - 5.2
+     - 4.6
    * - inp / inn
-     - 28.4 / 30.9
+     - 28.3 / 30.1
      - 13.4
-     - 15.0 / 17.6
+     - 15.0 / 16.8
      - 15, met on inp only
      - 7.8
    * - g1p / g1n
-     - 22.3 / 22.3
-     - 10.3
-     - 12.0 / 12.1
+     - 19.4 / 19.3
+     - 7.5
+     - 11.9 / 11.8
      - 15, met
      - 2.4
    * - g3p / g3n
-     - 20.0 / 21.8
+     - 19.9 / 21.2
      - 7.2
-     - 12.8 / 14.6
+     - 12.6 / 14.0
      - none
      - 4.8
 
 The budget is met on the M1 gates and on inp, and missed on the outputs, the boost nodes and inn.
-About a third of each output's and boost node's wiring lies in the transistor cells, where the
-drain and source strips of neighbouring fingers couple, and a finger count set by the schematic
-fixes it. The rest is the buses and stubs, at about 0.065 fF/um for a lone metal3 wire and
-0.09 fF/um beside a neighbour. M1 and M2 split over the row ends make each output bus span the
-whole row (48 um), the price of a common centroid on the axis. We recorded four attempts
-(wiring in fF, outputs, boost nodes, inputs and M1 gates, p / n; ``signoff extract`` of each):
+A quarter to a third of an output's or boost node's wiring lies in the transistor cells, where
+the drain and source strips of neighbouring fingers couple, and the finger count that the
+schematic sets fixes it. The rest is the buses and stubs, at about 0.065 fF/um for a lone metal3
+wire and 0.09 fF/um beside a neighbour (Magic's extraction of 100 um test wires). M1 split over
+both ends of the NMOS row, the price of a common centroid on the axis, makes each output bus
+reach from one end of the rows to the other, and on to the output resistors: 72 um.
+
+We recorded five drawings (wiring in fF, p / n, ``signoff extract`` of each). The first four
+carry the sizes before the core was made faster (M2 60 um in 24 fingers, M4 16 um, Cc 25 x 25 um,
+C4 2 x 2 um), the last the present ones:
 
 .. list-table::
    :header-rows: 1
@@ -460,18 +465,24 @@ whole row (48 um), the price of a common centroid on the axis. We recorded four 
      - 15.5 / 14.9
      - 15.3 / 17.4
      - 11.5 / 11.5
-   * - Output resistors beside the rows over channel G, without a lane into the bank
+   * - Output resistors beside the rows over channel G, without a lane into the bank (revision
+       a2ebf90)
      - 15.6 / 15.3
      - 15.0 / 14.6
      - 15.0 / 17.6
      - 12.0 / 12.1
+   * - The same drawing with the present sizes (revision f7a592a)
+     - 13.9 / 13.6
+     - 14.3 / 13.9
+     - 15.0 / 16.8
+     - 11.9 / 11.8
 
 Two more tries were dropped: channel A 1 um further from the MIMs changed nothing, and the input
 buses in the middle of channel A raised inp by 2 fF. Cutting the output lanes off the second
 drawing took 5.1 fF from each output, but running the output buses on to resistors beside the
-rows takes most of it back, because their heads spread over 20 um. With 5.6 fF in the cells, the
-buses and stubs of an output would have to stay within 4.4 fF, about 50 um of wire, against the
-48 um that its bus needs to reach both ends of the rows.
+rows takes most of it back, because their heads spread over 20 um. With 3.6 fF in the cells,
+the buses and stubs of an output would have to stay within 6.4 fF, about 70 to 100 um of wire,
+which the 72 um output bus and the drain stubs of eight cells exceed.
 
 Extraction
 ~~~~~~~~~~
@@ -504,19 +515,20 @@ on the stub's own strip, or two more via2 through the metal3 source strap on any
 Each source strip has one contact cut (diffcov 20%), and each via box one cut. With the kit's
 Magic figures (typical: 17 ohm a diffusion contact, 9 ohm a via1 to via4, 88 mohm a square on
 metal2 to metal5) the cuts give 35 or 53 ohm, and the 0.2 um bus, the stub and the strap add up
-to 12, 3 and 3.5 ohm, so a finger sits 35 to 72 ohm from the port and C2n's bottom plate (a via3,
-a via4 and the bus) 31 ohm. The sign-off tool's resistance extraction of the same drawing
-(``parasitics = "rc"``, a run outside CI) gives 40 to 67 ohm for the 48 fingers (median 62 ohm) and
-32 ohm for the plate, so Magic applies the figures per cut, and the count and the extraction agree.
-The same extraction of the previous drawing (revision 3b80ee2) gives 37 to 69 ohm on
-inp's fingers; the 55 to 95 ohm of the earlier note covered every device terminal of revision e592ae5, which
-we did not rerun.
-Either figure is right for one finger. It is not the input's series resistance, because the 48 fingers
-and the plate hang in parallel: the extraction puts 7.5 ohm (inp) and 6.2 ohm (inn) between the port and
-all of them joined, most of it in the 0.2 um bus. A 1 um bus brought that to 4.7 ohm for 2.8 fF
-more on each input, which the budget does not allow, so the bus stays at 0.2 um. We extract
-capacitance only in sign-off, so no signed-off figure holds this resistance, and whether the
-kit's per-cut figures match the process was not checked.
+to 11, 3 and 3.5 ohm, so a finger sits 35 to 70 ohm from the port, and C2n's bottom plate (a
+via3, a via4 and the bus) 29 ohm. The sign-off tool's resistance extraction of the same drawing
+(``parasitics = "rc"`` on revision f7a592a, a run outside CI) gives 41 to 66 ohm for the 48
+fingers (median 61 ohm) and 31 ohm for the plate, so Magic applies the figures per cut, and the
+count and the extraction agree. The same extraction of the previous drawing (revision 3b80ee2)
+gives 37 to 69 ohm on inp's fingers; the 55 to 95 ohm of the earlier note covered every device
+terminal of revision e592ae5, which we did not rerun.
+
+Either figure is right for one finger. It is not the input's series resistance, because the 48
+fingers and the plate hang in parallel: the extraction puts 7.6 ohm (inp) and 6.3 ohm (inn)
+between the port and all of them joined, most of it in the 0.2 um bus. On revision a2ebf90 a 1 um
+bus brought that to 4.7 ohm for 2.8 fF more on each input, which the budget does not allow, so
+the bus stays at 0.2 um. We extract capacitance only in sign-off, so no signed-off figure holds
+this resistance, and whether the kit's per-cut figures match the process was not checked.
 
 Gain spread
 -----------
@@ -760,7 +772,7 @@ Design failures and fixes
   node at the next decision. Same-area dummy devices switched in antiphase cut it to 0.2 mV.
 - Comparator offset. The first sizing gave 3 sigma of 9.1 mV, led by the 1 um2 latch NMOS. A 4 um2
   latch NMOS, a weak tail and a 16 um2 input pair brought it to 4.7 mV (20 samples).
-- Floating dummy resistors in the redrawn core. The first drawing shorted each dummy strip over
-  its own body and tied it to nothing, and the core bench's calibration transient then found no
-  operating point at slow 125 C and fast -40 C (singular matrix at a dummy's node, which only
-  capacitors reach). Each dummy now ties to a bias net (vg1, vbias) or to vss.
+- Floating dummy resistors in the redrawn core. The explicit script first shorted each dummy
+  strip over its own body and tied it to nothing, and the core bench's calibration transient then
+  found no operating point at slow 125 C and fast -40 C (singular matrix at a dummy's node, which
+  only capacitors reach). Each dummy now ties to a bias net (vg1, vbias) or to vss.

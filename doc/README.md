@@ -6,4 +6,6 @@ in Magic to write build/layout/cgab_core.gds, and layout/snapshot.py renders tha
 
 The wiring capacitance of the RF nets is read from the extracted core. `signoff extract
 signoff/cgab_core.toml cgab_core` writes build/extracted/cgab_core.spice, and
-`python3 layout/wiring.py` sums every extracted capacitor on each RF net, coupling included.
+`python3 layout/wiring.py` sums every extracted capacitor on each RF net, coupling included, and
+splits off the MIMs' own plate parasitics, which it takes from Magic's extraction of each MIM size
+alone (so Magic must be on the path).
