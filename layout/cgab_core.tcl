@@ -275,8 +275,8 @@ proc rowWidth {units gap} {
 # The axis of symmetry is x = 0. From the bottom: C2 and Cc mirrored about the axis (C2 outside),
 # channel A with the inputs and the NMOS gates, the NMOS row upside down, channel G with the
 # drains and both taps, the PMOS row, channel C with the PMOS sources and gates, and the bank.
-# The gate bias resistors stand at the left of the rows, the output resistors and the sense
-# capacitor at the right. Each transistor row holds its inner device in the middle (M3, M4) and
+# The gate bias resistors stand at the left of the rows, the output resistors over the right of
+# channel G with the sense capacitor above them. Each transistor row holds its inner device in the middle (M3, M4) and
 # the outer one split over both ends (M1, M2), ABBA in both.
 set nmosRow [list \
     {m1dummy xdn0 vss vss vss} {m1 xm1p_1 inp outp g1p} {m1 xm1n_1 inn outn g1n} \
@@ -643,17 +643,48 @@ set width [expr {$width + $groupGap + [llength $strips] * ([cellWidth rg1] + $st
 lassign [group $strips [expr {-$sideX - $width}] $sideY vg1 bottom] heads right
 connectHeads $heads {bottom A top A} {vg1}
 
+# BANK
+# Over channel C: the source resistors at the left, clear of the PMOS row's stubs, and the
+# boost-node resistors over their lanes.
+set x [expr {-$c2X - $c2Side / 2.0 + 6.2}]
+set bankHeads {}
+foreach strips [list \
+    [interleave {rd rdp s2p vdd} {rd rdn s2n vdd}] \
+    [interleave {rd4 rd4p s4p vdd} {rd4 rd4n s4n vdd}] \
+    [interleave {rv rvp v3p vdd} {rv rvn v3n vdd}] \
+    [interleave {r3 r3p v3p vg4} {r3 r3n v3n vg4}]] {
+    if {[string match rv* [lindex $strips 0 1]]} {
+        set x [expr {$vLane - 3.0}]
+    }
+    lassign [group $strips $x $bankY vss top] heads bankRight
+    lappend bankHeads {*}$heads
+    set x [expr {$bankRight + $groupGap}]
+}
+set bankTop $bankY
+foreach head $bankHeads {
+    set bankTop [expr {max($bankTop, [lindex $head 2])}]
+}
+set y [expr {$bankTop + 1.0}]
+foreach net {vdd vss} {
+    dict set levelY D,$net $y
+    set y [expr {$y + $pitch}]
+}
+connectHeads $bankHeads {bottom C top D} {}
+
 # OUTPUT RESISTORS
-# At the right of the rows, standing over channel G, whose output buses run on to their heads.
-# Their dummies and rcm tie to the p-tap, rl to the vdd trunk; rcm stands between the halves
-# of r1.
+# Over channel G, whose output buses run on to their heads: r1 with rcm between its halves and
+# rl beside the bank, within the span of the rows, and rs at the right of the rows. Their
+# dummies and rcm tie to the p-tap at its right end.
 set outY [expr {[level G v3n] + 0.9}]
-set x $sideX
+set x [expr {$bankRight + $groupGap}]
 set outHeads {}
 foreach strips [list \
-    [interleave {rl rlp outp vdd} {rl rln outn vdd}] \
     [concat [segments r1 r1p outp ctr] [segments rcm rcm vss ctr] [segments r1 r1n outn ctr]] \
+    [interleave {rl rlp outp vdd} {rl rln outn vdd}] \
     [interleave {rs rsp outp sense} {rs rsn outn sense}]] {
+    if {[string match rs* [lindex $strips 0 1]]} {
+        set x [expr {max($x, $sideX)}]
+    }
     lassign [group $strips $x $outY vss bottom] heads outRight
     lappend outHeads {*}$heads
     set x [expr {$outRight + $groupGap}]
@@ -677,40 +708,13 @@ set outHeads [lsearch -all -inline -not -index 0 $outHeads vss]
 set xs [lsort -real $xs]
 wire metal3 [lindex $xs 0] $vssY [lindex $xs end] $vssY
 dict set bars vss [list [lindex $xs 0] $vssY]
-connectHeads $outHeads {bottom G top G} {vdd ctr sense}
-lassign [dict get $bars vss] x y
-wire metal2 $x $y $x $ptapMiddle
+connectHeads $outHeads {bottom G top D} {ctr sense}
+set x [expr {$nmosRight + 1.6}]
+wire metal2 $x $vssY $x $ptapMiddle
+via via2 $x $vssY
 via via1 $x $ptapMiddle
 rect metal1 [expr {$nmosRight + 1.0}] [expr {$ptapMiddle - 0.15}] [expr {$x + 0.2}] \
     [expr {$ptapMiddle + 0.15}]
-
-# BANK
-# Over channel C: the source resistors at the left, clear of the PMOS row's stubs, and the
-# boost-node resistors over their lanes.
-set x [expr {-$c2X - $c2Side / 2.0 + 6.2}]
-set bankHeads {}
-foreach strips [list \
-    [interleave {rd rdp s2p vdd} {rd rdn s2n vdd}] \
-    [interleave {rd4 rd4p s4p vdd} {rd4 rd4n s4n vdd}] \
-    [interleave {rv rvp v3p vdd} {rv rvn v3n vdd}] \
-    [interleave {r3 r3p v3p vg4} {r3 r3n v3n vg4}]] {
-    if {[string match rv* [lindex $strips 0 1]]} {
-        set x [expr {$vLane - 3.0}]
-    }
-    lassign [group $strips $x $bankY vss top] heads right
-    lappend bankHeads {*}$heads
-    set x [expr {$right + $groupGap}]
-}
-set bankTop $bankY
-foreach head $bankHeads {
-    set bankTop [expr {max($bankTop, [lindex $head 2])}]
-}
-set y [expr {$bankTop + 1.0}]
-foreach net {vdd vss} {
-    dict set levelY D,$net $y
-    set y [expr {$y + $pitch}]
-}
-connectHeads $bankHeads {bottom C top D} {}
 
 # LANES FROM CHANNEL G TO THE BANK
 # v3n continues the lane of its Cc landing, v3p rises beside M4's drain stubs.
@@ -739,7 +743,6 @@ set plateY [expr {$csY - $csSide / 2.0 + 1.0}]
 via via4 $plateX $plateY
 wire metal4 $plateX $plateY $plateX $vssBarY 0.3
 via via3 $plateX $vssBarY
-lassign [dict get $bars vdd] vddBarX vddBarY
 
 # SUPPLIES
 # Each tap runs out past its row's end to a metal4 trunk that rises to its bus over the bank.
@@ -759,8 +762,6 @@ set vddX [expr {$pmosRight + 2.0}]
 rect metal1 [expr {$pmosRight + 1.0}] [expr {$ntapMiddle - 0.15}] [expr {$vddX + 0.2}] \
     [expr {$ntapMiddle + 0.15}]
 lane D vdd $vddX [climb $vddX $ntapMiddle]
-wire metal3 $vddX $vddBarY $vddBarX $vddBarY
-via via3 $vddX $vddBarY
 
 # BUSES
 dict for {key span} $reach {
