@@ -350,13 +350,14 @@ The drawing is symmetric about a vertical axis. From the bottom:
   rd and rd4 at the left, clear of the PMOS stubs, and rv and r3 over the boost-node lanes.
 
 The gate bias pairs rg3 and rg1 hang from channel A at the left of the rows. The output
-resistors (rl, r1 with rcm between its halves, and rs) stand at the right over channel G, whose
-output buses run on to their heads, with the sense capacitor above them. Each transistor is two
+resistors stand over channel G, whose output buses run on to their heads: r1 (with rcm between
+its halves) and rl beside the bank, within the span of the rows, and rs at the right of the rows
+with the sense capacitor above it. Each transistor is two
 cells a side, interleaved ABBA, with one source stub a cell. Each resistor pair is interleaved
 segment by segment (ABBA) between two dummy strips, and each dummy is shorted over its own body
 and tied to a bias net or to vss.
 
-The core is 111.3 x 102.3 um. ``signoff run signoff/cgab_core.toml`` on revision f7a592a
+The core is 107.8 x 102.3 um. ``signoff run signoff/cgab_core.toml`` on revision 94b5e6b
 (sign-off tool's run, extracted core, calibrated code) gave:
 
 .. list-table::
@@ -369,14 +370,15 @@ The core is 111.3 x 102.3 um. ``signoff run signoff/cgab_core.toml`` on revision
    * - LVS
      - match
    * - core_gain, typical / slow hot / fast cold / slow cold
-     - 18.27 / 19.55 / 16.26 / 17.14 dB (at least 15 dB)
+     - 18.30 / 19.58 / 16.30 / 17.17 dB (at least 15 dB)
    * - Layout fault (M1n drain on outp)
      - caught by LVS
    * - Technique fault (C2p bottom plate on inp)
-     - caught by core_gain: 14.37 / 15.75 / 12.36 / 13.19 dB
+     - caught by core_gain: 14.40 / 15.78 / 12.40 / 13.22 dB
 
-The same drawing with the sizes before the core was made faster (revision a2ebf90) gave 17.25,
-18.62, 15.34 and 16.11 dB, and the previous drawing (a channel router with lane assignment and
+The drawing before the last move of the output resistors (revision f7a592a) gave 18.27, 19.55,
+16.26 and 17.14 dB, the one before with the sizes before the core was made faster (revision
+a2ebf90) 17.25, 18.62, 15.34 and 16.11 dB, and the previous drawing (a channel router with lane assignment and
 track packing, revision 3b80ee2) 17.21, 18.59, 15.26 and 16.07 dB, each in its own sign-off run.
 
 Wiring
@@ -385,7 +387,7 @@ Wiring
 ``layout/wiring.py`` sums every extracted capacitor on a net, coupling included, and takes off
 the MIMs' own plate parasitics, which Magic gives each MIM size when it is extracted alone (plates
 to substrate and top plate to bottom plate). The rest is the net's wiring. The table is from
-``signoff extract`` on revision f7a592a. The last column is the part that the transistor cells
+``signoff extract`` on revision 94b5e6b. The last column is the part that the transistor cells
 carry themselves (their fingers, contacts and straps, from one cell of each device extracted
 alone, two cells a side):
 
@@ -399,9 +401,9 @@ alone, two cells a side):
      - Budget (fF)
      - Of it in the cells (fF)
    * - outp / outn
-     - 14.7 / 14.4
+     - 14.2 / 13.8
      - 0.8
-     - 13.9 / 13.6
+     - 13.3 / 13.0
      - 10, missed
      - 3.6
    * - v3p / v3n
@@ -435,11 +437,11 @@ the drain and source strips of neighbouring fingers couple, and the finger count
 schematic sets fixes it. The rest is the buses and stubs, at about 0.065 fF/um for a lone metal3
 wire and 0.09 fF/um beside a neighbour (Magic's extraction of 100 um test wires). M1 split over
 both ends of the NMOS row, the price of a common centroid on the axis, makes each output bus
-reach from one end of the rows to the other, and on to the output resistors: 72 um.
+reach from one end of the rows to the other, and on to rs: 61 um.
 
-We recorded five drawings (wiring in fF, p / n, ``signoff extract`` of each). The first four
+We recorded six drawings (wiring in fF, p / n, ``signoff extract`` of each). The first four
 carry the sizes before the core was made faster (M2 60 um in 24 fingers, M4 16 um, Cc 25 x 25 um,
-C4 2 x 2 um), the last the present ones:
+C4 2 x 2 um), the last two the present ones:
 
 .. list-table::
    :header-rows: 1
@@ -476,13 +478,19 @@ C4 2 x 2 um), the last the present ones:
      - 14.3 / 13.9
      - 15.0 / 16.8
      - 11.9 / 11.8
+   * - r1 and rl moved beside the bank, within the span of the rows (revision 94b5e6b)
+     - 13.3 / 13.0
+     - 14.3 / 13.9
+     - 15.0 / 16.8
+     - 11.9 / 11.8
 
 Two more tries were dropped: channel A 1 um further from the MIMs changed nothing, and the input
 buses in the middle of channel A raised inp by 2 fF. Cutting the output lanes off the second
 drawing took 5.1 fF from each output, but running the output buses on to resistors beside the
 rows takes most of it back, because their heads spread over 20 um. With 3.6 fF in the cells,
 the buses and stubs of an output would have to stay within 6.4 fF, about 70 to 100 um of wire,
-which the 72 um output bus and the drain stubs of eight cells exceed.
+which the 61 um output bus, the drain stubs of eight cells and the drops from the resistor heads
+exceed.
 
 Extraction
 ~~~~~~~~~~
@@ -517,9 +525,9 @@ Magic figures (typical: 17 ohm a diffusion contact, 9 ohm a via1 to via4, 88 moh
 metal2 to metal5) the cuts give 35 or 53 ohm, and the 0.2 um bus, the stub and the strap add up
 to 11, 3 and 3.5 ohm, so a finger sits 35 to 70 ohm from the port, and C2n's bottom plate (a
 via3, a via4 and the bus) 29 ohm. The sign-off tool's resistance extraction of the same drawing
-(``parasitics = "rc"`` on revision f7a592a, a run outside CI) gives 41 to 66 ohm for the 48
-fingers (median 61 ohm) and 31 ohm for the plate, so Magic applies the figures per cut, and the
-count and the extraction agree. The same extraction of the previous drawing (revision 3b80ee2)
+(``parasitics = "rc"`` on revisions f7a592a and 94b5e6b, a run outside CI, alike on both) gives
+41 to 66 ohm for the 48 fingers (median 61 ohm) and 31 ohm for the plate, so Magic applies the
+figures per cut, and the count and the extraction agree. The same extraction of the previous drawing (revision 3b80ee2)
 gives 37 to 69 ohm on inp's fingers; the 55 to 95 ohm of the earlier note covered every device
 terminal of revision e592ae5, which we did not rerun.
 
