@@ -378,8 +378,9 @@ The core is 107.8 x 102.3 um. ``signoff run signoff/cgab_core.toml`` on revision
 
 The drawing before the last move of the output resistors (revision f7a592a) gave 18.27, 19.55,
 16.26 and 17.14 dB, the one before with the sizes before the core was made faster (revision
-a2ebf90) 17.25, 18.62, 15.34 and 16.11 dB, and the previous drawing (a channel router with lane assignment and
-track packing, revision 3b80ee2) 17.21, 18.59, 15.26 and 16.07 dB, each in its own sign-off run.
+a2ebf90) 17.25, 18.62, 15.34 and 16.11 dB, and the previous drawing (a channel router with lane
+assignment and track packing, revision 3b80ee2) 17.21, 18.59, 15.26 and 16.07 dB, each in its own
+sign-off run.
 
 Wiring
 ~~~~~~
@@ -517,17 +518,17 @@ operating point moving, since the replica in the tail mirror stays schematic.
 Input resistance (R31)
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Counted by hand on the present drawing, the path from the inp label (on the middle of its bus)
-to a finger's source crosses a via2 into its cell's stub and then a via1 and one diffusion contact
-on the stub's own strip, or two more via2 through the metal3 source strap on any other strip.
-Each source strip has one contact cut (diffcov 20%), and each via box one cut. With the kit's
-Magic figures (typical: 17 ohm a diffusion contact, 9 ohm a via1 to via4, 88 mohm a square on
-metal2 to metal5) the cuts give 35 or 53 ohm, and the 0.2 um bus, the stub and the strap add up
-to 11, 3 and 3.5 ohm, so a finger sits 35 to 70 ohm from the port, and C2n's bottom plate (a
-via3, a via4 and the bus) 29 ohm. The sign-off tool's resistance extraction of the same drawing
-(``parasitics = "rc"`` on revisions f7a592a and 94b5e6b, a run outside CI, alike on both) gives
-41 to 66 ohm for the 48 fingers (median 61 ohm) and 31 ohm for the plate, so Magic applies the
-figures per cut, and the count and the extraction agree. The same extraction of the previous drawing (revision 3b80ee2)
+Counted by hand on the present drawing, the path from the inp label (on the middle of its bus) to a
+finger's source crosses a via2 into its cell's stub and then a via1 and one diffusion contact on
+the stub's own strip, or two more via2 through the metal3 source strap on any other strip. Each
+source strip has one contact cut (diffcov 20%), and each via box one cut. With the kit's Magic
+figures (typical: 17 ohm a diffusion contact, 9 ohm a via1 to via4, 88 mohm a square on metal2 to
+metal5) the cuts give 35 or 53 ohm, and the 0.2 um bus, the stub and the strap add up to 11, 3 and
+3.5 ohm, so a finger sits 35 to 70 ohm from the port, and C2n's bottom plate (a via3, a via4 and
+the bus) 29 ohm. The sign-off tool's resistance extraction of the same drawing (``parasitics =
+"rc"`` on revisions f7a592a and 94b5e6b, a run outside CI, alike on both) gives 41 to 66 ohm for
+the 48 fingers (median 61 ohm) and 31 ohm for the plate, so Magic applies the figures per cut, and
+the count and the extraction agree. The same extraction of the previous drawing (revision 3b80ee2)
 gives 37 to 69 ohm on inp's fingers; the 55 to 95 ohm of the earlier note covered every device
 terminal of revision e592ae5, which we did not rerun.
 
