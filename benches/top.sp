@@ -36,12 +36,18 @@ ccode2 code2 0 5f
 ccode1 code1 0 5f
 ccode0 code0 0 5f
 
+* M2 CURRENT
+* a bench copy of M2's degeneration resistor, held at 0.1 V, turns the drop across rd into current
+vrdref rdref 0 0.1
+xrdref rdref 0 0 rppd w=4u l=2.1u b=0
+
 xdut vdd 0 inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1 code0 katcgboost
 
 .control
 save v(vdd) v(outp) v(outn) v(inp) v(inn) v(vcm_ref) v(done) v(rst_n) v(clk) i(vsup)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xanalog.sense)
 + v(xdut.xanalog.vb) v(xdut.xanalog.vbp) v(xdut.xanalog.vg1) v(xdut.xanalog.vbias)
++ v(xdut.xanalog.xcore.s2p) v(xdut.xanalog.xcore.s2n) i(vrdref)
 tran 10n 17.6u 0 10n
 let vdd_final = v(vdd)[length(v(vdd))-1]
 meas tran t90 when v(vdd)=0.9*vdd_final rise=1
@@ -68,10 +74,15 @@ meas tran vref_avg avg v(vcm_ref) from=16.5u to=17.5u
 meas tran ripple_diff pp vout_d from=16.5u to=17.5u
 meas tran ripple_cm pp vocm from=16.5u to=17.5u
 meas tran isup avg i(vsup) from=16.5u to=17.5u
+meas tran drop_m2p avg v(vdd)-v(xdut.xanalog.xcore.s2p) from=16.5u to=17.5u
+meas tran drop_m2n avg v(vdd)-v(xdut.xanalog.xcore.s2n) from=16.5u to=17.5u
+meas tran irdref avg i(vrdref) from=16.5u to=17.5u
 let cm_error_mv = 1000*abs(vocm_avg - vref_avg)
 let ripple_mv = 500*(ripple_diff + ripple_cm + abs(ripple_diff - ripple_cm))
 let power_mw = -1000*isup*vdd_final
 let cal_cycles = ceil((t_done - t_rel)/250n)
+let drop_m2 = (drop_m2p + drop_m2n - abs(drop_m2p - drop_m2n))/2
+let m2_least_ua = -1e6*drop_m2*irdref/0.1
 
 * START-UP
 meas tran vb_rel find v(xdut.xanalog.vb) at=8u
@@ -100,6 +111,7 @@ echo "cal_cycles = $&cal_cycles"
 echo "power_mw = $&power_mw"
 echo "startup_us = $&startup_us"
 echo "ripple_mv = $&ripple_mv"
+echo "m2_least_ua = $&m2_least_ua"
 let ripple_cm_mv = 1000*ripple_cm
 echo "ripple_cm_mv = $&ripple_cm_mv"
 echo "code = $&code_final"
