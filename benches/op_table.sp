@@ -17,7 +17,7 @@ op
 
 * DEVICES
 * PSP gives PMOS values with the polarity taken out, so a biased device reads positive throughout
-foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xmtbp xtail.xmtbn xtail.xmtr xtail.xm1r xtail.xm3r xtail.xmrb xtail.xmqb xamp.xmat xamp.xmaa xamp.xmab xamp.xmne xamp.xmnf xamp.xmvc xtail.xm1v xtail.xmmid
+foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xmtbp xtail.xmtbn xtail.xmtcp xtail.xmtcn xtail.xmtr xtail.xmtcr xtail.xm1r xtail.xm3r xtail.xmrb xtail.xmrc xtail.xmqb xtail.xmqc xtail.xmcv xtail.xmcf xamp.xmat xamp.xmaa xamp.xmab xamp.xmne xamp.xmnf xamp.xmvc xtail.xm1v xtail.xmmid
   let ids = @n.xdut.{$name}.nsg13_lv_nmos[ids]
   let vgs = @n.xdut.{$name}.nsg13_lv_nmos[vgs]
   let vds = @n.xdut.{$name}.nsg13_lv_nmos[vds]
@@ -29,7 +29,7 @@ foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xmtbp xtail.xmtbn
   echo "{$name}_vdsat = $&vdsat"
   echo "{$name}_margin = $&margin"
 end
-foreach name xcore.xm2p xcore.xm2n xcore.xm4p xcore.xm4n xtail.xm4r xtail.xm2r xamp.xmla xamp.xmlb xamp.xmlc xamp.xmld xamp.xmpd xtail.xmqd xtail.xmgd xtail.xmdf
+foreach name xcore.xm2p xcore.xm2n xcore.xm4p xcore.xm4n xtail.xm4r xtail.xm2r xamp.xmla xamp.xmlb xamp.xmlc xamp.xmld xamp.xmpd xtail.xmqd xtail.xmgd xtail.xmdf xtail.xmcb xtail.xmcp xtail.xmcu xtail.xmci
   let ids = @n.xdut.{$name}.nsg13_lv_pmos[ids]
   let vgs = @n.xdut.{$name}.nsg13_lv_pmos[vgs]
   let vds = @n.xdut.{$name}.nsg13_lv_pmos[vds]
@@ -43,11 +43,12 @@ foreach name xcore.xm2p xcore.xm2n xcore.xm4p xcore.xm4n xtail.xm4r xtail.xm2r x
 end
 
 * MARGINS
-* Each reads in millivolts above its floor, so a negative value is a miss: the tails 50 mV above
-* vdss, M1, M3 and M2 100 mV, the vg1 feed saturated with vg1 at least 150 mV below vdd, the boost
+* Each reads in millivolts above its floor, so a negative value is a miss: the tails' upper
+* devices 50 mV above vdss (the lower ones sit in triode by design), M1, M3 and M2 100 mV, the vg1
+* feed saturated with vg1 at least 150 mV below vdd, the boost
 * nodes above 0.5 V and every replica and amplifier device saturated.
 let tail_margin = 10
-foreach name xmtbp xmtbn
+foreach name xmtcp xmtcn
   let margin = @n.xdut.xtail.{$name}.nsg13_lv_nmos[vds] - @n.xdut.xtail.{$name}.nsg13_lv_nmos[vdss] - 0.05
   let tail_margin = tail_margin + (margin - tail_margin)*(margin lt tail_margin)
 end
@@ -72,11 +73,11 @@ foreach name xm4p xm4n
   let m4_margin = m4_margin + (margin - m4_margin)*(margin lt m4_margin)
 end
 let replica_margin = 10
-foreach name xtail.xmtr xtail.xm1r xtail.xm3r xamp.xmaa xamp.xmab xamp.xmat xamp.xmnf xamp.xmvc
+foreach name xtail.xmtcr xtail.xm1r xtail.xm3r xamp.xmaa xamp.xmab xamp.xmat xamp.xmnf xamp.xmvc
   let margin = @n.xdut.{$name}.nsg13_lv_nmos[vds] - @n.xdut.{$name}.nsg13_lv_nmos[vdss]
   let replica_margin = replica_margin + (margin - replica_margin)*(margin lt replica_margin)
 end
-foreach name xtail.xm2r xamp.xmlc xamp.xmld xamp.xmpd xtail.xmdf
+foreach name xtail.xm2r xamp.xmlc xamp.xmld xamp.xmpd xtail.xmdf xtail.xmcu xtail.xmci
   let margin = @n.xdut.{$name}.nsg13_lv_pmos[vds] - @n.xdut.{$name}.nsg13_lv_pmos[vdss]
   let replica_margin = replica_margin + (margin - replica_margin)*(margin lt replica_margin)
 end
@@ -87,6 +88,7 @@ let boost_margin = boost_margin + (v(xdut.xcore.v3n) - 0.5 - boost_margin)*(v(xd
 let m2_degeneration_mv = 1000*(v(vdd) - (v(xdut.xcore.s2p) + v(xdut.xcore.s2n))/2)
 let m2_vdsat_mv = 1000*@n.xdut.xcore.xm2p.nsg13_lv_pmos[vdss]
 let tail_margin_mv = 1000*tail_margin
+let tail_lower_vds_mv = 1000*@n.xdut.xtail.xmtbp.nsg13_lv_nmos[vds]
 let m1_margin_mv = 1000*m1_margin
 let m3_margin_mv = 1000*m3_margin
 let m2_margin_mv = 1000*m2_margin
@@ -101,6 +103,7 @@ foreach name m1_margin m3_margin m2_margin m4_margin replica_margin feed_margin 
 end
 let margin_min_mv = 1000*core_margin
 echo "tail_margin_mv = $&tail_margin_mv"
+echo "tail_lower_vds_mv = $&tail_lower_vds_mv"
 echo "m1_margin_mv = $&m1_margin_mv"
 echo "m3_margin_mv = $&m3_margin_mv"
 echo "m2_margin_mv = $&m2_margin_mv"

@@ -36,12 +36,13 @@ ccode2 code2 0 5f
 ccode1 code1 0 5f
 ccode0 code0 0 5f
 
+xdut vdd 0 inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1 code0 katcgboost
+
 * M2 CURRENT
-* a bench copy of M2's degeneration resistor, held at 0.1 V, turns the drop across rd into current
+* A bench copy of M2's degeneration resistor, held at 0.1 V, turns the drop across rd into current.
+* It stands after the circuit, so the circuit's mismatch draws stay those of the fixed seeds.
 vrdref rdref 0 0.1
 xrdref rdref 0 0 rppd w=4u l=2.1u b=0
-
-xdut vdd 0 inp inn outp outn iref vcm_ref clk rst_n done code4 code3 code2 code1 code0 katcgboost
 
 .control
 save v(vdd) v(outp) v(outn) v(inp) v(inn) v(vcm_ref) v(done) v(rst_n) v(clk) i(vsup)
@@ -74,8 +75,10 @@ meas tran vref_avg avg v(vcm_ref) from=16.5u to=17.5u
 meas tran ripple_diff pp vout_d from=16.5u to=17.5u
 meas tran ripple_cm pp vocm from=16.5u to=17.5u
 meas tran isup avg i(vsup) from=16.5u to=17.5u
-meas tran drop_m2p avg v(vdd)-v(xdut.xanalog.xcore.s2p) from=16.5u to=17.5u
-meas tran drop_m2n avg v(vdd)-v(xdut.xanalog.xcore.s2n) from=16.5u to=17.5u
+let vrdp = v(vdd) - v(xdut.xanalog.xcore.s2p)
+let vrdn = v(vdd) - v(xdut.xanalog.xcore.s2n)
+meas tran drop_m2p avg vrdp from=16.5u to=17.5u
+meas tran drop_m2n avg vrdn from=16.5u to=17.5u
 meas tran irdref avg i(vrdref) from=16.5u to=17.5u
 let cm_error_mv = 1000*abs(vocm_avg - vref_avg)
 let ripple_mv = 500*(ripple_diff + ripple_cm + abs(ripple_diff - ripple_cm))

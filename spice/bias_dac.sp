@@ -1,12 +1,11 @@
 .subckt bias_dac vdd vss idac vg1 vbias b4 b3 b2 b1 b0 b4n b3n b2n b1n b0n
 
 * RB
-* 18 kohm turns about 100 nA a code into about 1.8 mV on the M3 gates, under 10 mV at the outputs at
-* slow hot, the corner with the largest step
-xrb vg1 vbias vss rppd w=1u l=70u b=0
+* 12 kohm turns about 170 nA a code into about 2 mV on the M3 gates at every temperature
+xrb vg1 vbias vss rppd w=1u l=46u b=0
 
 * UNIT DIODE
-* sixteen 4 um long units carry the 1.6 uA feed, so one unit is about 100 nA
+* sixteen 4 um long units carry the 2.5 uA feed, so one unit is about 160 nA
 xmd idac idac vss vss sg13_lv_nmos w=16u l=4u ng=16
 
 * CURRENT UNITS

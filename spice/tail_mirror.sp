@@ -3,22 +3,29 @@
 * REFERENCE
 * The diode sits on the pin and the tails take vb through rin, filtered by cvb. With the diode
 * behind rin, the calibration transient stopped on node iref at slow cold more often.
-xmrb iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* Every NMOS of the mirror is built from one self-cascode unit, a 6/1 um device in triode under a
+* 4/0.5 um device in saturation on the same gate, so the ratios hold at every corner.
+xmrb nrb iref vss vss sg13_lv_nmos w=6u l=1u ng=1 ; one unit, 8 um2 against the tails' spread
+xmrc iref iref nrb vss sg13_lv_nmos w=4u l=0.5u ng=1
 xrin iref vb vss rppd w=1u l=4u b=0
 xcvb vb vss cap_cmim w=20u l=20u
 
 * TAILS
-* Single devices. At ss, 1.08 V, 125 C the vg1 feed leaves saturation once the input node passes
-* about 0.31 V, because M1 needs 0.62 V of VGS there. A cascode tail (256 um cascode on a 512 um
-* bottom) still needs 0.32 V at zero margin there, and it raised the typical noise figure by 0.34 dB.
-xmtbp tailp vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32 ; 670 uA, vdss 0.16 V at typical
-xmtbn tailn vb vss vss sg13_lv_nmos w=128u l=0.5u ng=32
+* Self-cascodes of 72 units. At ss, 1.08 V, 125 C the input node cannot rise above about 0.31 V,
+* where a classic cascode found no room. The lower device sits about 57 mV into triode there and
+* the upper one keeps 50 mV above its vdss. The upper device's DIBL against the diode's takes about
+* 10% off the ratio, so the tails have 72 units for 64.
+xmtbp ntp vb vss vss sg13_lv_nmos w=432u l=1u ng=72
+xmtcp tailp vb ntp vss sg13_lv_nmos w=288u l=0.5u ng=72 ; 0.5 um for its output resistance
+xmtbn ntn vb vss vss sg13_lv_nmos w=432u l=1u ng=72
+xmtcn tailn vb ntn vss sg13_lv_nmos w=288u l=0.5u ng=72
 
 * HALF-CORE REPLICA
 * One eighth of a core half at code 16, with its output held at vcm_ref by the amplifier on vbp,
 * so M2 takes whatever the corner asks of it. Each device keeps the core's finger width, because
 * 2.5 um fingers against 2 um moved the outputs by 30 mV.
-xmtr nr vb vss vss sg13_lv_nmos w=16u l=0.5u ng=4
+xmtr ntr vb vss vss sg13_lv_nmos w=54u l=1u ng=9 ; nine units, one eighth of a tail
+xmtcr nr vb ntr vss sg13_lv_nmos w=36u l=0.5u ng=9
 xm1r outr vg1 nr vss sg13_lv_nmos w=5u l=0.13u ng=2
 xm3r v3r vmid nr vss sg13_lv_nmos w=8u l=0.13u ng=4
 xm4r v3r v3r s4r vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -31,11 +38,12 @@ xrout outr vss vss rppd w=0.5u l=184u b=0 ; eight times R1 plus twice Rcm
 
 * CODE 16 FOR THE REPLICA
 xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
-xrbm vg1 vmid vss rppd w=1u l=70u b=0
+xrbm vg1 vmid vss rppd w=1u l=46u b=0
 
 * FEED REFERENCE
-xmqb vbq vb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmqd vbq vbq vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
+xmqb nqb vb vss vss sg13_lv_nmos w=6u l=1u ng=1 ; one unit, iref again
+xmqc vbq vb nqb vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmqd vbq vbq vdd vdd sg13_lv_pmos w=15.6u l=0.5u ng=8 ; 1.95 um fingers put vbq's legs back where the single reference had them
 
 * VG1 REPLICA
 * M1 at its density on rrep, whose PTAT drop puts the input node at 0.18, 0.25 and 0.29 V at slow
@@ -45,11 +53,33 @@ xm1v vg1 vg1 ny vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrrep ny vss vss rppd w=1u l=44u b=0
 
 * DAC FEED
+* The unit current is the PTAT feed of xmdf plus the CTAT leg's share through xmcu, nearly flat
+* from -40 to 125 C. It is about 2.5 uA, so one DAC unit (a sixteenth) is about 160 nA.
 xmdf idac vbq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+
+* CTAT LEG
+* xmcv's gate-source voltage, in weak inversion on a PTAT current, falls by about 0.7 mV/K, and
+* the follower xmcf holds it across xrct.
+xmcb nvb vbq vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xmcv nvb nvr vss vss sg13_lv_nmos w=8u l=1u ng=2
+xmcf ncp nvb nvr vss sg13_lv_nmos w=4u l=0.5u ng=2
+xrct nvr vss vss rppd w=0.5u l=540u b=0 ; 280 kohm, 0.67 uA at typical
+xmcp ncp ncp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
+xmcu idac ncp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3
+
+* CTAT RETURN
+* The DAC and the code-16 leg draw 47/16 of the unit from vg1. xmci returns the CTAT part of it, so
+* vg1's replica still sees only the PTAT draw, and the input node stays where it was.
+xmci vg1 ncp vdd vdd sg13_lv_pmos w=11u l=0.5u ng=11
 
 * WIRE LOADS
 xwic iref vss cparasitic c=20f
 xwvb vb vss cparasitic c=20f
 xwbq vbq vss cparasitic c=10f
 xwg1 vg1 vss cparasitic c=10f
+xwtp ntp vss cparasitic c=20f
+xwtn ntn vss cparasitic c=20f
+xwnr nrb vss cparasitic c=2f
+xwnvb nvb vss cparasitic c=5f
+xwnv nvr vss cparasitic c=10f
 .ends tail_mirror
