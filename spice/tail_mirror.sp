@@ -5,8 +5,8 @@
 * behind rin, the calibration transient stopped on node iref at slow cold more often.
 * Every NMOS of the mirror is built from one self-cascode unit, a 6/1 um device in triode under a
 * 4/0.5 um device in saturation on the same gate, so the ratios hold at every corner.
-xmrb nrb iref vss vss sg13_lv_nmos w=6u l=1u ng=1 ; one unit, 8 um2 against the tails' spread
-xmrc iref iref nrb vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmrb nrb iref vss vss sg13_lv_nmos w=8.6u l=1u ng=1 ; one unit, 10 um2 against the tails' spread
+xmrc iref iref nrb vss sg13_lv_nmos w=2u l=0.5u ng=1
 xrin iref vb vss rppd w=1u l=4u b=0
 xcvb vb vss cap_cmim w=20u l=20u
 
@@ -15,17 +15,17 @@ xcvb vb vss cap_cmim w=20u l=20u
 * where a classic cascode found no room. The lower device sits about 57 mV into triode there and
 * the upper one keeps 50 mV above its vdss. The upper device's DIBL against the diode's takes about
 * 10% off the ratio, so the tails have 72 units for 64.
-xmtbp ntp vb vss vss sg13_lv_nmos w=432u l=1u ng=72
-xmtcp tailp vb ntp vss sg13_lv_nmos w=288u l=0.5u ng=72 ; 0.5 um for its output resistance
-xmtbn ntn vb vss vss sg13_lv_nmos w=432u l=1u ng=72
-xmtcn tailn vb ntn vss sg13_lv_nmos w=288u l=0.5u ng=72
+xmtbp ntp vb vss vss sg13_lv_nmos w=648u l=1u ng=72
+xmtcp tailp vb ntp vss sg13_lv_nmos w=144u l=0.5u ng=72 ; 0.5 um for its output resistance
+xmtbn ntn vb vss vss sg13_lv_nmos w=648u l=1u ng=72
+xmtcn tailn vb ntn vss sg13_lv_nmos w=144u l=0.5u ng=72
 
 * HALF-CORE REPLICA
 * One eighth of a core half at code 16, with its output held at vcm_ref by the amplifier on vbp,
 * so M2 takes whatever the corner asks of it. Each device keeps the core's finger width, because
 * 2.5 um fingers against 2 um moved the outputs by 30 mV.
-xmtr ntr vb vss vss sg13_lv_nmos w=54u l=1u ng=9 ; nine units, one eighth of a tail
-xmtcr nr vb ntr vss sg13_lv_nmos w=36u l=0.5u ng=9
+xmtr ntr vb vss vss sg13_lv_nmos w=81u l=1u ng=9 ; nine units, one eighth of a tail
+xmtcr nr vb ntr vss sg13_lv_nmos w=18u l=0.5u ng=9
 xm1r outr vg1 nr vss sg13_lv_nmos w=5u l=0.13u ng=2
 xm3r v3r vmid nr vss sg13_lv_nmos w=8u l=0.13u ng=4
 xm4r v3r v3r s4r vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -41,9 +41,9 @@ xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
 xrbm vg1 vmid vss rppd w=1u l=46u b=0
 
 * FEED REFERENCE
-xmqb nqb vb vss vss sg13_lv_nmos w=6u l=1u ng=1 ; one unit, iref again
-xmqc vbq vb nqb vss sg13_lv_nmos w=4u l=0.5u ng=1
-xmqd vbq vbq vdd vdd sg13_lv_pmos w=15.6u l=0.5u ng=8 ; 1.95 um fingers put vbq's legs back where the single reference had them
+xmqb nqb vb vss vss sg13_lv_nmos w=8.6u l=1u ng=1 ; one unit, iref again
+xmqc vbq vb nqb vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmqd vbq vbq vdd vdd sg13_lv_pmos w=15.6u l=0.5u ng=8
 
 * VG1 REPLICA
 * M1 at its density on rrep, whose PTAT drop puts the input node at 0.18, 0.25 and 0.29 V at slow
@@ -70,7 +70,7 @@ xmcu idac ncp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3
 * CTAT RETURN
 * The DAC and the code-16 leg draw 47/16 of the unit from vg1. xmci returns the CTAT part of it, so
 * vg1's replica still sees only the PTAT draw, and the input node stays where it was.
-xmci vg1 ncp vdd vdd sg13_lv_pmos w=11u l=0.5u ng=11
+xmci vg1 ncp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=12
 
 * WIRE LOADS
 xwic iref vss cparasitic c=20f
