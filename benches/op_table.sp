@@ -130,7 +130,8 @@ let chain_feed_vsd_mv = 1000*(v(vdd) - v(xdut.vg1))
 let chain_feed_vdsat_mv = 1000*@n.xdut.xtail.xmgd.nsg13_lv_pmos[vdss]
 let chain_vgs1_mv = 1000*(v(xdut.vg1) - v(inp))
 let chain_input_mv = 1000*v(inp)
-let chain_tail_vdsat_mv = 1000*@n.xdut.xtail.xmtbp.nsg13_lv_nmos[vdss]
+* the tail's floor is its stack, the lower device's drop plus the upper one's vdss
+let chain_tail_vdsat_mv = 1000*(@n.xdut.xtail.xmtbp.nsg13_lv_nmos[vds] + @n.xdut.xtail.xmtcp.nsg13_lv_nmos[vdss])
 let chain_slack_mv = chain_vdd_mv - chain_feed_vdsat_mv - chain_vgs1_mv - chain_tail_vdsat_mv - 50
 foreach name chain_vdd_mv chain_feed_vsd_mv chain_feed_vdsat_mv chain_vgs1_mv chain_input_mv chain_tail_vdsat_mv chain_slack_mv
   let value = {$name}
