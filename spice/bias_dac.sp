@@ -1,8 +1,8 @@
 .subckt bias_dac vdd vss idac vg1 vbias b4 b3 b2 b1 b0 b4n b3n b2n b1n b0n
 
 * RB
-* 12 kohm turns about 170 nA a code into about 2 mV on the M3 gates at every temperature
-xrb vg1 vbias vss rppd w=1u l=46u b=0
+* 10.7 kohm turns about 170 nA a code into about 1.8 mV on the M3 gates at every temperature
+xrb vg1 vbias vss rppd w=1u l=41u b=0
 
 * UNIT DIODE
 * sixteen 4 um long units carry the 2.5 uA feed, so one unit is about 160 nA

@@ -38,7 +38,7 @@ xrout outr vss vss rppd w=0.5u l=184u b=0 ; eight times R1 plus twice Rcm
 
 * CODE 16 FOR THE REPLICA
 xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
-xrbm vg1 vmid vss rppd w=1u l=46u b=0
+xrbm vg1 vmid vss rppd w=1u l=41u b=0
 
 * FEED REFERENCE
 xmqb nqb vb vss vss sg13_lv_nmos w=8.6u l=1u ng=1 ; one unit, iref again
