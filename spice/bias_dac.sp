@@ -5,7 +5,7 @@
 xrb vg1 vbias vss rppd w=1u l=41u b=0
 
 * UNIT DIODE
-* sixteen 4 um long units carry the 2.5 uA feed, so one unit is about 160 nA
+* sixteen 4 um long units carry the 2.7 uA feed, so one unit is about 170 nA
 xmd idac idac vss vss sg13_lv_nmos w=16u l=4u ng=16
 
 * CURRENT UNITS

@@ -3,18 +3,20 @@
 * REFERENCE
 * The diode sits on the pin and the tails take vb through rin, filtered by cvb. With the diode
 * behind rin, the calibration transient stopped on node iref at slow cold more often.
-* Every NMOS of the mirror is built from one self-cascode unit, a 6/1 um device in triode under a
-* 4/0.5 um device in saturation on the same gate, so the ratios hold at every corner.
-xmrb nrb iref vss vss sg13_lv_nmos w=8.6u l=1u ng=1 ; one unit, 10 um2 against the tails' spread
+* Every NMOS of the mirror is a row of one self-cascode unit, a 9/1 um device in triode under a
+* 2/0.5 um device in saturation on the same gate. The reference's lower device is 8.6 um, which
+* puts the tails at their former 665 uA at typical.
+xmrb nrb iref vss vss sg13_lv_nmos w=8.6u l=1u ng=1 ; 9.6 um2 in all against the tails' spread
 xmrc iref iref nrb vss sg13_lv_nmos w=2u l=0.5u ng=1
 xrin iref vb vss rppd w=1u l=4u b=0
 xcvb vb vss cap_cmim w=20u l=20u
 
 * TAILS
 * Self-cascodes of 72 units. At ss, 1.08 V, 125 C the input node cannot rise above about 0.31 V,
-* where a classic cascode found no room. The lower device sits about 57 mV into triode there and
-* the upper one keeps 50 mV above its vdss. The upper device's DIBL against the diode's takes about
-* 10% off the ratio, so the tails have 72 units for 64.
+* where a classic cascode found no room. The lower device drops about 27 mV there and the upper
+* one keeps about 53 mV above its vdss. The upper device's DIBL against the diode's takes about
+* 10% off the ratio, so the tails have 72 units for 64. An upper device wider than 2 um a unit
+* runs nearer weak inversion, and its noise adds to the lower one's at the band.
 xmtbp ntp vb vss vss sg13_lv_nmos w=648u l=1u ng=72
 xmtcp tailp vb ntp vss sg13_lv_nmos w=144u l=0.5u ng=72 ; 0.5 um for its output resistance
 xmtbn ntn vb vss vss sg13_lv_nmos w=648u l=1u ng=72
@@ -41,8 +43,11 @@ xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
 xrbm vg1 vmid vss rppd w=1u l=41u b=0
 
 * FEED REFERENCE
-xmqb nqb vb vss vss sg13_lv_nmos w=8.6u l=1u ng=1 ; one unit, iref again
+xmqb nqb vb vss vss sg13_lv_nmos w=8.6u l=1u ng=1 ; the reference's unit, iref again
 xmqc vbq vb nqb vss sg13_lv_nmos w=2u l=0.5u ng=1
+* The self-cascode feed reference carries 2 to 8% less than the former single device did, so the
+* diode is 1.95 um a finger against the vg1 feed's 2 um. That puts vg1's replica back where it was
+* at typical and slow hot.
 xmqd vbq vbq vdd vdd sg13_lv_pmos w=15.6u l=0.5u ng=8
 
 * VG1 REPLICA
@@ -53,8 +58,8 @@ xm1v vg1 vg1 ny vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrrep ny vss vss rppd w=1u l=44u b=0
 
 * DAC FEED
-* The unit current is the PTAT feed of xmdf plus the CTAT leg's share through xmcu, nearly flat
-* from -40 to 125 C. It is about 2.5 uA, so one DAC unit (a sixteenth) is about 160 nA.
+* The unit current is the PTAT feed of xmdf plus the CTAT leg's share through xmcu, 2.55 to 2.73 uA
+* from -40 to 125 C, so one DAC unit (a sixteenth) is about 170 nA.
 xmdf idac vbq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 
 * CTAT LEG
@@ -63,13 +68,14 @@ xmdf idac vbq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xmcb nvb vbq vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xmcv nvb nvr vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmcf ncp nvb nvr vss sg13_lv_nmos w=4u l=0.5u ng=2
-xrct nvr vss vss rppd w=0.5u l=540u b=0 ; 280 kohm, 0.67 uA at typical
+xrct nvr vss vss rppd w=0.5u l=540u b=0 ; 280 kohm, 0.7 uA at typical
 xmcp ncp ncp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
 xmcu idac ncp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3
 
 * CTAT RETURN
 * The DAC and the code-16 leg draw 47/16 of the unit from vg1. xmci returns the CTAT part of it, so
-* vg1's replica still sees only the PTAT draw, and the input node stays where it was.
+* vg1's replica still sees only the PTAT draw, and the input node stays where it was. One finger
+* more than the balance lifts the input node by about 5 mV at slow cold, where the tails need it.
 xmci vg1 ncp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=12
 
 * WIRE LOADS
