@@ -3,11 +3,15 @@
 * REFERENCE
 * The diode sits on the pin and the tails take vb through rin, filtered by cvb. With the diode
 * behind rin, the calibration transient stopped on node iref at slow cold more often.
-* Every NMOS of the mirror is a row of one self-cascode unit, a 9/1 um device in triode under a
-* 2/0.5 um device in saturation on the same gate. The reference's lower device is 8.6 um, which
-* puts the tails at their former 665 uA at typical.
-xmrb nrb iref vss vss sg13_lv_nmos w=8.6u l=1u ng=1 ; 9.6 um2 in all against the tails' spread
-xmrc iref iref nrb vss sg13_lv_nmos w=2u l=0.5u ng=1
+* The tails are rows of a self-cascode unit, a 9/1 um device in triode under a 2/0.5 um device in
+* saturation on the same gate. The reference's upper device is four of those 2/0.5 um devices, two
+* in series twice over, so it has the units' characteristic over the corners at four times their
+* area. One 2/0.5 um device alone set a 6.5% sigma of the tail current at fast cold.
+xmrb nrb iref vss vss sg13_lv_nmos w=10u l=1u ng=1 ; 14 um2 in all with the upper devices
+xmrc1 iref iref nrc1 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmrc2 nrc1 iref nrb vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmrc3 iref iref nrc3 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmrc4 nrc3 iref nrb vss sg13_lv_nmos w=2u l=0.5u ng=1
 xrin iref vb vss rppd w=1u l=4u b=0
 xcvb vb vss cap_cmim w=20u l=20u
 
@@ -43,12 +47,15 @@ xmmid vmid idac vss vss sg13_lv_nmos w=16u l=4u ng=16
 xrbm vg1 vmid vss rppd w=1u l=41u b=0
 
 * FEED REFERENCE
-xmqb nqb vb vss vss sg13_lv_nmos w=8.6u l=1u ng=1 ; the reference's unit, iref again
-xmqc vbq vb nqb vss sg13_lv_nmos w=2u l=0.5u ng=1
-* The self-cascode feed reference carries 2 to 8% less than the former single device did, so the
-* diode is 1.95 um a finger against the vg1 feed's 2 um. That puts vg1's replica back where it was
-* at typical and slow hot.
-xmqd vbq vbq vdd vdd sg13_lv_pmos w=15.6u l=0.5u ng=8
+xmqb nqb vb vss vss sg13_lv_nmos w=10u l=1u ng=1 ; a copy of the reference
+xmqc1 vbq vb nqc1 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmqc2 nqc1 vb nqb vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmqc3 vbq vb nqc3 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmqc4 nqc3 vb nqb vss sg13_lv_nmos w=2u l=0.5u ng=1
+* The feed reference copies the reference, so it carries iref within 4 to 14%, where the former
+* single device carried 8 to 34% more through DIBL. The diode is 1.925 um a finger against the vg1
+* feed's 2 um, which puts the input node where it was at slow hot and slow cold.
+xmqd vbq vbq vdd vdd sg13_lv_pmos w=15.4u l=0.5u ng=8
 
 * VG1 REPLICA
 * M1 at its density on rrep, whose PTAT drop puts the input node at 0.18, 0.25 and 0.29 V at slow
@@ -74,9 +81,9 @@ xmcu idac ncp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3
 
 * CTAT RETURN
 * The DAC and the code-16 leg draw 47/16 of the unit from vg1. xmci returns the CTAT part of it, so
-* vg1's replica still sees only the PTAT draw, and the input node stays where it was. One finger
-* more than the balance lifts the input node by about 5 mV at slow cold, where the tails need it.
-xmci vg1 ncp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=12
+* vg1's replica still sees only the PTAT draw, and the input node stays where it was. Two fingers
+* more than the balance lift the input node by about 9 mV at slow cold, where the tails need it.
+xmci vg1 ncp vdd vdd sg13_lv_pmos w=13u l=0.5u ng=13
 
 * WIRE LOADS
 xwic iref vss cparasitic c=20f
