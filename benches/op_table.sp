@@ -21,7 +21,7 @@ op
 
 * DEVICES
 * PSP gives PMOS values with the polarity taken out, so a biased device reads positive throughout
-foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xmtbp xtail.xmtbn xtail.xmtcp xtail.xmtcn xtail.xmtr xtail.xmtcr xtail.xm1r xtail.xm3r xtail.xmrb xtail.xmrc xtail.xmqb xtail.xmqc xtail.xmcv xtail.xmcf xamp.xmat xamp.xmaa xamp.xmab xamp.xmne xamp.xmnf xamp.xmvc xtail.xm1v xtail.xmmid
+foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xmtbp xtail.xmtbn xtail.xmtcp xtail.xmtcn xtail.xmtr xtail.xmtcr xtail.xm1r xtail.xm3r xtail.xmrb xtail.xmrc1 xtail.xmrc2 xtail.xmqb xtail.xmqc1 xtail.xmqc2 xtail.xmcv xtail.xmcf xamp.xmat xamp.xmaa xamp.xmab xamp.xmne xamp.xmnf xamp.xmvc xtail.xm1v xtail.xmmid
   let ids = @n.xdut.{$name}.nsg13_lv_nmos[ids]
   let vgs = @n.xdut.{$name}.nsg13_lv_nmos[vgs]
   let vds = @n.xdut.{$name}.nsg13_lv_nmos[vds]

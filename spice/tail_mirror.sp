@@ -18,9 +18,9 @@ xcvb vb vss cap_cmim w=20u l=20u
 * TAILS
 * Self-cascodes of 72 units. At ss, 1.08 V, 125 C the input node cannot rise above about 0.31 V,
 * where a classic cascode found no room. The lower device drops about 27 mV there and the upper
-* one keeps about 53 mV above its vdss. The upper device's DIBL against the diode's takes about
-* 10% off the ratio, so the tails have 72 units for 64. An upper device wider than 2 um a unit
-* runs nearer weak inversion, and its noise adds to the lower one's at the band.
+* one keeps about 56 mV above its vdss. The count of 72 units puts the tails within 2% of the
+* former single devices at the four corners. An upper device wider than 2 um a unit runs nearer
+* weak inversion, and its noise adds to the lower one's at the band.
 xmtbp ntp vb vss vss sg13_lv_nmos w=648u l=1u ng=72
 xmtcp tailp vb ntp vss sg13_lv_nmos w=144u l=0.5u ng=72 ; 0.5 um for its output resistance
 xmtbn ntn vb vss vss sg13_lv_nmos w=648u l=1u ng=72
