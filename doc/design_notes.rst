@@ -104,10 +104,48 @@ hot keeps 8.6 mV.
 Calibration
 -----------
 
-``benches/dac_transfer.sp`` sweeps the code at DC and prints the needed code and the step. With
-the replica loop the needed code is 14 to 16 at the four corners and 15 to 16 at the crossings,
-so the systematic drift is at most 2 codes. The largest step is 9.5 mV a code at slow hot, under
-the plan's 10 mV (sign-off tool's sim, schematic).
+The DAC's unit current is nearly flat over temperature. The PTAT feed of xmdf is joined by the
+share of a VGS/rppd leg: xmcv, an 8/1 um NMOS in weak inversion on a PTAT current, holds its
+gate-source voltage across xrct (280 kohm) through the follower xmcf. That voltage falls by about
+0.7 mV/K, and xmcu mirrors 1.5 times the leg's current into the DAC's unit diode. The replica's
+code-16 leg mirrors the same diode, so the DAC and the replica share the unit. RB and the code-16
+leg's resistor are 41 squares (10.7 kohm).
+
+The DAC and the code-16 leg draw their current from vg1, and a flat draw would move the VG1
+replica's current, and with it the input node, by about 10 mV at each end of the temperature
+range. xmci returns the CTAT share of the draw into vg1, so the replica still sees the PTAT draw
+that it saw before. Currents at code 16 (``benches/op_table.sp``, sign-off tool's sim with
+``--schematic``, revision cab6f10, revision 3b80ee2 in brackets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current (uA)
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+     - ff, 1.32 V, -40 C
+     - ss, 1.08 V, -40 C
+   * - Unit diode, xmdf plus xmcu
+     - 2.60 (1.59)
+     - 2.65 (1.89)
+     - 2.60 (1.44)
+     - 2.53 (1.11)
+   * - Code-16 leg, xmmid
+     - 3.22 (2.04)
+     - 3.34 (2.45)
+     - 3.18 (1.84)
+     - 3.09 (1.41)
+   * - Return into vg1, xmci
+     - 4.54
+     - 3.15
+     - 5.53
+     - 5.72
+
+The code-16 leg moves by -4% to +4% over the corners against a factor of 1.73 before. The units
+at the DAC's high drain voltage carry about 1.24 times the diode's current, as before.
+
+``benches/dac_transfer.sp`` sweeps the code at DC and prints the needed code and the step
+(sign-off tool's sim, extracted core, revision cab6f10, with the core of the core branch):
 
 .. list-table::
    :header-rows: 1
@@ -115,24 +153,97 @@ the plan's 10 mV (sign-off tool's sim, schematic).
    * - Corner
      - Needed code
      - Step (mV)
+     - Step on the M3 gates, mean (mV)
    * - tt, 1.20 V, 25 C
-     - 15
-     - 5.7 to 7.8
+     - 15.5
+     - 6.1 to 8.3
+     - 2.05
    * - ss, 1.08 V, 125 C
-     - 16
-     - 6.6 to 9.5
+     - 16.5
+     - 5.4 to 7.9
+     - 2.27
    * - ff, 1.32 V, -40 C
-     - 14
-     - 5.7 to 6.0
+     - 14.6
+     - 6.8 to 7.3
+     - 1.85
    * - ss, 1.08 V, -40 C
-     - 16
-     - 4.0 to 5.9
+     - 17.2
+     - 5.8 to 8.7
+     - 1.97
+   * - ff, 1.08 V, 125 C, bcs passives
+     - 16.4
+     - 4.8 to 6.3
+     - 1.88
+   * - ss, 1.08 V, 125 C, bcs passives
+     - 16.3
+     - 4.6 to 6.7
+     - 1.97
+   * - ff, 1.32 V, -40 C, wcs passives
+     - 14.9
+     - 8.4 to 9.1
+     - 2.09
 
-Under mismatch the needed code spreads more. Five samples of the DAC transfer at typical (seed 1
-to 5) needed 10.2, 18.1, 7.0, 5.2 and 12.4, a sigma of about 5 codes. Switching mismatch off
-device by device shows the replica's M1r/M3r pair as the main term, and without it the sigma is
-about 2.3 codes. A larger replica would cut it but costs current that the 2.0 mW limit does not
-leave.
+The step on the M3 gates now moves only with the rppd corner (1.85 to 2.27 mV), where the PTAT
+unit gave about 1.42 mV at -40 C and 2.44 mV at 125 C. The largest step, 9.1 mV at ff with wcs
+passives, sets RB. With the faster core of the core branch the step at 46 squares reached
+10.7 mV there, and RB went to 41 squares. The needed code under mismatch is in `Mismatch
+samples`_.
+
+Mismatch samples
+----------------
+
+The rows under mismatch are judged on five fixed seeds of the whole circuit at each corner, and
+row ``gain_samples`` holds the top deck's gain at 15 dB or more in each of them (design review,
+R41). The gain row itself is judged on the nominal run only. The top deck also prints
+``m2_least_ua``, the smaller of the two M2 currents in the quiet window, from the drop across M2's
+degeneration resistor and a bench copy of that resistor. The copy stands after the circuit in the
+deck, so the circuit's draws stay those of the fixed seeds.
+
+Top deck at ff, 1.32 V, -40 C with ``--samples 5`` (sign-off tool's sim, extracted core). Any
+device added to the circuit changes the draws, so sample N before and after a circuit change are
+different draws, and only the spread compares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Gain, nominal and samples 1 to 5 (dB)
+     - Least M2 current (uA)
+     - Start-up (us)
+   * - Revision 3b80ee2, single tails, PTAT unit
+     - 15.20; 14.79, 14.24, 16.13, 15.20, 14.18
+     - 43.6; 42.3, 17.4, 60.3, 44.7, 7.0
+     - 0.76; 0.86, 1.43, 0.59, 0.78, 2.64
+   * - Revision 9b6f778, self-cascode tails and flat unit on the same core
+     - 15.19; 14.36, 15.77, 15.74, 16.13, 15.35
+     - 51.8; 12.6, 81.0, 72.7, 69.8, 73.3
+     - 0.98; 1.95, 0.75, 0.84, 0.77, 0.79
+   * - Revision f45873c, the same with the core branch merged
+     - 16.11; 15.81, 15.77, 16.74, 16.26, 16.02
+     - 103.3; 78.4, 101.3, 122.3, 94.4, 100.0
+     - 0.88; 0.97, 0.89, 0.86, 0.88, 0.95
+   * - Revision cab6f10, series-parallel reference (kept)
+     - 16.31; 16.05, 15.77, 16.47, 16.23, 16.08
+     - 105.9; 107.6, 96.9, 113.1, 108.6, 105.2
+     - 0.87; 0.99, 0.92, 0.80, 0.87, 0.81
+
+Before the change, three of five samples read below 15 dB, and in two M2 fell to 17 and 7 uA,
+with start-up at 1.43 and 2.64 us. With the self-cascode tails and the flat unit alone on the old
+core, one sample read 14.36 dB with M2 at 12.6 uA. With the core branch's M2 (100 uA at fast
+cold, nominal) every sample reads above 15 dB, M2 keeps at least 96.9 uA and start-up is at most
+0.99 us (revision cab6f10).
+
+The tails' spread over 30 seeds at fast cold is 3.3% sigma against 5.7% for the bench copy of the
+single device on its 1 um2 diode (see `Tail cascode`_; 7.7% in the whole circuit, design review,
+R18).
+
+The needed code at ss, 1.08 V, -40 C over 25 fixed seeds of ``benches/dac_transfer.sp`` (sign-off
+tool's sim with ``--samples 25 -j 2``, outside CI, extracted core, revision cab6f10) lies between 11.2
+and 23.9, all 25 within 4 to 27, with a mean of 17.1 and a sigma of 3.6 codes. Before
+the change the sigma was 7.8 codes and 3 of 25 seeds fell outside (design review, R20). The
+largest step reads 10.9 mV in the worst seed, and 3 of 25 seeds have a step above
+10 mV somewhere in the code range. The nominal corners and crossings stay under 10 mV (see
+`Calibration`_), and half a step is far inside the 25 mV of the cm_error row.
 
 Replica loop
 ------------
@@ -255,11 +366,17 @@ quieter tail or a smaller replica), not sizing.
 Tail cascode
 ------------
 
-The specification asks for a cascoded NMOS tail mirror. At ss, 1.08 V, 125 C M1 needs 0.62 V of
-VGS and the vg1 feed PMOS about 0.15 V, so the input node cannot rise above about 0.31 V without
-pushing the feed into triode, and the kit's vdss does not fall below about 0.143 V a device at
-125 C. Three low-voltage cascodes were tried, each with its gate from a leg of its own (op_table
-at the four corners, rf at typical and slow hot, schematic):
+The tails are self-cascodes. Each is a row of 72 units, and a unit is a 9/1 um device in triode
+under a 2/0.5 um device in saturation, both on vb. The replica's tail is nine units, one eighth of
+a tail. The reference on the iref pin has a 10/1 um lower device, and its upper device is four
+2/0.5 um devices, two in series twice over, so it keeps the units' characteristic over the
+corners at four times their area. The feed reference for vbq copies the reference.
+
+A classic cascode was tried first. At ss, 1.08 V, 125 C M1 needs 0.62 V of VGS and the vg1 feed
+PMOS about 0.15 V, so the input node cannot rise above about 0.31 V without pushing the feed into
+triode, and the kit's vdss does not fall below about 0.143 V a device at 125 C. Three low-voltage
+cascodes, each with its gate from a leg of its own, failed (op_table at the four corners, rf at
+typical and slow hot, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +386,7 @@ at the four corners, rf at typical and slow hot, schematic):
      - M1 margin, slow hot (mV)
      - NF typical / slow hot (dB)
      - Gain typical / slow hot (dB)
-   * - Single device (kept)
+   * - Single device
      - no cascode
      - 15
      - 5.49 / 6.14
@@ -292,7 +409,205 @@ at the four corners, rf at typical and slow hot, schematic):
 
 Every attempt left the cascode or M1 in triode at slow hot and the vg1 feed 39 to 48 mV into
 triode, and raised the noise figure at typical above 5.5 dB, because the wider bottom device
-runs at a higher gm. The tails stay single devices, and the cascode is listed as not built.
+runs at a higher gm.
+
+A self-cascode needs no bias leg and fits in about one vdss. The lower device drops only 10 to
+27 mV, and the upper one's vdss is about that of the former single device. The output resistance
+rises by about the upper device's gm times the lower device's channel resistance, which grows
+with the upper device's W/L against the lower one's. Two things hold that ratio down. Every
+millivolt that the lower device drops comes off the margin at slow hot, and an upper device near
+weak inversion adds its noise to the lower one's at 2.45 GHz, where the upper device's gate
+capacitance shorts the node between them. An upper device at about the single device's density
+keeps the single device's noise.
+
+``benches/tail_rout.sp`` holds both tails at the replica's input node and steps them by 10 mV. A
+bench copy of the former tail (128/0.5 um on a 2/0.5 um diode, fed by its own iref) runs beside
+them (sign-off tool's sim of revision cab6f10, tail mirror schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+   * - Input node (V)
+     - 0.240
+     - 0.297
+   * - Tail current, self-cascode / single (uA)
+     - 673 / 662
+     - 904 / 891
+   * - Output resistance, self-cascode / single (kohm)
+     - 2.39 / 2.03
+     - 2.22 / 1.93
+   * - Output resistance ratio
+     - 1.17
+     - 1.15
+   * - Upper device above its vdss / single device above its vdss (mV)
+     - 66.4 / 79.6
+     - 55.0 / 77.0
+   * - Lower device's drop (mV)
+     - 16.0
+     - 26.6
+
+We sized the unit in plain ngspice sweeps of a tail and its reference at the input node of each
+corner (not the sign-off tool's runs), with the tail's noise into 50 ohm at 2.45 GHz against the
+single device at equal current. The upper margin is the upper device's VDS above its vdss at slow
+hot, against a floor of 50 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit, lower / upper
+     - Output resistance against single, typical / slow hot
+     - Upper margin, slow hot (mV)
+     - Tail noise against single, typical / slow hot
+   * - 6/1 um under 4/0.5 um
+     - 1.38 / 1.39
+     - 51
+     - 1.18 / 1.21
+   * - 12/1 um under 4/0.5 um
+     - 1.05 / 1.10
+     - 81
+     - 1.20 / 1.22
+   * - 6/1 um under 4/1 um
+     - 1.80 / 1.63
+     - 26
+     - 1.34 / 1.32
+   * - 6/1 um under 3/0.5 um
+     - 1.33 / 1.32
+     - 48
+     - 1.10 / 1.11
+   * - 6/1 um under 2/0.5 um
+     - 1.30 / 1.23
+     - 38
+     - 0.98 / 0.98
+   * - 9/1 um under 2/0.5 um (kept)
+     - 1.18 / 1.16
+     - 52
+     - 0.99 / 1.00
+
+The first unit we built (6/1 um under 4/0.5 um, revision d4b8469) raised the tails' share of
+F - 1 from 0.343 to 0.445 and the noise figure from 5.75 to 5.93 dB at typical (rf bench,
+extracted core). The kept unit's output resistance is only 1.15 to 1.2 times the single
+device's, the most that the slow-hot margin and the noise leave.
+
+The tails' noise, from the rf bench's noise table at 2.45 GHz (sign-off tool's sim, extracted
+core). The core is that of the core branch (revision 718c567) in both columns, with the single
+tails before and the self-cascodes after (revision f45873c, whose tail units are the kept ones):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+   * - Tails' share of F - 1, single / self-cascode
+     - 0.343 / 0.350
+     - 0.442 / 0.465
+   * - NF, single / self-cascode (dB)
+     - 5.571 / 5.595
+     - 6.126 / 6.117
+   * - Gain, single / self-cascode (dB)
+     - 18.266 / 18.265
+     - 19.557 / 19.741
+
+The tails' share grows by 2% at typical and 5% at slow hot, where the self-cascodes carry 1.5%
+more current than the single devices. The noise figure moves by +0.02 and -0.01 dB.
+
+The reference was first one unit (1 um2 of upper device). Over 30 seeds at fast cold
+(``benches/tail_rout.sp`` with ``--samples 30``) the tail current then spread by 6.5% sigma
+against 5.7% for the bench copy of the single device, because the upper device's threshold
+mismatch passes to the tail almost whole. A 3.5/2 um upper device cut the spread to 2.6%, but its
+long channel drifts apart from the units over temperature, and the tails moved from +15% at
+typical to -21% at slow cold against the single devices. The series-parallel upper device keeps
+the units' drift and gives 3.3% sigma against 5.7% (revision cab6f10), and the tails carry 0.6 to
+1.7% more than the single devices at the four corners.
+
+The tails' floor is now the stack, the lower device's drop plus the upper device's vdss, and its
+margin is read on the upper device. Operating point at code 16 (``benches/op_table.sp``,
+sign-off tool's sim with ``--schematic``, revision cab6f10 against the single tails of revision
+718c567 in brackets), in mV above each floor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+     - ff, 1.32 V, -40 C
+     - ss, 1.08 V, -40 C
+   * - Tail current (uA)
+     - 673 (666)
+     - 904 (889)
+     - 522 (518)
+     - 501 (498)
+   * - Tail, upper device above 50 mV
+     - 16.5 (36.4)
+     - 5.9 (23.1)
+     - 11.7 (41.1)
+     - 5.6 (3.6)
+   * - M1 above 100 mV
+     - 104.6 (97.2)
+     - 17.1 (22.6)
+     - 165.8 (144.9)
+     - 198.4 (205.3)
+   * - M3 above 100 mV
+     - 341.8 (344.2)
+     - 20.2 (50.7)
+     - 621.2 (600.5)
+     - 396.4 (391.1)
+   * - vg1 feed above vdss
+     - 271.4 (261.7)
+     - 5.0 (8.6)
+     - 510.2 (484.9)
+     - 167.5 (181.7)
+   * - Replica and amplifier devices above vdss
+     - 66.4 (86.2)
+     - 31.4 (23.7)
+     - 62.1 (91.5)
+     - 53.8 (52.3)
+   * - Input node (V)
+     - 0.240 (0.246)
+     - 0.297 (0.293)
+     - 0.197 (0.217)
+     - 0.189 (0.179)
+
+Every margin is positive at the four corners. The tails lose 18 to 30 mV of margin at typical,
+slow hot and fast cold, and gain 2 mV at slow cold. At slow hot the 4.8 mV that the input node
+rises comes out of the feed (3.6 mV less) and M3 (30 mV less), which the core branch's M3
+margin leaves room for.
+
+The feed reference copies the reference, so it carries 3 to 14% more than iref, where the former
+single device carried 8 to 34% more through DIBL. Its diode is 1.925 um a finger against the vg1
+feed's 2 um, and the DAC's return leg (see `Calibration`_) carries two fingers more than the
+balance. Together they put the input node where it was at slow hot and lift it by about 9 mV at
+slow cold, and it sits lower at typical and fast cold, where M1 gains the margin that the tails
+lose. At the crossings (``make crossings``' op_table runs, revision cab6f10 against 718c567 in
+brackets) the tails miss their floor by more than before (design review, R22), in mV above each
+floor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Tail above 50 mV
+     - M1 above 100 mV
+     - Least replica and amplifier margin
+   * - ff, 1.08 V, 125 C, bcs passives
+     - -11.6 (20.5)
+     - 26.0 (13.0)
+     - -52.6 (-29.3), xmnf of the amplifier
+   * - ss, 1.08 V, 125 C, bcs passives
+     - -32.7 (-16.4)
+     - 59.2 (65.0)
+     - 16.8 (32.9)
+   * - ff, 1.32 V, -40 C, wcs passives
+     - 43.0 (76.7)
+     - 131.4 (105.4)
+     - 93.4 (120.2)
+
+The amplifier's xmnf is already in triode at the first crossing with the single tails, and the
+tails' upper devices keep 17 to 38 mV above vdss at the two crossings where they miss the floor.
 
 Stops of the whole-circuit transient
 ------------------------------------
@@ -626,3 +941,30 @@ Design failures and fixes
   node at the next decision. Same-area dummy devices switched in antiphase cut it to 0.2 mV.
 - Comparator offset. The first sizing gave 3 sigma of 9.1 mV, led by the 1 um2 latch NMOS. A 4 um2
   latch NMOS, a weak tail and a 16 um2 input pair brought it to 4.7 mV (20 samples).
+
+- Self-cascode noise. The first tail unit (6/1 um under 4/0.5 um) ran its upper device near weak
+  inversion. At 2.45 GHz the upper device's gate capacitance shorts the node between the two
+  devices, so the lower device no longer degenerates it and both devices' noise reaches the input
+  node. The tails' share of F - 1 rose from 0.343 to 0.445 at typical. The upper device now runs
+  at the single device's density (2 um a unit).
+- Tail spread from a small reference. With one unit as the reference, the threshold mismatch of
+  its 1 um2 upper device passed almost whole to the tails (6.5% sigma at fast cold against 5.7%
+  for the single device). Its upper device is now four unit devices in series-parallel (3.3%).
+- Reference drift. A 3.5/2 um upper device on the reference cut the spread to 2.6%, but its long
+  channel drifts apart from the 0.5 um units over temperature, and the tails moved from +15% at
+  typical to -21% at slow cold against the single devices.
+- Input node moved by the feed reference. A one-unit feed reference for vbq carried 2 to 9% less
+  than the former single device, differently at each corner. The input node fell by up to 15 mV
+  at fast cold, and with the diode narrowed to fit typical the vg1 feed went 2 mV into triode at
+  slow hot. The feed reference now copies the reference, and the vbq diode and the DAC's return
+  leg were set at slow hot and slow cold.
+- A flat DAC unit drawn from vg1 moves the VG1 replica's current by about 1 uA at each end of the
+  temperature range, about 10 mV at the input node, where slow hot and slow cold have almost no
+  margin. xmci returns the CTAT share of the draw into vg1.
+- Void top-deck runs. ``meas tran ... avg`` of an expression of two node voltages is refused by
+  ngspice ("no such vector"), and every run of the top deck was void. The deck now forms the
+  difference with ``let`` first.
+- Mismatch draws moved by a bench device. The bench copy of M2's degeneration resistor, placed
+  ahead of the circuit in the top deck, shifted every mismatch draw, and the fast-cold samples read
+  15.96, 13.47, 15.98, 14.08 and 14.91 dB against the sign-off run's 14.79, 14.24, 16.13, 15.20 and
+  14.18 dB on the same circuit. After the circuit, the copy leaves the draws as they were.

@@ -52,8 +52,8 @@ xmqc1 vbq vb nqc1 vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmqc2 nqc1 vb nqb vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmqc3 vbq vb nqc3 vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmqc4 nqc3 vb nqb vss sg13_lv_nmos w=2u l=0.5u ng=1
-* The feed reference copies the reference, so it carries iref within 4 to 14%, where the former
-* single device carried 8 to 34% more through DIBL. The diode is 1.925 um a finger against the vg1
+* The feed reference copies the reference, so it carries 3 to 14% more than iref, where the
+* former single device carried 8 to 34% more through DIBL. The diode is 1.925 um a finger against the vg1
 * feed's 2 um, which puts the input node where it was at slow hot and slow cold.
 xmqd vbq vbq vdd vdd sg13_lv_pmos w=15.4u l=0.5u ng=8
 
