@@ -144,6 +144,14 @@ that it saw before. Currents at code 16 (``benches/op_table.sp``, sign-off tool'
 The code-16 leg moves by -4% to +4% over the corners against a factor of 1.73 before. The units
 at the DAC's high drain voltage carry about 1.24 times the diode's current, as before.
 
+The CTAT leg and the return cost current. At typical the tail mirror and the vbp amplifier draw
+148.7 uA against 142.2 uA with the single tails and the PTAT unit (op_table runs above, supply
+current of each block), so the bias overhead grows from 0.171 to 0.178 mW. The tails carry
+7.4 uA more each. The top deck at typical reads 1.936 mW (sign-off tool's sim, extracted core,
+revision cab6f10), under the 1.95 mW limit. Note that op_table's own power figure at typical
+(1.959 mW) includes 26 uA drawn by the idle comparator, whose state follows the sensed common
+mode at code 16.
+
 ``benches/dac_transfer.sp`` sweeps the code at DC and prints the needed code and the step
 (sign-off tool's sim, extracted core, revision cab6f10, with the core of the core branch):
 
@@ -232,6 +240,10 @@ with start-up at 1.43 and 2.64 us. With the self-cascode tails and the flat unit
 core, one sample read 14.36 dB with M2 at 12.6 uA. With the core branch's M2 (100 uA at fast
 cold, nominal) every sample reads above 15 dB, M2 keeps at least 96.9 uA and start-up is at most
 0.99 us (revision cab6f10).
+
+At typical the five samples read 18.04, 17.83, 18.41, 18.19 and 18.04 dB (nominal 18.28 dB), M2
+keeps at least 220.8 uA and start-up is at most 0.88 us (revision cab6f10). The other two corners
+have not been run with samples here.
 
 The tails' spread over 30 seeds at fast cold is 3.3% sigma against 5.7% for the bench copy of the
 single device on its 1 um2 diode (see `Tail cascode`_; 7.7% in the whole circuit, design review,
