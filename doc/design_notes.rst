@@ -242,8 +242,9 @@ cold, nominal) every sample reads above 15 dB, M2 keeps at least 96.9 uA and sta
 0.99 us (revision cab6f10).
 
 At typical the five samples read 18.04, 17.83, 18.41, 18.19 and 18.04 dB (nominal 18.28 dB), M2
-keeps at least 220.8 uA and start-up is at most 0.88 us (revision cab6f10). The other two corners
-have not been run with samples here.
+keeps at least 220.8 uA and start-up is at most 0.88 us. At ss, 1.08 V, 125 C they read 19.46,
+19.34, 19.69, 19.61 and 19.43 dB (nominal 19.62 dB), with start-up at most 0.89 us (both revision
+cab6f10). Slow cold has not been run with samples here.
 
 The tails' spread over 30 seeds at fast cold is 3.3% sigma against 5.7% for the bench copy of the
 single device on its 1 um2 diode (see `Tail cascode`_; 7.7% in the whole circuit, design review,
