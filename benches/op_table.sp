@@ -21,7 +21,7 @@ op
 
 * DEVICES
 * PSP gives PMOS values with the polarity taken out, so a biased device reads positive throughout
-foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xmtbp xtail.xmtbn xtail.xmtr xtail.xm1r xtail.xm3r xtail.xmrb xtail.xmqb xamp.xmat xamp.xmaa xamp.xmab xamp.xmne xamp.xmnf xamp.xmvc xtail.xm1v xtail.xmmid
+foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xmtbp xtail.xmtbn xtail.xmtcp xtail.xmtcn xtail.xmtr xtail.xmtcr xtail.xm1r xtail.xm3r xtail.xmrb xtail.xmrc1 xtail.xmrc2 xtail.xmqb xtail.xmqc1 xtail.xmqc2 xtail.xmcv xtail.xmcf xamp.xmat xamp.xmaa xamp.xmab xamp.xmne xamp.xmnf xamp.xmvc xtail.xm1v xtail.xmmid
   let ids = @n.xdut.{$name}.nsg13_lv_nmos[ids]
   let vgs = @n.xdut.{$name}.nsg13_lv_nmos[vgs]
   let vds = @n.xdut.{$name}.nsg13_lv_nmos[vds]
@@ -33,7 +33,7 @@ foreach name xcore.xm1p xcore.xm1n xcore.xm3p xcore.xm3n xtail.xmtbp xtail.xmtbn
   echo "{$name}_vdsat = $&vdsat"
   echo "{$name}_margin = $&margin"
 end
-foreach name xcore.xm2p xcore.xm2n xcore.xm4p xcore.xm4n xtail.xm4r xtail.xm2r xamp.xmla xamp.xmlb xamp.xmlc xamp.xmld xamp.xmpd xtail.xmqd xtail.xmgd xtail.xmdf
+foreach name xcore.xm2p xcore.xm2n xcore.xm4p xcore.xm4n xtail.xm4r xtail.xm2r xamp.xmla xamp.xmlb xamp.xmlc xamp.xmld xamp.xmpd xtail.xmqd xtail.xmgd xtail.xmdf xtail.xmcb xtail.xmcp xtail.xmcu xtail.xmci
   let ids = @n.xdut.{$name}.nsg13_lv_pmos[ids]
   let vgs = @n.xdut.{$name}.nsg13_lv_pmos[vgs]
   let vds = @n.xdut.{$name}.nsg13_lv_pmos[vds]
@@ -47,11 +47,12 @@ foreach name xcore.xm2p xcore.xm2n xcore.xm4p xcore.xm4n xtail.xm4r xtail.xm2r x
 end
 
 * MARGINS
-* Each reads in millivolts above its floor, so a negative value is a miss: the tails 50 mV above
-* vdss, M1 and M3 100 mV, M2 100 mV (50 mV at slow hot), the vg1 feed saturated with vg1 at least
-* 150 mV below vdd, the boost nodes above 0.5 V and every replica and amplifier device saturated.
+* Each reads in millivolts above its floor, so a negative value is a miss: the tails' upper
+* devices 50 mV above vdss (the lower ones sit in triode by design), M1 and M3 100 mV, M2 100 mV
+* (50 mV at slow hot), the vg1 feed saturated with vg1 at least 150 mV below vdd, the boost
+* nodes above 0.5 V and every replica and amplifier device saturated.
 let tail_margin = 10
-foreach name xmtbp xmtbn
+foreach name xmtcp xmtcn
   let margin = @n.xdut.xtail.{$name}.nsg13_lv_nmos[vds] - @n.xdut.xtail.{$name}.nsg13_lv_nmos[vdss] - 0.05
   let tail_margin = tail_margin + (margin - tail_margin)*(margin lt tail_margin)
 end
@@ -78,11 +79,11 @@ foreach name xm4p xm4n
   let m4_margin = m4_margin + (margin - m4_margin)*(margin lt m4_margin)
 end
 let replica_margin = 10
-foreach name xtail.xmtr xtail.xm1r xtail.xm3r xamp.xmaa xamp.xmab xamp.xmat xamp.xmnf xamp.xmvc
+foreach name xtail.xmtcr xtail.xm1r xtail.xm3r xamp.xmaa xamp.xmab xamp.xmat xamp.xmnf xamp.xmvc
   let margin = @n.xdut.{$name}.nsg13_lv_nmos[vds] - @n.xdut.{$name}.nsg13_lv_nmos[vdss]
   let replica_margin = replica_margin + (margin - replica_margin)*(margin lt replica_margin)
 end
-foreach name xtail.xm2r xamp.xmlc xamp.xmld xamp.xmpd xtail.xmdf
+foreach name xtail.xm2r xamp.xmlc xamp.xmld xamp.xmpd xtail.xmdf xtail.xmcu xtail.xmci
   let margin = @n.xdut.{$name}.nsg13_lv_pmos[vds] - @n.xdut.{$name}.nsg13_lv_pmos[vdss]
   let replica_margin = replica_margin + (margin - replica_margin)*(margin lt replica_margin)
 end
@@ -93,6 +94,7 @@ let boost_margin = boost_margin + (v(xdut.xcore.v3n) - 0.5 - boost_margin)*(v(xd
 let m2_degeneration_mv = 1000*(v(vdd) - (v(xdut.xcore.s2p) + v(xdut.xcore.s2n))/2)
 let m2_vdsat_mv = 1000*@n.xdut.xcore.xm2p.nsg13_lv_pmos[vdss]
 let tail_margin_mv = 1000*tail_margin
+let tail_lower_vds_mv = 1000*@n.xdut.xtail.xmtbp.nsg13_lv_nmos[vds]
 let m1_margin_mv = 1000*m1_margin
 let m3_margin_mv = 1000*m3_margin
 let m2_margin_mv = 1000*m2_margin
@@ -107,6 +109,7 @@ foreach name m1_margin m3_margin m2_margin m4_margin replica_margin feed_margin 
 end
 let margin_min_mv = 1000*core_margin
 echo "tail_margin_mv = $&tail_margin_mv"
+echo "tail_lower_vds_mv = $&tail_lower_vds_mv"
 echo "m1_margin_mv = $&m1_margin_mv"
 echo "m3_margin_mv = $&m3_margin_mv"
 echo "m2_margin_mv = $&m2_margin_mv"
@@ -127,7 +130,8 @@ let chain_feed_vsd_mv = 1000*(v(vdd) - v(xdut.vg1))
 let chain_feed_vdsat_mv = 1000*@n.xdut.xtail.xmgd.nsg13_lv_pmos[vdss]
 let chain_vgs1_mv = 1000*(v(xdut.vg1) - v(inp))
 let chain_input_mv = 1000*v(inp)
-let chain_tail_vdsat_mv = 1000*@n.xdut.xtail.xmtbp.nsg13_lv_nmos[vdss]
+* the tail's floor is its stack, the lower device's drop plus the upper one's vdss
+let chain_tail_vdsat_mv = 1000*(@n.xdut.xtail.xmtbp.nsg13_lv_nmos[vds] + @n.xdut.xtail.xmtcp.nsg13_lv_nmos[vdss])
 let chain_slack_mv = chain_vdd_mv - chain_feed_vdsat_mv - chain_vgs1_mv - chain_tail_vdsat_mv - 50
 foreach name chain_vdd_mv chain_feed_vsd_mv chain_feed_vdsat_mv chain_vgs1_mv chain_input_mv chain_tail_vdsat_mv chain_slack_mv
   let value = {$name}
