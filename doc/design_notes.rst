@@ -32,8 +32,8 @@ changes the bias, not the technique:
   temperature. The three drifts that each moved the needed code by tens of codes (PTAT current
   against a fixed resistor, the M1/M3 split through DIBL and the gate offset, and M2's VSD) are
   now common to the replica and the core. The DAC only trims mismatch.
-- The tails are single devices (128/0.5 um). The cascode of the specification's tail mirror did
-  not fit at slow hot, see `Tail cascode`_.
+- The tails were single devices (128/0.5 um), because a classic cascode did not fit at slow hot.
+  They are now self-cascodes, see `Tail cascode`_.
 - The reference diode sits on the iref pin and the tails take vb through rin and a MIM to ground.
   vbp is decoupled to vdd, the vg1 feed PMOS has no degeneration, and vg1 has no MIM to ground.
 - A 3.6 kohm resistor beside each M2 carries part of the output current, because it is quieter
@@ -376,10 +376,11 @@ Replica loop
 ------------
 
 The vbp amplifier is a degenerated NMOS pair with diode loads, whose output sets the current of
-the vbp diode through a degenerated NMOS. Its dominant pole is the 3.75 pF MIM on its control
-node. ``benches/replica_loop.sp`` opens the loop at the amplifier input by double injection and
-steps vcm_ref by 10 mV in a closed copy. Row ``replica_loop_stability`` holds the phase margin to
-at least 45 degrees.
+the vbp diode through a degenerated NMOS. Its dominant pole is the 7.35 pF MIM (70 x 70 um) on its
+control node. ``benches/replica_loop.sp`` opens the loop at the amplifier input by double injection
+and steps vcm_ref by 10 mV in a closed copy. Row ``replica_loop_stability`` holds the phase margin
+to at least 45 degrees. Figures from the sign-off run of CI on revision 0d07db9 (extracted core,
+self-cascode tails):
 
 .. list-table::
    :header-rows: 1
@@ -390,25 +391,25 @@ at least 45 degrees.
      - Phase margin (deg)
      - Step overshoot (%)
    * - tt, 1.20 V, 25 C
-     - 37.9
-     - 1.65
-     - 70.7
-     - 0.68
+     - 40.2
+     - 2.15
+     - 66.3
+     - 3.1
    * - ss, 1.08 V, 125 C
-     - 35.6
-     - 1.05
-     - 79.5
+     - 36.1
+     - 1.29
+     - 76.6
      - 0
    * - ff, 1.32 V, -40 C
-     - 35.6
-     - 1.51
-     - 60.4
-     - 9.1
+     - 40.7
+     - 2.46
+     - 59.2
+     - 9.3
    * - ss, 1.08 V, -40 C
-     - 39.9
-     - 1.34
-     - 73.8
-     - 0.02
+     - 43.3
+     - 1.90
+     - 68.4
+     - 1.6
 
 Common-mode loop
 ----------------
@@ -427,6 +428,10 @@ typical and 100 MHz (Cc divider 0.894, input node per M1 gate 0.379, boost node 
 bootstraps the M3 gates (to within 6.2%), so any shunt on the M3 gates raises the loop. The
 common-mode kick bench (``benches/cm_loop.sp``) agrees: kicks of 5 to 10 mV decay to 0.36% or
 less within 200 ns at every corner.
+
+On the faster core with the self-cascode tails the loop peaks at 0.36, 0.37, 0.32 and 0.38 at
+typical, slow hot, fast cold and slow cold, between 38 and 60 MHz with a phase of -176 to
+-178 degrees (sign-off run of CI on revision 0d07db9, extracted core).
 
 Speed at the band
 -----------------
@@ -801,6 +806,12 @@ figures hold code 16, as before calibration):
      - 17.13 / 5.14
      - -20.8
      - 4.78
+
+The sign-off run of CI on revision 0d07db9, with the explicit drawing and the self-cascode tails
+merged, gives NF 5.59, 6.13, 5.32 and 5.19 dB at 2.45 GHz and 4.68, 5.30, 4.30 and 4.17 dB at
+0.8 GHz at typical, slow hot, fast cold and slow cold (rf bench, extracted). Its wiring is lower
+than that of the drawing above, but the tails add 0.01 to 0.02 of F - 1, so typical stays
+0.09 dB over the limit. The row stays on the pending list with these figures.
 
 Earlier attempts on the second circuit (rf bench at typical and slow hot, schematic): C2 and Cc
 larger (30 x 30 and 25 x 25 um) gave about -0.1 dB, a resistor beside each M2 with M2 at 0.25 um
@@ -1418,6 +1429,10 @@ in those of d655fbe. The move is 0.03 dB larger than before, against the plan's 
 today", so R38 is missed by that much. It is the price
 of the faster nodes: with 10% less capacitance on the outputs the load resistance carries a
 slightly larger part of the output impedance at 2.45 GHz.
+
+The sign-off run of CI on revision 0d07db9 (faster core, explicit drawing, self-cascode tails,
+extracted) gives 18.40, 19.76, 16.42 and 17.27 dB at typical, slow hot, fast cold and slow cold,
+a spread of 3.34 dB. The spread stays on the pending list with that figure.
 
 Model
 -----

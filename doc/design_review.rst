@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who worked
 concrete cases through it by hand. Each fault they could show is kept below with its failing
 case, the fix or the reason for none, and the test or run that covers it. A second reading of the
-plan added two cases (C1, C2). Results of the runs are in the design notes.
+plan added two cases (C1, C2). R36 to R42 come from a reading of the drawn core and its sweeps.
+Results of the runs are in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +162,9 @@ single-device tails), worked the cases below by hand and with small ngspice deck
        either passive corner, against 2.55 allowed. M1 (0.51) and the M2 branch (0.76) are far
        over their shares at typical.
      - Blocks noise_figure
-     - Open. Three attempts are recorded in the design notes. The row stays on the pending list
-       with its best figure.
+     - Open. The faster core took the noise figure to 5.59 dB at typical and 6.13 dB at slow hot
+       (see R39, sign-off run of CI on revision 0d07db9). The attempts are recorded in the design notes, and the row stays on the pending
+       list with its best figure.
      - ``rf.nf_db`` at every corner, the per-device noise tables in the design notes
    * - R17
      - The first extraction added about 36 fF on each output, 47 fF on each boost node and 40 fF
@@ -176,36 +178,39 @@ single-device tails), worked the cases below by hand and with small ngspice deck
      - One 1 um2 reference diode sets every tail. Over 30 seeds at fast cold the tail current
        spreads by 7.7% sigma and the gain by 0.72 dB sigma (least 15.25 dB).
      - Erodes the gain margin
-     - Open. A longer diode at the same W/L halved the tail current (4/1 um gave 322 uA against
-       666 uA at typical), so the fix is a pre-mirror that feeds a wider diode at the tails'
-       density, whose current must come out of the power budget.
-     - Listed. The top deck's samples print the gain beside the common mode
+     - Fixed. The reference is a self-cascode of 14 um2 whose upper device is four unit devices in
+       series-parallel, so it keeps the tails' characteristic. The tail current spreads by 3.3%
+       sigma over 30 seeds at fast cold, against 5.7% for the single device.
+     - ``gain_samples`` (R41)
    * - R19
      - At fast cold M2 carries only 42 uA, because the resistor beside it takes the rest. In one
        seed M2 turns off and the replica stays 42 mV above vcm_ref, and in another vbp still moves
        3 to 5 us after the ramp (start-up 4.71 us in one sign-off sample).
      - Erodes the start-up margin
-     - Open. M2 must keep about 100 uA at fast cold, which moves current from the resistor
-       beside it back into M2 and costs noise at typical.
+     - Fixed. rl is 18.4 squares, so M2 keeps about 100 uA at fast cold (97 to 113 uA in the five
+       samples), and start-up is under 1 us in every fast-cold sample (revision cab6f10). The cost
+       is about 0.04 dB of noise figure at typical.
      - ``top.startup_us`` at every corner
    * - R20
      - The needed code spreads by 7.8 codes sigma at slow cold (25 seeds), and 3 of 25 fall
        outside 4 to 27 (1.5, 27.2, 29.8).
      - Erodes the cm_error margin
-     - Open. The replica's M1r/M3r pair sets most of it. A larger replica costs current.
+     - Fixed with R40. All 25 seeds need a code in 11.2 to 23.9 (sigma 3.6 codes).
      - ``top.cm_error_mv`` and ``top.cal_cycles`` under mismatch, ``benches/dac_transfer.sp``
    * - R21
      - The step reaches 10.9 mV a code at ff with wcs passives, 1.08 V, 125 C, and 10.0 to
        10.6 mV in four slow-hot seeds.
      - Erodes the cm_error margin
-     - Open, with R20.
+     - Fixed at the corners and crossings with R40 (9.1 mV at worst). In 3 of 25 slow-cold seeds
+       the step passes 10 mV somewhere in the range (10.9 mV at worst).
      - ``benches/dac_transfer.sp`` at the crossings (``make crossings``)
    * - R22
      - The input node follows rrep's resistor corner while the tail's and M1's vdss do not. The
        tails keep 26.5 and 33.5 mV above vdss with bcs passives, against 50 mV, and M1 51 mV at
        ff with wcs passives, 1.08 V, 125 C, against 100 mV.
      - Erodes margins
-     - Open. Every device stays saturated.
+     - Open. With the self-cascode tails the upper devices sit 11.6 and 32.7 mV under their 50 mV
+       floor at the two 1.08 V, 125 C crossings with bcs passives, and stay saturated. Listed.
      - ``benches/op_table.sp`` at the crossings
    * - R23
      - A code step settles in 131 to 198 ns against the plan's 100 ns.
@@ -294,9 +299,14 @@ simulation, so its circuit figures are hand estimates.
        S11 -14.0 dB or better. With the sign-off tool's resistance extraction (one rf run at
        typical) the gain fell to 14.68 dB and the NF rose to 6.65 dB, with the mid-scale common
        mode 150 mV low and the needed code at 0. Each device terminal sits 55 to 95 ohm from its
-       net's port there. The sign-off extracts capacitance only, and the figures are kept in the
-       design notes (Layout of the core).
-     - rf bench with resistance extracted, run once at typical
+       net's port there. On the explicit drawing the contacts and vias on the input net were
+       counted from the script: 35 to 70 ohm from the port to one finger and 29 ohm to C2's plate,
+       against 41 to 66 and 31 ohm from the resistance extraction, so Magic applies the kit's
+       figures per cut. That is a single finger's path. With the 48 fingers and the plate in
+       parallel the port sees 7.6 ohm on inp and 6.3 ohm on inn. Whether the kit's per-cut figures
+       hold for the process was not checked. The sign-off extracts capacitance only, and the
+       figures are kept in the design notes (Layout of the core).
+     - rf bench with resistance extracted, run once at typical, and the hand count
    * - R32
      - Four cosim cases repeat a base case's decisions, because the soft comparator only sees the
        sign of the error.
@@ -325,3 +335,75 @@ simulation, so its circuit figures are hand estimates.
      - Style
      - Fixed. The model bench's figures moved to the design notes.
      - None needed
+   * - R36
+     - The headroom that slow hot frees does not exist for M1, M3 or the tail. The vg1 feed keeps
+       8.6 mV at ss, 1.08 V, 125 C and the tail 3.5 mV at slow cold, so 65 mV more overdrive on M1
+       and M3 would put the feed about 50 mV into triode.
+     - Blocks gain and S11 at slow hot
+     - M1 and M3 keep their density, and the slow-hot relief goes to M2 only. The operating-point
+       bench prints the chain (vg1 feed, VGS1, input node, tail stack) as one. With the faster core
+       and the self-cascode tails every device is saturated at the four corners and at the four
+       1.08 V, 125 C process and resistor pairs, with the vg1 feed 5.0 mV and the tails' upper
+       devices 5.6 to 16.5 mV above their floors (schematic, revision cab6f10). The tails miss
+       their 50 mV floor at two crossings, which stay listed.
+     - ``benches/op_table.sp`` at the four corners and ``make crossings``
+   * - R37
+     - A bandwidth ratio is met most cheaply by lowering the load resistances, which loses about
+       1.2 dB at fast cold.
+     - Blocks gain at fast cold
+     - Fixed in part. The load resistances stay, and capacitance was taken off the nodes instead
+       (M2 26/0.25 um against 60/0.25 um, M4 8 um, Cc 20 x 20 um, C4 3 x 3 um, and the explicit
+       drawing). The boost nodes carry 149 to 160 fF against 165 fF, the boost swing at 2.45 GHz is
+       3.74 or more against 3.6, and fast cold gives 16.3 dB against 16 dB. The outputs carry 134
+       to 146 fF against 125 fF, which is missed (core_ac, extracted, revision d655fbe).
+     - ``benches/core_ac.sp`` at the four corners (gain, boost swing, node capacitance at
+       2.45 GHz), ``rf.gain_db``
+   * - R38
+     - Once the nodes sit at their poles, the gain follows the rppd corner, and the spread could
+       grow to about 4.5 dB.
+     - Blocks the gain spread
+     - Open. The rppd sheet at 234 and 286 ohm a square moves the core's gain by 0.73 dB against
+       0.70 dB before the change (core_ac at typical, extracted). The spread over the corners
+       stays about 3.3 to 3.4 dB, and the goal stays on the pending list.
+     - The core bench at typical with the sheet moved, ``rf.gain_db`` at every corner
+   * - R39
+     - At slow hot the noise figure is 5.54 dB below the band already, so no bandwidth brings
+       2.45 GHz under 5.5 dB.
+     - Blocks noise_figure
+     - Open. M2 takes the slow-hot relief as overdrive (vdss 0.345 V against 0.25 V), and the
+       noise table gives each contributor beside its equation at 0.8 and 2.45 GHz. F - 1 at slow
+       hot is 2.45 at 0.8 GHz and 3.09 at 2.45 GHz (rf, extracted, revision d655fbe), so the floor
+       with no band loss sits on the plan's 2.45, and every term below it is set by a current that
+       1.95 mW fixes. The row stays on the pending list with its best figure.
+     - ``rf.nf_db`` at every corner, the noise table in the design notes
+   * - R40
+     - The DAC's PTAT unit current wastes the code range at cold, and 3 of 25 slow-cold seeds need
+       a code outside 4 to 27.
+     - Erodes cm_error under mismatch
+     - Fixed. The unit current is the PTAT feed plus a VGS/rppd leg, 2.53 to 2.65 uA over the
+       corners, shared with the replica's code-16 leg, with RB at 41 squares. The step is at most
+       9.1 mV a code at the corners and crossings, and all 25 slow-cold seeds need a code in 11.2
+       to 23.9 (sigma 3.6 codes, revision cab6f10). In 3 seeds the step passes 10 mV somewhere in
+       the range (10.9 mV at worst).
+     - ``benches/dac_transfer.sp`` at the corners and crossings, 25 seeds at slow cold outside CI,
+       ``top.cm_error_mv``
+   * - R41
+     - Three of five fast-cold samples of the whole circuit read below 15 dB, and no row judged
+       the samples.
+     - Blocks gain under mismatch
+     - Fixed. A row of our own (``gain_samples``) holds ``top.gain_db`` to at least 15 dB in the
+       five fixed-seed samples at every corner. The faster core and a 14 um2 reference, which cuts
+       the tails' spread from 5.7% to 3.3% sigma (30 seeds at fast cold), give 16.24 to 17.08 dB in
+       the fast-cold samples and 17.05 dB or more at the other corners (sign-off run of CI on
+       revision 0d07db9).
+     - ``gain_samples`` in the sign-off
+   * - R42
+     - The band sits 13 dB down the roll-off, which costs about 0.9 dB of noise figure.
+     - Blocks noise_figure at typical, erodes gain
+     - Fixed in part. The -3 dB corner rose from 0.62 to 0.81 GHz to 0.74 to 1.00 GHz, the gain at
+       2.45 GHz by 1.0 dB at every corner, and the noise figure at typical fell from 5.75 to
+       5.59 dB, still 0.09 dB over the limit (sign-off run of CI on revision 0d07db9). The drawing's RF wiring is 13 to 14 fF on the outputs,
+       14 fF on the boost nodes, 15 to 17 fF on the inputs and 12 fF on the M1 gates, against 10,
+       10, 15 and 15 fF.
+     - ``benches/core_ac.sp``, the rf bench's curves at the four corners, the wiring table in the
+       design notes

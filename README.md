@@ -27,33 +27,34 @@ transistor level with the analog blocks.
 ## Results
 
 The CGAB core is drawn and every row below is judged on the extracted core, with the other blocks
-on transistors. The figures are from the sign-off run of CI on a clean clone of revision 0942bb4
+on transistors. The figures are from the sign-off run of CI on a clean clone of revision 0d07db9
 (`signoff run signoff/katcgboost.toml`, whose last line was SIGNOFF OPEN, with only the rows on
-the pending list failing); `signoff run signoff/cgab_core.toml` ended SIGNOFF PASS in the same run.
-Rows not met stand in `signoff/pending`.
+the pending list failing); `signoff run signoff/cgab_core.toml` ended SIGNOFF PASS in the same run
+(core gain 16.42 to 19.76 dB, both planted faults of the drawing caught). Rows not met stand in
+`signoff/pending`.
 
 | Row | Limit | Typical | Worst corner | Run |
 |---|---|---|---|---|
-| Whole circuit, transient gain after calibration | at least 15 dB | 17.14 dB | 15.20 dB, fast -40 C | top deck |
-| Differential gain at 2.45 GHz | at least 15 dB | 17.21 dB | 15.26 dB, fast -40 C | rf bench |
-| Noise figure against 100 ohm at 290 K | at most 5.5 dB | 5.75 dB | 6.36 dB, slow 125 C | rf bench (not met) |
-| Worst S11, 2.40 to 2.50 GHz | at most -8 dB | -17.0 dB | -14.0 dB, slow 125 C | rf bench |
-| Least Rollett k, five C4 values | at least 1 | 4.30 | 3.29, slow 125 C | rf bench |
-| Output common mode after calibration, 5 samples a corner | at most 25 mV | 10.0 mV | 10.0 mV, typical sample 2 | top deck |
+| Whole circuit, transient gain after calibration | at least 15 dB | 18.31 dB | 16.36 dB, fast -40 C | top deck |
+| The same, 5 mismatch samples a corner | at least 15 dB | 18.20 dB, sample 3 | 16.24 dB, fast -40 C sample 2 | top deck |
+| Differential gain at 2.45 GHz | at least 15 dB | 18.40 dB | 16.42 dB, fast -40 C | rf bench |
+| Noise figure against 100 ohm at 290 K | at most 5.5 dB | 5.59 dB | 6.13 dB, slow 125 C | rf bench (not met) |
+| Worst S11, 2.40 to 2.50 GHz | at most -8 dB | -16.3 dB | -13.1 dB, slow 125 C | rf bench |
+| Least Rollett k, five C4 values | at least 1 | 4.19 | 3.40, slow 125 C | rf bench |
+| Output common mode after calibration, 5 samples a corner | at most 25 mV | 8.3 mV | 9.8 mV, fast -40 C sample 5 | top deck |
 | Cycles from reset release to done | at most 32 | 12 | 12 | top deck |
-| Supply power | at most 2.0 mW | 1.91 mW | (typical only) | top deck |
-| Start-up of the bias | at most 5 us | 0.40 us | 1.28 us, slow -40 C | top deck |
-| Gain spread over the corners (goal) | at most 3 dB | | 3.33 dB | rf bench (not met) |
-| Model against transistors at 2.45 GHz | at most 1 dB | 0.001 dB | 0.021 dB, slow -40 C | model bench |
-| IIP3, model estimate (pessimistic, see the design notes) | (printed) | -13.8 dBm | -17.7 dBm, slow 125 C | model bench |
-| Common-mode loop gain through Cc | at most 0.5 | 0.33 | 0.36, slow -40 C | loop-gain bench |
-| Replica loop phase margin | at least 45 deg | 70.8 deg | 60.6 deg, fast -40 C | replica loop bench |
+| Supply power | at most 2.0 mW | 1.94 mW | (typical only) | top deck |
+| Start-up of the bias | at most 5 us | 0.74 us | 1.91 us, slow -40 C | top deck |
+| Gain spread over the corners (goal) | at most 3 dB | | 3.34 dB | rf bench (not met) |
+| Model against transistors at 2.45 GHz | at most 1 dB | 0.039 dB | 0.042 dB, slow 125 C | model bench |
+| IIP3, model estimate (pessimistic, see the design notes) | (printed) | -13.0 dBm | -18.1 dBm, slow 125 C | model bench |
+| Common-mode loop gain through Cc | at most 0.5 | 0.36 | 0.38, slow -40 C | loop-gain bench |
+| Replica loop phase margin | at least 45 deg | 66.3 deg | 59.2 deg, fast -40 C | replica loop bench |
 | Reset test, co-simulation, routing violations | 0 each | 0, 0, 0 | | reset, cosim, flow |
 | Slack of sar_cal, slow and fast, 5% derate | at least 0 ns | 0.265 and 0.050 ns | | flow |
 
-The noise figure at the typical and slow hot corners and the gain spread are not met, and the
-tail mirror is not cascoded (see `signoff/pending` and `doc/design_notes.rst`). The datasheet is
-`doc/datasheet.md`.
+The noise figure at the typical and slow hot corners and the gain spread are not met (see
+`signoff/pending` and `doc/design_notes.rst`). The datasheet is `doc/datasheet.md`.
 
 ## Ports
 

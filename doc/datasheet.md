@@ -65,8 +65,11 @@ of the model bench's block decks at revision 09c0b5a, extracted core) gave -9.4 
 -7.6 dBm at slow 125 C, 3.4 to 10 dB above the model at the four corners (design notes, Model). A figure that the run does not hold is written as "not run" or "no value", never as a
 number.
 
-The common mode before calibration is that of the top deck with the code at mid-scale, just
-before reset release. It shows what the calibration has to correct at each corner.
+The figures before calibration hold the code at mid-scale (16). The rf bench runs `.ac` and
+`.noise` once more with code 16 for the gain and noise figure, and the common mode is that of the
+top deck just before reset release. They show what the calibration has to correct at each corner.
+The replica in the tail mirror removes the systematic drift, so the code moves the gain and noise
+figure by at most 0.05 dB and centres the common mode against mismatch.
 
 ## Curves
 
