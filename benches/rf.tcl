@@ -69,15 +69,14 @@ set bits [calibrate::bits rf $dir $root $common $vdd 2n]
 set code [calibrate::code $bits]
 set ties [calibrate::ties $bits]
 
-# SMALL-SIGNAL SESSION
-set source_dtemp [expr {16.85 - $temp}]
-set small "* rf small-signal session\n$common"
-append small [format {.include "%s/spice/katcgboost.sp"
+# SOURCE AND BIAS
+# port 1 is a floating 100 ohm source whose resistors are held at 290 K
+proc sourceDeck {root ties temp dtemp} {
+    return [format {.include "%s/spice/katcgboost.sp"
 %s
 vsup vdd 0 {vdd}
 iref vdd iref {10u*(%s+273.15)/298.15}
 vvcm vcm_ref 0 0.6
-* port 1: floating 100 ohm source whose resistors are held at 290 K
 vrf sp sn dc 0 ac 1
 rsp sp ap 50 dtemp=%s
 rsn sn an 50 dtemp=%s
@@ -85,7 +84,14 @@ rfp sp 0 1g noisy=0
 rfn sn 0 1g noisy=0
 ccp ap inp 10p
 ccn an inn 10p
-* port 2: opened for gain, S11 and noise, 100 ohm for the two-port runs
+} $root $ties $temp $dtemp $dtemp]
+}
+
+# SMALL-SIGNAL SESSION
+set source_dtemp [expr {16.85 - $temp}]
+set small "* rf small-signal session\n$common"
+append small [sourceDeck $root $ties $temp $source_dtemp]
+append small [format {* port 2: opened for gain, S11 and noise, 100 ohm for the two-port runs
 vp2 qp qn dc 0 ac 0
 rqp qp bp 1e12 noisy=0
 rqn qn bn 1e12 noisy=0
@@ -115,8 +121,7 @@ setplot noise5
 write %s inoise_spectrum onoise_spectrum
 setplot noise6
 print all > %s
-} $root $ties $temp $source_dtemp $source_dtemp \
-    [file join $dir band.raw] [file join $dir noise.raw] [file join $dir noise_table.txt] \
+} [file join $dir band.raw] [file join $dir noise.raw] [file join $dir noise_table.txt] \
     [file join $dir wide.raw] [file join $dir noise_wide.raw] [file join $dir noise_0g8.raw] \
     [file join $dir noise_table_0g8.txt]]
 set index 0
@@ -145,19 +150,8 @@ calibrate::ngspice rf [file join $dir small.sp]
 # gain and noise figure with code 16 held, as before calibration
 set midTies [calibrate::ties {1 0 0 0 0}]
 set mid "* rf at mid-scale code\n$common"
-append mid [format {.include "%s/spice/katcgboost.sp"
-%s
-vsup vdd 0 {vdd}
-iref vdd iref {10u*(%s+273.15)/298.15}
-vvcm vcm_ref 0 0.6
-vrf sp sn dc 0 ac 1
-rsp sp ap 50 dtemp=%s
-rsn sn an 50 dtemp=%s
-rfp sp 0 1g noisy=0
-rfn sn 0 1g noisy=0
-ccp ap inp 10p
-ccn an inn 10p
-clp outp 0 50f
+append mid [sourceDeck $root $midTies $temp $source_dtemp]
+append mid [format {clp outp 0 50f
 cln outn 0 50f
 xdut vdd 0 inp inn outp outn iref vcm_ref code4 code3 code2 code1 code0 cmp_clk above katcgboost_analog
 .control
@@ -169,7 +163,7 @@ setplot noise1
 write %s inoise_spectrum onoise_spectrum
 .endc
 .end
-} $root $midTies $temp $source_dtemp $source_dtemp [file join $dir mid_band.raw] \
+} [file join $dir mid_band.raw] \
     [file join $dir mid_noise.raw]]
 calibrate::writeFile [file join $dir mid.sp] $mid
 calibrate::ngspice rf [file join $dir mid.sp]
