@@ -1641,6 +1641,12 @@ Design failures and fixes
   strip over its own body and tied it to nothing, and the core bench's calibration transient then
   found no operating point at slow 125 C and fast -40 C (singular matrix at a dummy's node, which
   only capacitors reach). Each dummy now ties to a bias net (vg1, vbias) or to vss.
+- Stale wire loads in the core schematic. After the explicit drawing, the schematic still carried
+  the first estimates (27 fF on each input for C2's plate, 5 fF of wiring on each boost node and
+  3 fF on each M1 gate, against 13, 14 and 12 fF extracted). They now follow the drawing's
+  extracted plates and wiring (layout/wiring.py). Only plain ngspice runs of the schematic see
+  them, since the sign-off simulates the extracted core and its ``--schematic`` runs take the copy
+  without wire loads.
 - Self-cascode noise. The first tail unit (6/1 um under 4/0.5 um) ran its upper device near weak
   inversion. At 2.45 GHz the upper device's gate capacitance shorts the node between the two
   devices, so the lower device no longer degenerates it and both devices' noise reaches the input

@@ -50,24 +50,27 @@ xrsp outp sense vss rppd w=0.5u l=90u b=0
 xrsn outn sense vss rppd w=0.5u l=90u b=0
 xcs sense vss cap_cmim w=25u l=25u
 
-* BOTTOM PLATES
-* about 2% of each MIM, the fifth metal over the substrate
-xbc2p inn vss cparasitic c=27f
-xbc2n inp vss cparasitic c=27f
-xbccp g1n vss cparasitic c=12f
-xbccn g1p vss cparasitic c=12f
-xbc4p outp vss cparasitic c=2f
-xbc4n outn vss cparasitic c=2f
+* PLATE LOADS
+* from Magic's extraction of each MIM size alone, plate to substrate and plate to plate
+xbc2p inn vss cparasitic c=13f
+xbc2n inp vss cparasitic c=13f
+xbccp g1n vss cparasitic c=8f
+xbccn g1p vss cparasitic c=8f
+xbc4p outp vss cparasitic c=1f
+xbc4n outn vss cparasitic c=1f
+xtcp v3p vss cparasitic c=5f ; top plates of Cc and C4
+xtcn v3n vss cparasitic c=5f
 
 * WIRE LOADS
-xwip inp vss cparasitic c=15f
-xwin inn vss cparasitic c=15f
-xwop outp vss cparasitic c=10f
-xwon outn vss cparasitic c=10f
-xw3p v3p vss cparasitic c=5f
-xw3n v3n vss cparasitic c=5f
-xwg1p g1p vss cparasitic c=3f
-xwg1n g1n vss cparasitic c=3f
+* the drawing's extracted wiring on each net, plates taken off
+xwip inp vss cparasitic c=16f
+xwin inn vss cparasitic c=16f
+xwop outp vss cparasitic c=13f
+xwon outn vss cparasitic c=13f
+xw3p v3p vss cparasitic c=14f
+xw3n v3n vss cparasitic c=14f
+xwg1p g1p vss cparasitic c=12f
+xwg1n g1n vss cparasitic c=12f
 xwg3p g3p vss cparasitic c=3f
 xwg3n g3n vss cparasitic c=3f
 .ends cgab_core
