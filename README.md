@@ -44,7 +44,7 @@ the pending list failing); `signoff run signoff/cgab_core.toml` ended SIGNOFF PA
 | Output common mode after calibration, 5 samples a corner | at most 25 mV | 8.3 mV | 9.8 mV, fast -40 C sample 5 | top deck |
 | Cycles from reset release to done | at most 32 | 12 | 12 | top deck |
 | Supply power | at most 2.0 mW | 1.94 mW | (typical only) | top deck |
-| Start-up of the bias | at most 5 us | 0.74 us | 1.91 us, slow -40 C | top deck |
+| Start-up of the bias, 1 us supply ramp | at most 5 us | 0.74 us | 1.91 us, slow -40 C | top deck |
 | Gain spread over the corners (goal) | at most 3 dB | | 3.34 dB | rf bench (not met) |
 | Model against transistors at 2.45 GHz | at most 1 dB | 0.039 dB | 0.042 dB, slow 125 C | model bench |
 | IIP3, model estimate (pessimistic, see the design notes) | (printed) | -13.0 dBm | -18.1 dBm, slow 125 C | model bench |
@@ -66,7 +66,7 @@ The noise figure at the typical and slow hot corners and the gain spread are not
 | iref | in | 10 uA reference current proportional to absolute temperature, sunk by the tail mirror |
 | vcm_ref | in | 0.6 V common-mode target |
 | clk | in | 4 MHz clock |
-| rst_n | in | active low; its release starts the calibration |
+| rst_n | in | active low. Hold it low for at least 5 us after power-up. Its release starts the calibration. |
 | done | out | high once the code is held |
 | code[4:0] | out | calibrated DAC code, for test |
 

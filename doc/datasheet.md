@@ -17,7 +17,7 @@ output common mode sits on the 0.6 V target, and the code is then held.
 | iref | in | 10 uA reference current proportional to absolute temperature, sunk by the tail mirror |
 | vcm_ref | in | common-mode target, 0.6 V |
 | clk | in | calibration clock, 4 MHz |
-| rst_n | in | active low; its release starts the calibration |
+| rst_n | in | active low. Hold it low for at least 5 us after power-up. Its release starts the calibration. |
 | done | out | high once the code is held |
 | code[4:0] | out | calibrated DAC code, for test |
 
@@ -32,6 +32,7 @@ output common mode sits on the 0.6 V target, and the code is then held.
 | clk | 4 MHz |
 | Load | 50 fF from each output to ground |
 | Source | 100 ohm differential, AC-coupled |
+| rst_n held low after power-up | at least 5 us from vdd at 90 % of its final value, with iref and vcm_ref present |
 
 Every figure is given at the four corners of the specification:
 
@@ -49,6 +50,12 @@ release, a two-stage reset synchronizer and five bits of two clock periods each 
 its final value, and done rises. The StrongARM comparator compares the output common mode with
 vcm_ref once for each bit, and it is no longer clocked once done is high. The code is held until
 the next reset and can be read on code[4:0].
+
+rst_n must be held low for at least 5 us after vdd reaches 90 % of its final value, with iref and
+vcm_ref present, so that every bias current has settled before the first comparison (the start-up
+row of the specification). A release while the bias is still starting ends the search on a wrong
+code and leaves the output common mode far from vcm_ref. This fails at slow -40 C, where the bias
+is slowest to start.
 
 ## Performance
 
