@@ -408,8 +408,8 @@ simulation, so its circuit figures are hand estimates.
      - ``benches/core_ac.sp``, the rf bench's curves at the four corners, the wiring table in the
        design notes
    * - R43
-     - Releasing rst_n while the bias is starting (fast supply ramp, slow -40 C) ends the search
-       on a wrong code.
+     - An rst_n release during bias start-up (fast supply ramp, slow -40 C) ends the search on a
+       wrong code.
      - Blocks cm_error
-     - The datasheet requires rst_n low for 5 us after vdd reaches 90 %.
-     - ``top.startup_us``
+     - The datasheet requires rst_n low 5 us after vdd reaches 90 %.
+     - ``top.startup_us``, 1 us ramp only

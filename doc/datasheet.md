@@ -32,7 +32,7 @@ output common mode sits on the 0.6 V target, and the code is then held.
 | clk | 4 MHz |
 | Load | 50 fF from each output to ground |
 | Source | 100 ohm differential, AC-coupled |
-| rst_n held low after power-up | at least 5 us from vdd at 90 % of its final value, with iref and vcm_ref present |
+| rst_n held low after power-up | at least 5 us from vdd at 90 % of its final value |
 
 Every figure is given at the four corners of the specification:
 
